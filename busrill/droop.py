@@ -1,0 +1,122 @@
+# =============================================================================
+# droop.py : undershoot and overshoot at load current edges
+# =============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+# A sample belongs to a level when it lies within this share of the swing
+LEVEL_BAND = 0.1
+
+# Share of the settled time before an edge that is averaged for v_before
+WINDOW_SHARE = 0.1
+
+
+@dataclass(frozen=True)
+class Edge:
+    time: float
+    rising: bool
+    current_before: float
+    current_after: float
+    v_before: float
+    excursion_mv: float
+
+
+@dataclass(frozen=True)
+class Droop:
+    undershoot_mv: float
+    overshoot_mv: float
+    v_before_first: float
+    edges: tuple
+
+
+# -----------------------------------------------------------------------------
+# Input checks
+# -----------------------------------------------------------------------------
+def _arrays(time, v, iload):
+    time, v, iload = (np.asarray(a, dtype=float) for a in (time, v, iload))
+    if time.ndim != 1 or not time.shape == v.shape == iload.shape:
+        raise ValueError(f"time, v and iload differ in length"
+                         f" ({time.size}, {v.size}, {iload.size})")
+    if time.size < 3:
+        raise ValueError("transient has fewer than three points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(v))
+            and np.all(np.isfinite(iload))):
+        raise ValueError("transient holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not increasing")
+    return time, v, iload
+
+
+# -----------------------------------------------------------------------------
+# Edge detection
+# -----------------------------------------------------------------------------
+def find_edges(iload):
+    """Index pairs (last sample on the old level, first on the new) of each edge."""
+    iload = np.asarray(iload, dtype=float)
+    low, high = float(np.min(iload)), float(np.max(iload))
+    swing = high - low
+    if swing <= 1e-9 * max(abs(low), abs(high), 1e-12):
+        raise ValueError("load current never changes level")
+
+    level = np.zeros(iload.size, dtype=int)
+    level[iload <= low + LEVEL_BAND * swing] = -1
+    level[iload >= high - LEVEL_BAND * swing] = 1
+
+    edges = []
+    current, last = 0, None
+    for k in np.flatnonzero(level):
+        if level[k] != current:
+            if current != 0:
+                edges.append((last, int(k)))
+            current = level[k]
+        last = int(k)
+    return edges
+
+
+def _mean(time, v, start, stop):
+    if stop <= start or time[stop] == time[start]:
+        return float(v[stop])
+    t, w = time[start:stop + 1], v[start:stop + 1]
+    area = np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t))
+    return float(area / (t[-1] - t[0]))
+
+
+# -----------------------------------------------------------------------------
+# Droop
+# -----------------------------------------------------------------------------
+def measure_droop(time, v, iload, window=None):
+    """Worst undershoot (rising load) and overshoot (falling load) in mV."""
+    time, v, iload = _arrays(time, v, iload)
+    pairs = find_edges(iload)
+
+    edges = []
+    settled_from = 0
+    for n, (start, end) in enumerate(pairs):
+        span = window if window is not None else WINDOW_SHARE * (time[start] - time[settled_from])
+        first = int(np.searchsorted(time, time[start] - span, side="left"))
+        first = max(settled_from, min(first, start))
+        v_before = _mean(time, v, first, start)
+
+        stop = pairs[n + 1][0] if n + 1 < len(pairs) else time.size - 1
+        rising = bool(iload[end] > iload[start])
+        if rising:
+            excursion = v_before - float(np.min(v[start:stop + 1]))
+        else:
+            excursion = float(np.max(v[start:stop + 1])) - v_before
+
+        edges.append(Edge(time=float(time[start]), rising=rising,
+                          current_before=float(iload[start]), current_after=float(iload[end]),
+                          v_before=v_before, excursion_mv=1e3 * excursion))
+        settled_from = end
+
+    rises = [e.excursion_mv for e in edges if e.rising]
+    falls = [e.excursion_mv for e in edges if not e.rising]
+    if not rises:
+        raise ValueError("no rising load edge in the transient")
+    if not falls:
+        raise ValueError("no falling load edge in the transient")
+
+    return Droop(undershoot_mv=max(rises), overshoot_mv=max(falls),
+                 v_before_first=edges[0].v_before, edges=tuple(edges))

@@ -1,0 +1,7 @@
+* =============================================================================
+* busrill.sp : Busrill regulator top level
+* =============================================================================
+.subckt busrill vdd vss vref ibias en sel1 sel0 vout
+
+xcore  vdd vss vref ibias en sel1 sel0 vout fb fb vg vg n1 n1 busrill_open
+.ends busrill

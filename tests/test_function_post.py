@@ -1,0 +1,231 @@
+# =============================================================================
+# test_function_post.py : start-up figures from planted enable runs
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from synthetic import FUNCTION_VARIABLES, write_enable_run, write_raw
+
+FIGURE = re.compile(r"([a-z0-9_]+) = (\S+)")
+NAMES  = ["vout_pre_mv", "startup_us", "startup_overshoot_mv", "verr_pct"]
+
+NOMINAL = {"00": 0.4, "01": 0.5, "10": 0.6, "11": 0.4}
+CASES   = [(code, load) for code in ("00", "01", "10", "11") for load in ("2ma", "10ma")]
+STEP    = 2e-9
+BAND    = 0.02
+
+# Planted start-up of each case: output error in %, ramp time and settling
+# time constant in s, peak above the final value in mV (negative: undershoot)
+PLANTED = {
+    ("00", "2ma"):  dict(error_pct=1.2,  rise=0.2e-6,  tau=0.1e-6,  peak_mv=45.0),
+    ("00", "10ma"): dict(error_pct=1.2,  rise=0.4e-6,  tau=0.2e-6,  peak_mv=45.0),
+    ("01", "2ma"):  dict(error_pct=-0.7, rise=0.3e-6,  tau=0.15e-6, peak_mv=-30.0),
+    ("01", "10ma"): dict(error_pct=0.4,  rise=0.25e-6, tau=0.05e-6, peak_mv=120.0),
+    ("10", "2ma"):  dict(error_pct=-1.9, rise=0.5e-6,  tau=0.3e-6,  peak_mv=20.0),
+    ("10", "10ma"): dict(error_pct=0.0,  rise=0.15e-6, tau=0.08e-6, peak_mv=64.0),
+    ("11", "2ma"):  dict(error_pct=2.0,  rise=1.0e-6,  tau=0.5e-6,  peak_mv=-12.0),
+    ("11", "10ma"): dict(error_pct=-2.3, rise=0.35e-6, tau=0.12e-6, peak_mv=33.0),
+}
+
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+def final_of(case):
+    return NOMINAL[case[0]] * (1 + PLANTED[case]["error_pct"] / 100)
+
+
+def expected_startup_us(case):
+    """Enable crossing to the last entry into the band, for a planted run."""
+    plant = PLANTED[case]
+    band = BAND * final_of(case)
+    settle = plant["rise"] + plant["tau"] * math.log(abs(1e-3 * plant["peak_mv"]) / band)
+
+    # the crossing lies half a step before the ramp starts
+    return 1e6 * (settle + STEP / 2)
+
+
+def write_folder(folder, befores=(0.0, 0.0), ascii=False, **timing):
+    for case in CASES:
+        plant = PLANTED[case]
+        write_enable_run(folder / f"function_{case[0]}_{case[1]}.raw", final_of(case),
+                         plant["peak_mv"], befores, plant["rise"], plant["tau"],
+                         ascii=ascii, step=STEP, **timing)
+    return folder
+
+
+def post(root, folder):
+    env = dict(os.environ)
+    env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "busrill.post.function"],
+                          cwd=root, env=env, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    found = []
+    for line in result.stdout.splitlines():
+        match = FIGURE.fullmatch(line)
+        if match:
+            found.append((match.group(1), float(match.group(2))))
+    return found
+
+
+def by_case(found):
+    """Figures grouped as {case: [edge 1 values, edge 2 values]}."""
+    assert [name for name, _ in found] == NAMES * 2 * len(CASES)
+    values = [value for _, value in found]
+    grouped = {}
+    for n, case in enumerate(CASES):
+        chunk = values[8 * n:8 * n + 8]
+        grouped[case] = [dict(zip(NAMES, chunk[:4])), dict(zip(NAMES, chunk[4:]))]
+    return grouped
+
+
+def failed(result, pattern):
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("busrill.post.function: error: ")
+    assert re.search(pattern, lines[0]), lines[0]
+
+
+def cut_in_half(path):
+    blob = path.read_bytes()
+    path.write_bytes(blob[:len(blob) // 2])
+
+
+# -----------------------------------------------------------------------------
+# Good runs
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("ascii", [False, True], ids=["binary", "ascii"])
+def test_planted_figures(root_dir, tmp_path, ascii):
+    result = post(root_dir, write_folder(tmp_path, ascii=ascii))
+    labels = [line for line in result.stdout.splitlines() if line.startswith("case")]
+    assert labels == [f"case code {code} {load}, {NOMINAL[code]:g} V" for code, load in CASES]
+
+    grouped = by_case(figures(result))
+    for case in CASES:
+        plant = PLANTED[case]
+        for edge in grouped[case]:
+            assert edge["vout_pre_mv"] == pytest.approx(0, abs=1e-6)
+            assert edge["startup_us"] == pytest.approx(expected_startup_us(case), abs=0.002)
+            assert edge["startup_overshoot_mv"] == pytest.approx(max(0, plant["peak_mv"]),
+                                                                 abs=0.01)
+            assert edge["verr_pct"] == pytest.approx(plant["error_pct"], abs=1e-4)
+
+
+def test_slow_startup_reads_twice_the_time(root_dir, tmp_path):
+    grouped = by_case(figures(post(root_dir, write_folder(tmp_path))))
+    fast = grouped["00", "2ma"][0]["startup_us"]
+    slow = grouped["00", "10ma"][0]["startup_us"]
+    assert fast == pytest.approx(0.2 + 0.1 * math.log(0.045 / (0.02 * 0.4048)), abs=0.002)
+    assert slow / fast == pytest.approx(2, rel=0.01)
+
+
+def test_overshoot_and_undershoot_only(root_dir, tmp_path):
+    grouped = by_case(figures(post(root_dir, write_folder(tmp_path))))
+    over = grouped["01", "10ma"][0]
+    under = grouped["01", "2ma"][0]
+    assert over["startup_overshoot_mv"] == pytest.approx(120, abs=0.01)
+    assert under["startup_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    assert under["startup_us"] == pytest.approx(expected_startup_us(("01", "2ma")), abs=0.002)
+
+
+def test_output_already_up(root_dir, tmp_path):
+    """A regulator that never turns off shows at both enable edges."""
+    case = ("00", "2ma")
+    final = final_of(case)
+    for code, load in CASES:
+        write_enable_run(tmp_path / f"function_{code}_{load}.raw", final, 0.0, (final, final),
+                         STEP, 0.1e-6, step=STEP)
+
+    grouped = by_case(figures(post(root_dir, tmp_path)))
+    for edge in grouped[case]:
+        assert edge["vout_pre_mv"] == pytest.approx(1e3 * final, abs=1e-6)
+        assert edge["startup_us"] == 0
+        assert edge["startup_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_stale_output_before_reenable(root_dir, tmp_path):
+    grouped = by_case(figures(post(root_dir, write_folder(tmp_path, befores=(0.0, 0.15)))))
+    for case in CASES:
+        first, second = grouped[case]
+        assert first["vout_pre_mv"] == pytest.approx(0, abs=1e-6)
+        assert second["vout_pre_mv"] == pytest.approx(150, abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Broken runs
+# -----------------------------------------------------------------------------
+def test_empty_folder(root_dir, tmp_path):
+    failed(post(root_dir, tmp_path), r"no function_\*\.raw files")
+
+
+def test_missing_case(root_dir, tmp_path):
+    write_folder(tmp_path)
+    (tmp_path / "function_11_10ma.raw").unlink()
+    failed(post(root_dir, tmp_path), r"function_11_10ma\.raw is missing")
+
+
+def test_misnamed_file(root_dir, tmp_path):
+    write_folder(tmp_path)
+    (tmp_path / "function_01_2ma.raw").rename(tmp_path / "function_01_5ma.raw")
+    failed(post(root_dir, tmp_path), r"function_01_5ma\.raw: name is not")
+
+
+def test_no_enable_edge(root_dir, tmp_path):
+    write_folder(tmp_path)
+    time_s = np.linspace(0, 36e-6, 18001)
+    write_raw(tmp_path / "function_10_2ma.raw", "Transient Analysis", FUNCTION_VARIABLES,
+              [time_s, 0 * time_s, 0 * time_s])
+    failed(post(root_dir, tmp_path), r"function_10_2ma\.raw: en never swings .*, no enable edge")
+
+
+def test_single_enable_edge(root_dir, tmp_path):
+    write_folder(tmp_path, enables=(2e-6,), disables=(), stop=14e-6)
+    failed(post(root_dir, tmp_path), r"function_00_2ma\.raw: expected 2 enable edges, found 1")
+
+
+def test_run_ends_before_settling(root_dir, tmp_path):
+    write_folder(tmp_path, stop=24.4e-6)
+    failed(post(root_dir, tmp_path),
+           r"function_00_2ma\.raw: enable edge at 24 us: the run ends .* settling window")
+
+
+def test_output_still_ramping(root_dir, tmp_path):
+    write_folder(tmp_path)
+    write_enable_run(tmp_path / "function_01_10ma.raw", 0.5, 0.0, (0.0, 0.0), 30e-6, 0.1e-6,
+                     step=STEP)
+    failed(post(root_dir, tmp_path), r"function_01_10ma\.raw: .* vout has not settled")
+
+
+def test_without_en(root_dir, tmp_path):
+    write_folder(tmp_path)
+    time_s = np.linspace(0, 36e-6, 18001)
+    write_raw(tmp_path / "function_00_10ma.raw", "Transient Analysis",
+              FUNCTION_VARIABLES[:2], [time_s, 0.4 + 0 * time_s])
+    failed(post(root_dir, tmp_path), r"function_00_10ma\.raw: .* has no vector 'en'")
+
+
+@pytest.mark.parametrize("ascii", [False, True], ids=["binary", "ascii"])
+def test_truncated(root_dir, tmp_path, ascii):
+    write_folder(tmp_path, ascii=ascii)
+    cut_in_half(tmp_path / "function_10_10ma.raw")
+    failed(post(root_dir, tmp_path), r"function_10_10ma\.raw: truncated")
+
+
+def test_garbled(root_dir, tmp_path):
+    write_folder(tmp_path)
+    path = tmp_path / "function_11_2ma.raw"
+    path.write_bytes(path.read_bytes().replace(b"No. Points: ", b"No. Pints: "))
+    failed(post(root_dir, tmp_path), r"function_11_2ma\.raw: garbled header")

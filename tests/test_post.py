@@ -1,0 +1,276 @@
+# =============================================================================
+# test_post.py : bench post scripts on good and broken run folders
+# =============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from synthetic import (LEVEL, ORDERS, PLANTED, crossings, probe_runs, sweep, two_pole,
+                       write_loop, write_raw, write_step)
+
+import make_cases
+
+FIGURE = re.compile(r"([a-z0-9_]+) = (\S+)")
+
+
+def post(root, script, folder=None, arguments=()):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", f"busrill.post.{script}", *arguments],
+                          cwd=root, env=env, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    found = []
+    for line in result.stdout.splitlines():
+        match = FIGURE.fullmatch(line)
+        if match:
+            found.append((match.group(1), float(match.group(2))))
+    return found
+
+
+def failed(result, script, pattern):
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith(f"busrill.post.{script}: error: ")
+    assert re.search(pattern, lines[0]), lines[0]
+
+
+def cut_in_half(path):
+    blob = path.read_bytes()
+    path.write_bytes(blob[:len(blob) // 2])
+
+
+# -----------------------------------------------------------------------------
+# Step
+# -----------------------------------------------------------------------------
+STEP_CASES = [(order, planted, ascii) for order in ORDERS for planted in PLANTED
+              for ascii in (False, True)]
+
+
+@pytest.mark.parametrize("order, planted, ascii", STEP_CASES,
+                         ids=[f"{o}-{p}-{'ascii' if a else 'binary'}" for o, p, a in STEP_CASES])
+def test_step_figures(root_dir, tmp_path, order, planted, ascii):
+    currents = ORDERS[order]
+    undershoot_mv, overshoot_mv = PLANTED[planted]
+    write_step(tmp_path / "step.raw", currents, undershoot_mv, overshoot_mv, ascii=ascii)
+
+    found = figures(post(root_dir, "step", tmp_path))
+    assert [name for name, _ in found] == ["vout_before_mv", "undershoot_mv", "overshoot_mv"]
+    values = dict(found)
+    assert values["vout_before_mv"] == pytest.approx(1e3 * LEVEL[currents[0]], abs=0.5)
+    assert values["undershoot_mv"] == pytest.approx(undershoot_mv, abs=0.5)
+    assert values["overshoot_mv"] == pytest.approx(overshoot_mv, abs=0.5)
+
+
+def test_step_folder_as_argument(root_dir, tmp_path):
+    write_step(tmp_path / "step.raw", ORDERS["2_10_2"], *PLANTED["under_23_over_31"])
+    values = dict(figures(post(root_dir, "step", arguments=[str(tmp_path)])))
+    assert values["undershoot_mv"] == pytest.approx(23, abs=0.5)
+
+
+@pytest.mark.parametrize("ascii", [False, True], ids=["binary", "ascii"])
+def test_step_truncated(root_dir, tmp_path, ascii):
+    path = write_step(tmp_path / "step.raw", ORDERS["2_10_2"], *PLANTED["under_23_over_31"],
+                      ascii=ascii)
+    cut_in_half(path)
+    failed(post(root_dir, "step", tmp_path), "step", r"step\.raw: truncated")
+
+
+def test_step_garbled(root_dir, tmp_path):
+    path = write_step(tmp_path / "step.raw", ORDERS["2_10_2"], *PLANTED["under_23_over_31"])
+    path.write_bytes(path.read_bytes().replace(b"Flags: real", b"Flags: rael"))
+    failed(post(root_dir, "step", tmp_path), "step", r"step\.raw: unknown flags")
+
+
+def test_step_missing(root_dir, tmp_path):
+    failed(post(root_dir, "step", tmp_path), "step", r"step\.raw: no such file")
+
+
+def test_step_without_load_current(root_dir, tmp_path):
+    time_s = np.linspace(0, 1e-5, 11)
+    write_raw(tmp_path / "step.raw", "Transient Analysis",
+              [("time", "time"), ("v(vout)", "voltage")], [time_s, 0.4 + 0 * time_s])
+    failed(post(root_dir, "step", tmp_path), "step", r"has no vector 'iload'")
+
+
+def test_no_run_folder(root_dir, tmp_path):
+    failed(post(root_dir, "step"), "step", r"SIGNOFF_DIR is not set")
+    failed(post(root_dir, "step", tmp_path / "absent"), "step", r"absent: no such folder")
+
+
+# -----------------------------------------------------------------------------
+# Loop
+# -----------------------------------------------------------------------------
+LOOP_ORDER = ["loop_main_05_2ma", "loop_main_05_10ma", "loop_buffer_05_2ma",
+              "loop_miller_05_2ma"]
+
+
+@pytest.fixture
+def loop_folder(cases_dir, tmp_path):
+    for path in cases_dir.glob("loop_*.raw"):
+        shutil.copy(path, tmp_path / path.name)
+    return tmp_path
+
+
+def test_loop_figures(root_dir, loop_folder):
+    assert sorted(LOOP_ORDER) == sorted(make_cases.LOOPS)
+    found = figures(post(root_dir, "loop", loop_folder))
+
+    expected_names = []
+    for case in LOOP_ORDER:
+        loop = case.split("_")[1]
+        expected_names += [f"t_dc_{loop}_db", f"pm_{loop}_deg", f"fc_{loop}_mhz"]
+    assert [name for name, _ in found] == expected_names
+
+    for n, case in enumerate(LOOP_ORDER):
+        def response(freq, case=case):
+            return make_cases.loop_return_ratio(case, freq)
+
+        (crossing_hz, margin), = crossings(response, sweep(10, 1e10))
+        t_dc, pm, fc = (value for _, value in found[3 * n:3 * n + 3])
+        assert t_dc == pytest.approx(20 * np.log10(abs(response(10.0))), abs=0.01)
+        assert pm == pytest.approx(margin, abs=1)
+        assert fc == pytest.approx(crossing_hz / 1e6, rel=0.02)
+
+    margins = [value for name, value in found if name.startswith("pm_")]
+    assert np.ptp(margins) > 40
+
+
+def test_loop_synthetic_two_pole(root_dir, tmp_path):
+    freq = sweep()
+    gain, pole1, pole2 = 1e4, 2 * np.pi * 1e3, 2 * np.pi * 2.9e6
+    target = two_pole(2 * np.pi * freq, gain, pole1, pole2)
+    yaa, ybb, yba = 40e-6 + 0 * freq, 5e-6 + 0 * freq, 15e-6 + 0 * freq
+    runs = probe_runs(yaa, target * (yaa + ybb) - yba, yba, ybb)
+    for loop in ("main", "buffer", "miller"):
+        write_loop(tmp_path, f"loop_{loop}_04_10ma", freq, runs)
+
+    (crossing_hz, margin), = crossings(lambda f: two_pole(2 * np.pi * f, gain, pole1, pole2),
+                                       freq)
+    values = dict(figures(post(root_dir, "loop", tmp_path)))
+    for loop in ("main", "buffer", "miller"):
+        assert values[f"t_dc_{loop}_db"] == pytest.approx(80, abs=0.01)
+        assert values[f"pm_{loop}_deg"] == pytest.approx(margin, abs=1)
+        assert values[f"fc_{loop}_mhz"] == pytest.approx(crossing_hz / 1e6, rel=0.02)
+
+
+def test_loop_truncated(root_dir, loop_folder):
+    cut_in_half(loop_folder / "loop_buffer_05_2ma_i.raw")
+    failed(post(root_dir, "loop", loop_folder), "loop",
+           r"loop_buffer_05_2ma_i\.raw: truncated binary data")
+
+
+def test_loop_garbled(root_dir, loop_folder):
+    path = loop_folder / "loop_main_05_10ma_v.raw"
+    path.write_bytes(path.read_bytes().replace(b"No. Variables: 4", b"No. Variables: four"))
+    failed(post(root_dir, "loop", loop_folder), "loop",
+           r"loop_main_05_10ma_v\.raw: garbled header")
+
+
+def test_loop_missing_run(root_dir, loop_folder):
+    (loop_folder / "loop_miller_05_2ma_i.raw").unlink()
+    failed(post(root_dir, "loop", loop_folder), "loop", r"loop_miller_05_2ma_i\.raw is missing")
+
+
+def test_loop_missing_loop(root_dir, loop_folder):
+    for path in loop_folder.glob("loop_buffer_*.raw"):
+        path.unlink()
+    failed(post(root_dir, "loop", loop_folder), "loop", r"no case of the buffer loop")
+
+
+def test_loop_empty_folder(root_dir, tmp_path):
+    failed(post(root_dir, "loop", tmp_path), "loop", r"no loop_\*\.raw files")
+
+
+def test_loop_swapped_runs(root_dir, loop_folder):
+    run_v = loop_folder / "loop_main_05_2ma_v.raw"
+    run_i = loop_folder / "loop_main_05_2ma_i.raw"
+    held = run_v.read_bytes()
+    run_v.write_bytes(run_i.read_bytes())
+    run_i.write_bytes(held)
+    failed(post(root_dir, "loop", loop_folder), "loop", r"not the voltage-injection run")
+
+
+def test_loop_misnamed_file(root_dir, loop_folder):
+    shutil.copy(loop_folder / "loop_main_05_2ma_v.raw", loop_folder / "loop_main_07_2ma_v.raw")
+    failed(post(root_dir, "loop", loop_folder), "loop", r"loop_main_07_2ma_v\.raw: name is not")
+
+
+# -----------------------------------------------------------------------------
+# Supply rejection
+# -----------------------------------------------------------------------------
+PSRR_SETTINGS = {
+    #         closed scale  open scale
+    "04":    (0.003,        0.8),
+    "06":    (0.01,         0.5),
+}
+
+SUPPLY_VARIABLES = [("frequency", "frequency"), ("v(vout)", "voltage"), ("v(vdd)", "voltage")]
+
+
+def closed_gain(freq, scale):
+    s = 1j * np.asarray(freq)
+    return scale * (1 + s / 1e5) / (1 + s / 1e8)
+
+
+def open_gain(freq, scale):
+    return scale / (1 + 1j * np.asarray(freq) / 3e6)
+
+
+def psrr_folder(folder):
+    freq = sweep(10, 1e10)
+    vdd = 0.5 + 0 * freq
+    two_pole_args = (1e3, 2 * np.pi * 1e3, 2 * np.pi * 1.9e6)
+    target = two_pole(2 * np.pi * freq, *two_pole_args)
+    yaa, ybb = 40e-6 + 0 * freq, 5e-6 + 0 * freq
+    runs = probe_runs(yaa, target * (yaa + ybb), 0 * freq, ybb)
+
+    for setting, (closed, opened) in PSRR_SETTINGS.items():
+        for run, gain in (("closed", closed_gain(freq, closed)), ("open", open_gain(freq, opened))):
+            write_raw(folder / f"psrr_{setting}_{run}.raw", "AC Analysis", SUPPLY_VARIABLES,
+                      np.array([freq + 0j, gain * vdd, vdd + 0j]))
+        write_loop(folder, f"psrr_{setting}", freq, runs)
+    return two_pole_args
+
+
+def test_psrr_figures(root_dir, tmp_path):
+    two_pole_args = psrr_folder(tmp_path)
+    result = post(root_dir, "psrr", tmp_path)
+    found = figures(result)
+    assert [line for line in result.stdout.splitlines() if line.startswith("case")] == \
+        ["case s04", "case s06"]
+    assert [name for name, _ in found] == ["psrr_1mhz_db", "t_1mhz_db", "as_1mhz_db"] * 2
+
+    loop_db = 20 * np.log10(abs(two_pole(2 * np.pi * 1e6, *two_pole_args)))
+    for n, (closed, opened) in enumerate(PSRR_SETTINGS.values()):
+        values = dict(found[3 * n:3 * n + 3])
+        assert values["psrr_1mhz_db"] == pytest.approx(
+            -20 * np.log10(abs(closed_gain(1e6, closed))), abs=0.05)
+        assert values["t_1mhz_db"] == pytest.approx(loop_db, abs=0.05)
+        assert values["as_1mhz_db"] == pytest.approx(
+            20 * np.log10(abs(open_gain(1e6, opened))), abs=0.05)
+
+
+def test_psrr_truncated(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    cut_in_half(tmp_path / "psrr_06_closed.raw")
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_06_closed\.raw: truncated")
+
+
+def test_psrr_missing_run(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    (tmp_path / "psrr_04_open.raw").unlink()
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_04_open\.raw is missing")
