@@ -10,7 +10,7 @@ xctrl  vdd vss en sel1 sel0 s04 s05 s06 enb ctrl
 xbias  vdd vss ibias enb vbn vbp            bias
 
 * error amplifier
-xrfilt vref vrf vss                         rfilt
+xrfilt vref vrf vss enb                     rfilt
 xpair  vdd vss vbp vrf fb_in n1             pair
 
 * class-AB buffer and pass device

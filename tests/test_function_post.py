@@ -199,7 +199,7 @@ def test_single_enable_edge(root_dir, tmp_path):
 def test_run_ends_before_settling(root_dir, tmp_path):
     write_folder(tmp_path, stop=24.4e-6)
     failed(post(root_dir, tmp_path),
-           r"function_00_2ma\.raw: enable edge at 24 us: the run ends .* settling window")
+           r"function_00_2ma\.raw: enable edge at 24\.001 us: the run ends .* settling window")
 
 
 def test_output_still_ramping(root_dir, tmp_path):

@@ -1,0 +1,174 @@
+# =============================================================================
+# function.py : start-up, overshoot and output error from enable
+# =============================================================================
+
+import re
+
+import numpy as np
+
+from busrill.post import PostError, figure, run
+from busrill.rawfile import read_plot
+
+CODES   = ("00", "01", "10", "11")
+LOADS   = ("2ma", "10ma")
+NOMINAL = {"00": 0.4, "01": 0.5, "10": 0.6, "11": 0.4}
+EDGES   = 2
+
+PRE_WINDOW    = 100e-9
+SETTLE_WINDOW = 1e-6
+BAND          = 0.02
+# Largest change between the halves of the settling window, as a share of
+# the final value. A larger change means vout is still moving.
+DRIFT         = 0.0025
+# Smallest en swing taken as a real enable pulse
+EN_SWING      = 0.5
+
+NAME = re.compile(r"function_(00|01|10|11)_(2ma|10ma)\.raw")
+
+
+# -----------------------------------------------------------------------------
+# Files
+# -----------------------------------------------------------------------------
+def _cases(folder):
+    cases = {}
+    for path in sorted(folder.glob("function_*.raw")):
+        match = NAME.fullmatch(path.name)
+        if not match:
+            raise PostError(f"{path}: name is not function_<code>_<2ma|10ma>.raw")
+        cases[match.groups()] = path
+
+    if not cases:
+        raise PostError(f"{folder}: no function_*.raw files")
+    for code in CODES:
+        for load in LOADS:
+            if (code, load) not in cases:
+                raise PostError(f"{folder}: function_{code}_{load}.raw is missing")
+    return [((code, load), cases[code, load]) for code in CODES for load in LOADS]
+
+
+def _waveforms(path):
+    plot = read_plot(path)
+    if plot.is_complex:
+        raise PostError(f"{path}: expected a real transient, found plot '{plot.plotname}'")
+    time, vout, en = plot["time"], plot["vout"], plot["en"]
+    if time.size < 3:
+        raise PostError(f"{path}: transient has fewer than three points")
+    if np.any(np.diff(time) <= 0):
+        raise PostError(f"{path}: time is not increasing")
+    return time, vout, en
+
+
+# -----------------------------------------------------------------------------
+# Enable edges
+# -----------------------------------------------------------------------------
+def _crossings(time, en, threshold, rising):
+    above = en > threshold
+    if rising:
+        found = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        found = np.flatnonzero(above[:-1] & ~above[1:])
+    times = []
+    for k in found:
+        share = (threshold - en[k]) / (en[k + 1] - en[k])
+        times.append(float(time[k] + share * (time[k + 1] - time[k])))
+    return times
+
+
+def enable_edges(time, en):
+    """Rising en crossings, each with the end of the enabled period after it."""
+    low, high = float(np.min(en)), float(np.max(en))
+    if high - low < EN_SWING:
+        raise ValueError(f"en never swings (from {low:.3g} to {high:.3g} V), no enable edge")
+    threshold = 0.5 * (low + high)
+    if en[0] > threshold:
+        raise ValueError("en is high at the start of the run")
+
+    rises = _crossings(time, en, threshold, rising=True)
+    falls = _crossings(time, en, threshold, rising=False)
+    edges = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        edges.append((rise, later[0] if later else float(time[-1])))
+    return edges
+
+
+# -----------------------------------------------------------------------------
+# Start-up figures
+# -----------------------------------------------------------------------------
+def _mean(time, v, start, stop):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    w = np.concatenate(([np.interp(start, time, v)], v[inside], [np.interp(stop, time, v)]))
+    return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / (stop - start))
+
+
+def startup(time, vout, edge, stop):
+    """vout before the edge, settled value, settling time and overshoot."""
+    if edge - PRE_WINDOW < time[0]:
+        raise ValueError(f"enable edge at {1e6 * edge:.5g} us leaves no"
+                         f" {1e9 * PRE_WINDOW:.0f} ns before it")
+    settle_from = stop - SETTLE_WINDOW
+    if settle_from <= edge:
+        raise ValueError(f"enable edge at {1e6 * edge:.5g} us: the run ends or disables at"
+                         f" {1e6 * stop:.4g} us, before a {1e6 * SETTLE_WINDOW:.0f} us"
+                         " settling window")
+
+    before = _mean(time, vout, edge - PRE_WINDOW, edge)
+    final = _mean(time, vout, settle_from, stop)
+    band = BAND * abs(final)
+
+    # last sample outside the band, then the band crossing after it
+    span = (time >= edge) & (time <= stop)
+    t, v = time[span], vout[span]
+    outside = np.flatnonzero(np.abs(v - final) > band)
+    if outside.size == 0:
+        settled_at = edge
+    else:
+        k = int(outside[-1])
+        if k + 1 >= t.size:
+            raise ValueError(f"enable edge at {1e6 * edge:.5g} us: vout has not settled by"
+                             f" {1e6 * stop:.4g} us (outside {100 * BAND:g} % of"
+                             f" {final:.4g} V at the end)")
+        level = final + np.sign(v[k] - final) * band
+        share = (level - v[k]) / (v[k + 1] - v[k])
+        settled_at = float(t[k] + share * (t[k + 1] - t[k]))
+
+    middle = settle_from + 0.5 * SETTLE_WINDOW
+    drift = _mean(time, vout, middle, stop) - _mean(time, vout, settle_from, middle)
+    if settled_at > settle_from or abs(drift) > DRIFT * abs(final):
+        raise ValueError(f"enable edge at {1e6 * edge:.5g} us: vout has not settled by"
+                         f" {1e6 * stop:.4g} us (inside the band from"
+                         f" {1e6 * settled_at:.4g} us, drift {1e3 * drift:.3g} mV)")
+
+    overshoot = max(0.0, float(np.max(v)) - final)
+    return before, final, settled_at - edge, overshoot
+
+
+# -----------------------------------------------------------------------------
+# Cases
+# -----------------------------------------------------------------------------
+def measure(folder):
+    lines = []
+    for (code, load), path in _cases(folder):
+        time, vout, en = _waveforms(path)
+        nominal = NOMINAL[code]
+        try:
+            edges = enable_edges(time, en)
+            if len(edges) != EDGES:
+                raise ValueError(f"expected {EDGES} enable edges, found {len(edges)}")
+            results = [startup(time, vout, edge, stop) for edge, stop in edges]
+        except ValueError as error:
+            raise PostError(f"{path}: {error}") from None
+
+        lines.append(f"case code {code} {load}, {nominal:g} V")
+        for (edge, _), (before, final, settle, overshoot) in zip(edges, results):
+            lines.append(f"  enable at {1e6 * edge:.5g} us, settles to {final:.5g} V")
+            lines.append(figure("vout_pre_mv", 1e3 * before))
+            lines.append(figure("startup_us", 1e6 * settle))
+            lines.append(figure("startup_overshoot_mv", 1e3 * overshoot))
+            lines.append(figure("verr_pct", 100 * (final - nominal) / nominal))
+    return lines
+
+
+if __name__ == "__main__":
+    run("busrill.post.function", measure)

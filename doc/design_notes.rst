@@ -1,0 +1,89 @@
+=====================
+Busrill design notes
+=====================
+
+Each design failure met while the first circuit was brought up is recorded
+here with its cause and its fix. Figures are from the schematic at the
+corner named, as the testbench in parentheses printed them.
+
+1. NMOS mirror gain
+===================
+
+The first-stage mirror reached only about 30 dB with plain devices at any
+length. The kit's sg13_lv_nmos shows gm/gds near 33 whatever its length,
+because of its halo implants. The mirror is therefore a low-voltage cascode
+(bottoms 6u/3u, cascodes 6u/1u), and the pair gain is above 46 dB.
+
+2. Values lost between analyses
+===============================
+
+A bench that read the supply from an operating point and used it in a later
+``alter`` set the select pins to zero. ngspice drops ``let`` vectors when the
+current plot changes. Values that cross analyses are now carried in ``set``
+variables (``set vddsel = $&vddval``).
+
+3. Buffer and Miller loops never opened
+=======================================
+
+The first loop testbench read the buffer loop at -42 dB at low frequency and
+the Miller loop as two crossings near 7 MHz. The testbench compared loop names
+with ``if $loop = buffer``, and ngspice's ``if`` compares numbers only, so the
+outer loops were never opened for AC. Names are now compared with
+``strcmp``. The case is the one the second plan review raised (outer loops
+closed around an inner probe), so every 0 dB crossing of every loop is judged
+and the worst is reported.
+
+4. Buffer bandwidth below the Miller crossover
+==============================================
+
+With only a capacitor across the 150 kOhm feedback resistor, the buffer
+rolled off at 15 to 20 MHz, and the Miller loop crossed over at 26 to 32 MHz
+with 17 to 34 degrees (loop, tt). The feedback network now has a second branch
+(Rf2 of 37 kOhm in series with 2 pF) that drops the buffer gain from 3.9 at
+DC to about 0.8 above 2 MHz, a small capacitor across Rf cancels the gp pole,
+and the input-pair wells are tied to vdd because their capacitance on the
+degenerated sources put two poles near 80 MHz.
+
+5. Miller segment switch at 0.6 V
+=================================
+
+With a switch in series with each Cc segment, the 0.6 V loop lost its Miller
+capacitor at ss_cold (loop, ss_cold, 0.6 V: main margin -62 degrees). An NMOS
+gated at 1.08 V has 0.48 V of drive at 0.6 V, below its cold, slow threshold.
+The 0.6 V segment is now always in, and the 0.5 V and 0.4 V segments are added
+to it. Their switches see at most 0.5 V.
+
+6. Ideal load sink and stability
+================================
+
+The step testbench (ideal 10 mA sink) oscillated near 45 MHz with a growing
+amplitude, although the loop testbench with 40 Ohm loads showed 72 degrees.
+An ideal sink moves the output pole from 40 MHz to a few kHz, so the Miller
+loop has a full integrator and loses about 50 degrees. The loop and supply
+rejection testbenches now load vout with a sink that is ideal above 0.1 V and
+fades to zero at 0 V, like the driver, and the compensation was retuned
+(Cc down to 0.86, 1.03 and 1.28 pF, 0.55 pF on n1, Rz 1.6 kOhm).
+
+7. Failed operating point read as a stable loop
+===============================================
+
+With an ideal sink in the AC-opened loop, the operating point failed at
+ff_cold (0.4 V, 10 mA), and the AC run gave a return ratio near -175 dB. A
+loop that never reaches 0 dB would have read as 180 degrees of margin. The
+sink now fades out near 0 V, which lets every operating point converge, and
+the loop measurement refuses a case with no 0 dB crossing.
+
+8. Large buffer lag capacitor and load steps
+============================================
+
+An 8 pF lag capacitor in the buffer feedback improved every margin by about
+5 degrees but gave a 400 mV undershoot (step, tt). Until the capacitor
+recharges through Rf, the buffer has its high-frequency gain only, so n1 had
+to swing 0.3 V and reached its rail. The capacitor stays at 2 pF.
+
+9. Quiescent current of the output pair
+=======================================
+
+Raising the output-pair replica from 2 to 3 um gave 98 uA in the output pair
+and 166 uA in all (tt, 0.4 V, 2 mA) for a gain of 1.5 degrees. The replica
+stays at 2 um (70 uA in the output pair, 137 uA in all).
