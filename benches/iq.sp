@@ -19,7 +19,7 @@ xctrl  vdd_ctrl vss en sel1 sel0 s04 s05 s06 enb    ctrl
 xbias  vdd_bias vss ibias enb vbn vbp                bias
 
 * error amplifier
-xrfilt vref vrf vss                                  rfilt
+xrfilt vref vrf vss enb                              rfilt
 xpair  vdd_pair vss vbp vrf fb n1                    pair
 
 * class-AB buffer and pass device
