@@ -18,7 +18,7 @@ setup:
 # Main job: every bench through signoff, then the results table
 # ---------------------------------------------------------------------------
 signoff: setup
-	set -o pipefail; for config in $(CONFIGS); do \
+	set -o pipefail; mkdir -p build; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).log || exit 1; \
 	done
 	cat build/signoff/busrill/spec/table.md
@@ -33,7 +33,7 @@ test:
 check: test
 	set -o pipefail; mkdir -p build; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log || exit 1; \
-	  tail -n 1 build/$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)$$' || exit 1; \
+	  tail -n 1 build/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
 # ---------------------------------------------------------------------------
