@@ -87,3 +87,30 @@ to swing 0.3 V and reached its rail. The capacitor stays at 2 pF.
 Raising the output-pair replica from 2 to 3 um gave 98 uA in the output pair
 and 166 uA in all (tt, 0.4 V, 2 mA) for a gain of 1.5 degrees. The replica
 stays at 2 um (70 uA in the output pair, 137 uA in all).
+
+10. Start-up overshoot
+======================
+
+The first start-up from enable overshot by 96 to 199 mV at tt and up to
+247 mV at ss_cold (function). At the enable edge the reference was already at
+0.3 V and vout at 0 V, so the pair pinned n1 at vss within 150 ns, while the
+buffer slewed vg down at about 2.5 V/us (its input current into the 2 pF lag
+capacitor). vout passed its final value before n1 could come back. rfilt now
+holds its node at vss while disabled and charges through 170 kOhm into 4 pF, so
+the reference ramps with a 0.7 us time constant and the loop follows it. The
+overshoot is now under 0.3 mV at every corner and start-up takes 1.9 to 5.3 us
+(function), against 10 us. rfilt gains an enb port for this.
+
+11. Buffer input headroom at ss_cold
+====================================
+
+At ss_cold and 1.08 V the buffer's input-pair tail has only 70 mV across it
+(n1 at 0.53 V, tail node at 1.01 V), so it is barely saturated. On the falling
+load edge n1 runs up to vdd, the tail starves, and vg rises at about 0.5 V/us,
+which gives 563 mV of overshoot (step, ss_cold). Lowering the buffer's input
+level with a replica diode of 1.2 or 2.4 um instead of 0.6 um gave the tail
+0.12 or 0.16 V at ss_cold, but pulled n1 to 0.20 or 0.13 V at ff_hot and
+10 mA, where the first-stage cascode leaves saturation and vout fell by 12 or
+38 mV (operating point, ff_hot). A wider input pair together with a wider first-stage mirror left a
+second, latched operating point at ss_cold with n1 at vdd and vout at 1.04 V.
+Neither change was kept, and the case stays open.

@@ -3,17 +3,14 @@
 # =============================================================================
 
 import math
-import os
-import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+import postrun
+from postrun import figures
 from synthetic import FUNCTION_VARIABLES, write_enable_run, write_raw
 
-FIGURE = re.compile(r"([a-z0-9_]+) = (\S+)")
 NAMES  = ["vout_pre_mv", "startup_us", "startup_overshoot_mv", "verr_pct"]
 
 NOMINAL = {"00": 0.4, "01": 0.5, "10": 0.6, "11": 0.4}
@@ -62,21 +59,7 @@ def write_folder(folder, befores=(0.0, 0.0), ascii=False, **timing):
 
 
 def post(root, folder):
-    env = dict(os.environ)
-    env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "busrill.post.function"],
-                          cwd=root, env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    found = []
-    for line in result.stdout.splitlines():
-        match = FIGURE.fullmatch(line)
-        if match:
-            found.append((match.group(1), float(match.group(2))))
-    return found
+    return postrun.post(root, "function", folder)
 
 
 def by_case(found):
@@ -91,12 +74,7 @@ def by_case(found):
 
 
 def failed(result, pattern):
-    assert result.returncode != 0
-    assert result.stdout.strip() == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("busrill.post.function: error: ")
-    assert re.search(pattern, lines[0]), lines[0]
+    postrun.failed(result, "function", pattern)
 
 
 def cut_in_half(path):
