@@ -81,6 +81,5 @@ foreach code 00 01 10 11
     write function_{$code}_{$load}.raw v(vout) v(en)
   end
 end
-echo "function_runs = 8"
 .endc
 .end

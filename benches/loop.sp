@@ -117,6 +117,5 @@ foreach setting 04 05 06
     end
   end
 end
-echo "loop_runs = 36"
 .endc
 .end

@@ -7,11 +7,11 @@
 * drive and held at the replica level through Rb at DC.
 .subckt buffer vdd vss vbn vbp enb in out fbk
 
-* enable inverter
+* enable inverter, near minimum size: it drives only the off switches' gates
 xinvp en  enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xinvn en  enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* input level replica, 1 uA
+* input level replica, 1 uA: a tenth of the bias PMOS diode (10u/1u)
 * same density as the first-stage mirror (6u/3u at 10 uA), so vrb is n1 at balance
 xrbp  vrb vbp vdd vdd sg13_lv_pmos w=1u   l=1u
 xrbn  vrb vrb vss vss sg13_lv_nmos w=0.6u l=3u
@@ -57,10 +57,13 @@ xno   out gn  vss vss sg13_lv_nmos w=12.5u l=0.13u ng=25
 * through a load edge.
 xcab  gp  gn  cap_cmim w=26u l=26u
 xrb   gn  vbno vss rhigh w=0.5u l=368u
+* 2 uA, a fifth of the bias PMOS diode, into a minimum-length replica of xno
 xrp   vbno vbp vdd vdd sg13_lv_pmos w=2u l=1u
 xrn   vbno vbno vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* disabled: pass gate to vdd, n1 high
+* disabled: pass gate to vdd, n1 high. 1 um at minimum length is a few kOhm
+* on, so even n1 with its Miller segments (about 2 pF) settles in tens of ns,
+* and adds little capacitance to the nodes it holds
 xoffp gp  enb vss vss sg13_lv_nmos w=1u l=0.13u
 xoffn gn  enb vss vss sg13_lv_nmos w=1u l=0.13u
 xclmp in  en  vdd vdd sg13_lv_pmos w=1u l=0.13u

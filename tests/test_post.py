@@ -11,7 +11,7 @@ from synthetic import (LEVEL, ORDERS, PLANTED, crossings, probe_runs, sweep, two
                        write_loop, write_raw, write_step)
 
 import make_cases
-from postrun import failed, figures, post
+from postrun import FIGURE, failed, figures, post
 
 def cut_in_half(path):
     blob = path.read_bytes()
@@ -81,36 +81,66 @@ def test_no_run_folder(root_dir, tmp_path):
 # -----------------------------------------------------------------------------
 LOOP_ORDER = ["loop_main_05_2ma", "loop_main_05_10ma", "loop_buffer_05_2ma",
               "loop_miller_05_2ma"]
+LOOPS      = ("main", "buffer", "miller")
+SETTINGS   = ("04", "05", "06")
+LOADS      = ("2ma", "10ma")
+LOOP_CASES = [f"loop_{loop}_{setting}_{load}" for loop in LOOPS for setting in SETTINGS
+              for load in LOADS]
 
 
 @pytest.fixture
 def loop_folder(cases_dir, tmp_path):
-    for path in cases_dir.glob("loop_*.raw"):
-        shutil.copy(path, tmp_path / path.name)
+    """The bench's full grid of cases: each generated case under its own name,
+    and every other case a copy of its loop's 0.5 V, 2 mA case."""
+    for case in LOOP_CASES:
+        source = case if case in LOOP_ORDER else "_".join(case.split("_")[:2]) + "_05_2ma"
+        for injection in ("v", "i"):
+            shutil.copy(cases_dir / f"{source}_{injection}.raw",
+                        tmp_path / f"{case}_{injection}.raw")
     return tmp_path
+
+
+def case_figures(result):
+    """Figures of a loop or psrr post run, by the case line they follow."""
+    found = {}
+    case = None
+    for line in result.stdout.splitlines():
+        if line.startswith("case "):
+            case = line
+            found[case] = []
+        elif FIGURE.fullmatch(line):
+            assert case is not None, line
+            name, value = FIGURE.fullmatch(line).groups()
+            found[case].append((name, float(value)))
+    return found
 
 
 def test_loop_figures(root_dir, loop_folder):
     assert sorted(LOOP_ORDER) == sorted(make_cases.LOOPS)
-    found = figures(post(root_dir, "loop", loop_folder))
+    result = post(root_dir, "loop", loop_folder)
+    figures(result)
+    found = case_figures(result)
 
-    expected_names = []
-    for case in LOOP_ORDER:
+    titles = [f"case {case.split('_')[1]} s{case.split('_')[2]} {case.split('_')[3]}"
+              for case in LOOP_CASES]
+    assert list(found) == titles
+    for title, case in zip(titles, LOOP_CASES):
         loop = case.split("_")[1]
-        expected_names += [f"t_dc_{loop}_db", f"pm_{loop}_deg", f"fc_{loop}_mhz"]
-    assert [name for name, _ in found] == expected_names
+        assert [name for name, _ in found[title]] == \
+            [f"t_dc_{loop}_db", f"pm_{loop}_deg", f"fc_{loop}_mhz"]
 
-    for n, case in enumerate(LOOP_ORDER):
+    margins = []
+    for case in LOOP_ORDER:
         def response(freq, case=case):
             return make_cases.loop_return_ratio(case, freq)
 
         (crossing_hz, margin), = crossings(response, sweep(10, 1e10))
-        t_dc, pm, fc = (value for _, value in found[3 * n:3 * n + 3])
+        title = titles[LOOP_CASES.index(case)]
+        t_dc, pm, fc = (value for _, value in found[title])
         assert t_dc == pytest.approx(20 * np.log10(abs(response(10.0))), abs=0.01)
         assert pm == pytest.approx(margin, abs=1)
         assert fc == pytest.approx(crossing_hz / 1e6, rel=0.02)
-
-    margins = [value for name, value in found if name.startswith("pm_")]
+        margins.append(pm)
     assert np.ptp(margins) > 40
 
 
@@ -120,8 +150,8 @@ def test_loop_synthetic_two_pole(root_dir, tmp_path):
     target = two_pole(2 * np.pi * freq, gain, pole1, pole2)
     yaa, ybb, yba = 40e-6 + 0 * freq, 5e-6 + 0 * freq, 15e-6 + 0 * freq
     runs = probe_runs(yaa, target * (yaa + ybb) - yba, yba, ybb)
-    for loop in ("main", "buffer", "miller"):
-        write_loop(tmp_path, f"loop_{loop}_04_10ma", freq, runs)
+    for case in LOOP_CASES:
+        write_loop(tmp_path, case, freq, runs)
 
     (crossing_hz, margin), = crossings(lambda f: two_pole(2 * np.pi * f, gain, pole1, pole2),
                                        freq)
@@ -153,7 +183,7 @@ def test_loop_missing_run(root_dir, loop_folder):
 def test_loop_missing_loop(root_dir, loop_folder):
     for path in loop_folder.glob("loop_buffer_*.raw"):
         path.unlink()
-    failed(post(root_dir, "loop", loop_folder), "loop", r"no case of the buffer loop")
+    failed(post(root_dir, "loop", loop_folder), "loop", r"loop_buffer_04_2ma_v\.raw is missing")
 
 
 def test_loop_empty_folder(root_dir, tmp_path):
@@ -180,6 +210,7 @@ def test_loop_misnamed_file(root_dir, loop_folder):
 PSRR_SETTINGS = {
     #         closed scale  open scale
     "04":    (0.003,        0.8),
+    "05":    (0.005,        0.6),
     "06":    (0.01,         0.5),
 }
 
@@ -216,8 +247,8 @@ def test_psrr_figures(root_dir, tmp_path):
     result = post(root_dir, "psrr", tmp_path)
     found = figures(result)
     assert [line for line in result.stdout.splitlines() if line.startswith("case")] == \
-        ["case s04", "case s06"]
-    assert [name for name, _ in found] == ["psrr_1mhz_db", "t_1mhz_db", "as_1mhz_db"] * 2
+        ["case s04", "case s05", "case s06"]
+    assert [name for name, _ in found] == ["psrr_1mhz_db", "t_1mhz_db", "as_1mhz_db"] * 3
 
     loop_db = 20 * np.log10(abs(two_pole(2 * np.pi * 1e6, *two_pole_args)))
     for n, (closed, opened) in enumerate(PSRR_SETTINGS.values()):
@@ -239,3 +270,11 @@ def test_psrr_missing_run(root_dir, tmp_path):
     psrr_folder(tmp_path)
     (tmp_path / "psrr_04_open.raw").unlink()
     failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_04_open\.raw is missing")
+
+
+def test_psrr_missing_setting(root_dir, tmp_path):
+    # A bench that stopped after two settings must not pass on those two
+    psrr_folder(tmp_path)
+    for path in tmp_path.glob("psrr_06_*.raw"):
+        path.unlink()
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_06_closed\.raw is missing")

@@ -2,7 +2,9 @@
 # __init__.py : shared frame of the bench post scripts
 # =============================================================================
 
+import itertools
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +22,41 @@ def figure(name, value):
     text = np.format_float_positional(value, precision=6, unique=False,
                                       fractional=False, trim="-")
     return f"{name} = {text}"
+
+
+def collect(folder, form, axes):
+    """Map every key of the grid spanned by axes to its raw file.
+
+    form names a file from its key, one {} per axis, as in "psrr_{}_{}.raw",
+    and axes gives each axis's values in the order the key takes. A file under
+    the bench's prefix with another name, or any file of the grid that is
+    missing, is an error, so a bench that stopped part way never passes on
+    the cases it did run.
+    """
+    parts = form.split("{}")
+    if len(parts) != len(axes) + 1:
+        raise ValueError(f"{form}: expected {len(axes)} fields")
+    pattern = re.escape(parts[0])
+    for axis, part in zip(axes, parts[1:]):
+        pattern += "(" + "|".join(re.escape(value) for value in axis) + ")" + re.escape(part)
+    pattern = re.compile(pattern)
+
+    prefix = parts[0]
+    found = {}
+    for path in sorted(folder.glob(f"{prefix}*.raw")):
+        match = pattern.fullmatch(path.name)
+        if not match:
+            shape = form.format(*("<" + "|".join(axis) + ">" for axis in axes))
+            raise PostError(f"{path}: name is not {shape}")
+        found[match.groups()] = path
+
+    if not found:
+        raise PostError(f"{folder}: no {prefix}*.raw files")
+    grid = list(itertools.product(*axes))
+    for key in grid:
+        if key not in found:
+            raise PostError(f"{folder}: {form.format(*key)} is missing")
+    return {key: found[key] for key in grid}
 
 
 def _folder(arguments):

@@ -2,11 +2,9 @@
 # function.py : start-up, overshoot and output error from enable
 # =============================================================================
 
-import re
-
 import numpy as np
 
-from busrill.post import PostError, figure, run
+from busrill.post import PostError, collect, figure, run
 from busrill.rawfile import read_plot
 
 CODES   = ("00", "01", "10", "11")
@@ -23,27 +21,13 @@ DRIFT         = 0.0025
 # Smallest en swing taken as a real enable pulse
 EN_SWING      = 0.5
 
-NAME = re.compile(r"function_(00|01|10|11)_(2ma|10ma)\.raw")
-
 
 # -----------------------------------------------------------------------------
 # Files
 # -----------------------------------------------------------------------------
 def _cases(folder):
-    cases = {}
-    for path in sorted(folder.glob("function_*.raw")):
-        match = NAME.fullmatch(path.name)
-        if not match:
-            raise PostError(f"{path}: name is not function_<code>_<2ma|10ma>.raw")
-        cases[match.groups()] = path
-
-    if not cases:
-        raise PostError(f"{folder}: no function_*.raw files")
-    for code in CODES:
-        for load in LOADS:
-            if (code, load) not in cases:
-                raise PostError(f"{folder}: function_{code}_{load}.raw is missing")
-    return [((code, load), cases[code, load]) for code in CODES for load in LOADS]
+    files = collect(folder, "function_{}_{}.raw", (CODES, LOADS))
+    return list(files.items())
 
 
 def _waveforms(path):

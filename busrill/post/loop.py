@@ -2,47 +2,26 @@
 # loop.py : phase margin of the main, buffer and miller loops
 # =============================================================================
 
-import re
-
 import numpy as np
 
 from busrill.loopgain import phase_margins, probe_return_ratio
-from busrill.post import PostError, figure, run
+from busrill.post import PostError, collect, figure, run
 from busrill.rawfile import read_plot
 
-LOOPS    = ("main", "buffer", "miller")
-SETTINGS = ("04", "05", "06")
-LOADS    = ("2ma", "10ma")
-
-NAME = re.compile(r"loop_(main|buffer|miller)_(04|05|06)_(2ma|10ma)_(v|i)\.raw")
+LOOPS      = ("main", "buffer", "miller")
+SETTINGS   = ("04", "05", "06")
+LOADS      = ("2ma", "10ma")
+INJECTIONS = ("v", "i")
 
 
 # -----------------------------------------------------------------------------
 # Files
 # -----------------------------------------------------------------------------
 def _cases(folder):
-    cases = {}
-    for path in sorted(folder.glob("loop_*.raw")):
-        match = NAME.fullmatch(path.name)
-        if not match:
-            raise PostError(f"{path}: name is not loop_<loop>_<setting>_<load>_<v|i>.raw")
-        cases.setdefault(match.groups()[:3], {})[match.group(4)] = path
-
-    if not cases:
-        raise PostError(f"{folder}: no loop_*.raw files")
-    for (loop, setting, load), runs in cases.items():
-        for injection in ("v", "i"):
-            if injection not in runs:
-                raise PostError(f"{folder}: loop_{loop}_{setting}_{load}_{injection}.raw"
-                                " is missing")
-    for loop in LOOPS:
-        if not any(key[0] == loop for key in cases):
-            raise PostError(f"{folder}: no case of the {loop} loop")
-
-    def order(key):
-        return LOOPS.index(key[0]), SETTINGS.index(key[1]), LOADS.index(key[2])
-
-    return [(key, cases[key]) for key in sorted(cases, key=order)]
+    files = collect(folder, "loop_{}_{}_{}_{}.raw", (LOOPS, SETTINGS, LOADS, INJECTIONS))
+    return [((loop, setting, load), {injection: files[loop, setting, load, injection]
+                                      for injection in INJECTIONS})
+            for loop in LOOPS for setting in SETTINGS for load in LOADS]
 
 
 # -----------------------------------------------------------------------------

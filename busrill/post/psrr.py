@@ -2,34 +2,18 @@
 # psrr.py : supply rejection and loop gain at 1 MHz
 # =============================================================================
 
-import re
-
 from busrill.loopgain import probe_return_ratio, response_at
-from busrill.post import PostError, figure, run
+from busrill.post import collect, figure, run
 from busrill.rawfile import read_plot
 
 SETTINGS = ("04", "05", "06")
 RUNS     = ("closed", "open", "v", "i")
 AT_FREQ  = 1e6
 
-NAME = re.compile(r"psrr_(04|05|06)_(closed|open|v|i)\.raw")
-
 
 def _settings(folder):
-    settings = {}
-    for path in sorted(folder.glob("psrr_*.raw")):
-        match = NAME.fullmatch(path.name)
-        if not match:
-            raise PostError(f"{path}: name is not psrr_<setting>_<closed|open|v|i>.raw")
-        settings.setdefault(match.group(1), {})[match.group(2)] = path
-
-    if not settings:
-        raise PostError(f"{folder}: no psrr_*.raw files")
-    for setting, runs in settings.items():
-        for name in RUNS:
-            if name not in runs:
-                raise PostError(f"{folder}: psrr_{setting}_{name}.raw is missing")
-    return [(setting, settings[setting]) for setting in SETTINGS if setting in settings]
+    files = collect(folder, "psrr_{}_{}.raw", (SETTINGS, RUNS))
+    return [(setting, {name: files[setting, name] for name in RUNS}) for setting in SETTINGS]
 
 
 def _supply_gain_db(path):
