@@ -29,9 +29,12 @@ cdrv   vout  0     600f
 
 .control
 set num_threads=1
+* destroy all before each analysis: a failed analysis then leaves no earlier
+* plot behind, so nothing old is written or printed under a new case's name
 set filetype=binary
-* The start-up peak is about 20 ns wide. With a 20 ns step cap, trtol 0.5
-* resolves it to within 1 %, where the default reads it about 3 % low.
+* trtol 0.5 and the 20 ns step cap keep the time step short through the
+* enable edges, so that a start-up peak some tens of ns wide is sampled
+* rather than stepped over (the default trtol is 7).
 option trtol=0.5
 let vddval = @vsup[dc]
 set vddsel = $&vddval
@@ -77,6 +80,7 @@ foreach code 00 01 10 11
     end
 
     * starts from the disabled operating point
+    destroy all
     tran 2n 36u 0 20n
     write function_{$code}_{$load}.raw v(vout) v(en)
   end

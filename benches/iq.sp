@@ -85,6 +85,8 @@ cdrv_s  vout_s 0   600f
 
 .control
 set num_threads=1
+* destroy all before each analysis: a failed analysis then leaves no earlier
+* plot behind, so nothing old is written or printed under a new case's name
 let vddval = @vsup[dc]
 set vddsel = $&vddval
 
@@ -123,6 +125,7 @@ foreach setting 04 05 06
     alter rload_s = $rval
 
     * enabled at 0.5 us, kept from 30 us on
+    destroy all
     tran 2n 40u 30u 20n
     echo "case s$setting $load"
     let points = length(time)

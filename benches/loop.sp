@@ -48,6 +48,8 @@ rw_miller  pb_miller n1          1m
 
 .control
 set num_threads=1
+* destroy all before each analysis: a failed analysis then leaves no earlier
+* plot behind, so nothing old is written or printed under a new case's name
 set filetype=binary
 op
 let vddval = v(vdd)
@@ -99,6 +101,7 @@ foreach setting 04 05 06
       * run 1: voltage injection
       alter vpr_{$loop} ac = 1
       alter ipr_{$loop} ac = 0
+      destroy all
       ac dec 20 1k 10g
       let pa = v(mid_{$loop})
       let pb = v(pb_{$loop})
@@ -108,6 +111,7 @@ foreach setting 04 05 06
       * run 2: current injection
       alter vpr_{$loop} ac = 0
       alter ipr_{$loop} ac = 1
+      destroy all
       ac dec 20 1k 10g
       let pa = v(mid_{$loop})
       let pb = v(pb_{$loop})

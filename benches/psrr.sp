@@ -33,6 +33,8 @@ rw     pb    fb_in 1m
 
 .control
 set num_threads=1
+* destroy all before each analysis: a failed analysis then leaves no earlier
+* plot behind, so nothing old is written or printed under a new case's name
 set filetype=binary
 op
 let vddval = v(vdd)
@@ -56,6 +58,7 @@ foreach setting 04 05 06
   alter lo = 1e-15
   alter co = 1e-18
   alter vsup ac = 1
+  destroy all
   ac dec 20 1k 1g
   let vdd = v(vdd)
   let vout = v(vout)
@@ -64,6 +67,7 @@ foreach setting 04 05 06
   * main loop open for AC
   alter lo = 1e6
   alter co = 1
+  destroy all
   ac dec 20 1k 1g
   let vdd = v(vdd)
   let vout = v(vout)
@@ -74,6 +78,7 @@ foreach setting 04 05 06
   alter co = 1e-18
   alter vsup ac = 0
   alter vpr ac = 1
+  destroy all
   ac dec 20 1k 10g
   let pa = v(mid)
   let pb = v(pb)
@@ -82,6 +87,7 @@ foreach setting 04 05 06
 
   alter vpr ac = 0
   alter ipr ac = 1
+  destroy all
   ac dec 20 1k 10g
   let pa = v(mid)
   let pb = v(pb)

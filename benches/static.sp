@@ -23,8 +23,11 @@ cdrv   vout  0     600f
 
 .control
 set num_threads=1
+* destroy all before each analysis: a failed analysis then leaves no earlier
+* plot behind, so nothing old is written or printed under a new case's name
 
 * 2 mA
+destroy all
 op
 let err = 1000 * (v(vout) - 0.4)
 set err2 = $&err
@@ -34,6 +37,7 @@ echo "vg_2ma_v = $&v(xdut.vg)"
 
 * 10 mA
 alter iload dc = 10m
+destroy all
 op
 let err = 1000 * (v(vout) - 0.4)
 set err10 = $&err

@@ -9,10 +9,12 @@ corner named, as the testbench in parentheses printed them.
 1. NMOS mirror gain
 ===================
 
-The first-stage mirror reached only about 30 dB with plain devices at any
-length. The kit's sg13_lv_nmos shows gm/gds near 33 whatever its length,
-because of its halo implants. The mirror is therefore a low-voltage cascode
-(bottoms 6u/3u, cascodes 6u/1u), and the pair gain is above 46 dB.
+A plain NMOS mirror load left the first stage short of gain at any
+length. The kit's sg13_lv_nmos gives gm/gds of only 21 at L 0.5 um, 25 at
+1 um and 33 at 3 um (an operating point of single devices at tt, 27 C,
+0.35 V drain, 0.4 V gate; a run not kept in the repository). The mirror is
+therefore a low-voltage cascode (bottoms 6u/3u, cascodes 6u/1u), and the main
+loop's return ratio at low frequency is 67.7 to 72.9 dB (loop, tt).
 
 2. Values lost between analyses
 ===============================
@@ -84,9 +86,11 @@ to swing 0.3 V and reached its rail. The capacitor stays at 2 pF.
 9. Quiescent current of the output pair
 =======================================
 
-Raising the output-pair replica from 2 to 3 um gave 98 uA in the output pair
-and 166 uA in all (tt, 0.4 V, 2 mA) for a gain of 1.5 degrees. The replica
-stays at 2 um (70 uA in the output pair, 137 uA in all).
+Raising the output-pair replica from 2 to 3 um raised the supply current to
+166 uA in all (iq, tt, 0.4 V, 2 mA, on the circuit of that time) for a gain
+of 1.5 degrees of margin. The replica stays at 2 um. On the present circuit the iq
+testbench reads 146.7 uA in all at tt, 0.4 V, 2 mA, with 86.4 uA in the
+buffer, and 156.2 uA at 0.6 V, 2 mA.
 
 10. Start-up overshoot
 ======================

@@ -58,8 +58,9 @@ taken and the test or run that covers it.
        the output pair, local crossover at 4 times the main crossover or more.
      - The loop testbench prints the buffer crossover: 114 to 186 MHz over
        all corners, 11 times the main crossover or more, with 74.8 deg or
-       more. The output pair carries 70 uA at tt (iq), so the buffer draws 75
-       to 86 uA, above its 60 uA share. The AC probe of the capacitance at vg
+       more. The buffer draws 74.6 to 86.4 uA at tt (iq), above its 60 uA
+       share; its fixed branches are sized for 15 uA, which leaves about 60
+       to 71 uA in the output pair. The AC probe of the capacitance at vg
        is not written yet (pending).
    * - DR-4
      - Poles of the taps and of the 10 kOhm reference source sit inside the
@@ -103,7 +104,7 @@ taken and the test or run that covers it.
      - The quiescent tally did not match the block table.
      - low
      - One tally of 130 uA with 30 uA of margin.
-     - The iq testbench prints each branch. At tt, 0.6 V, 2 mA: buffer 86.4,
+     - The iq testbench prints each branch. At tt, 0.6 V, 2 mA: buffer 85.8,
        divider 30.3, pair 19.3, bias 10.8 uA, ctrl under 0.001 uA, 156.2 uA in
        all against 160 (met). The buffer is over its share (DR-3).
    * - R2-1

@@ -67,10 +67,11 @@ reasons.
 | logic_bench, logic_reset, logic_slack, logic_route | | not built | logic, flow | | pending |
 
 The stretch rows are missed: undershoot_stretch (40 mV) reads 132.6 mV at
-ss_hot and 73.2 mV at tt, and psrr_1mhz_stretch (30 dB) reads 17.9 dB at ss_hot
-and 24.3 dB at tt. The loop testbench prints each loop's crossover beside its
-margin. At tt the main loop crosses over at 9.5 to 10.4 MHz, the buffer's local
-loop at 140 to 161 MHz and the Miller loop at 16 to 37 MHz.
+ss_hot and 73.2 mV at tt (step, schematic), and psrr_1mhz_stretch (30 dB) reads
+17.9 dB at ss_hot and 24.3 dB at tt (psrr, schematic). The loop testbench
+prints each loop's crossover beside its margin. At tt the main loop crosses
+over at 9.5 to 10.4 MHz, the buffer's local loop at 140 to 161 MHz and the
+Miller loop at 16 to 37 MHz (loop, tt, schematic).
 
 ## 3. Ports
 
