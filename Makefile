@@ -6,7 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= function
 CORNER  ?= tt
 
-.PHONY: signoff test check sim setup clean
+SAMPLES ?= 300
+
+.PHONY: signoff test check sim setup clean crossings mismatch split layout
 
 # ---------------------------------------------------------------------------
 # Setup
@@ -17,7 +19,7 @@ setup:
 # ---------------------------------------------------------------------------
 # Main job: every bench through signoff, then the results table
 # ---------------------------------------------------------------------------
-signoff: setup
+signoff: setup layout
 	set -o pipefail; mkdir -p build; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).log || exit 1; \
 	done
@@ -30,7 +32,7 @@ signoff: setup
 test:
 	python3 -m pytest -q
 
-check: test
+check: test layout
 	set -o pipefail; mkdir -p build; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log || exit 1; \
 	  tail -n 1 build/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
@@ -41,6 +43,43 @@ check: test
 # ---------------------------------------------------------------------------
 sim:
 	signoff sim signoff/busrill.toml $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Generated split copy of the wiring for the iq bench
+# ---------------------------------------------------------------------------
+split:
+	python3 benches/make_split.py
+
+# ---------------------------------------------------------------------------
+# Crossings that no sign-off corner holds (benches/crossings/crossings.toml),
+# two ngspice runs at once; results table in build/crossings/table.rst
+# ---------------------------------------------------------------------------
+crossings:
+	python3 benches/make_split.py --check
+	python3 benches/crossings/run.py
+
+# ---------------------------------------------------------------------------
+# Mismatch: output_error_mismatch over SAMPLES samples (300 by default), and
+# 30 seeds of the pair alone against sqrt(2) A / sqrt(WL); two cores
+# ---------------------------------------------------------------------------
+mismatch:
+	set -o pipefail; mkdir -p build/mismatch; \
+	signoff sim signoff/busrill.toml static --corner tt --samples $(SAMPLES) -j 2 \
+	  --out build/mismatch/static | tee build/mismatch/static.log; \
+	status=$$?; [ $$status -le 1 ] || exit $$status
+	set -o pipefail; signoff sim benches/mismatch/pair.toml pair_offset --corner tt --samples 30 -j 2 \
+	  --out build/mismatch/pair | tee build/mismatch/pair.log; \
+	status=$$?; [ $$status -le 1 ] || exit $$status
+	python3 benches/mismatch/pelgrom.py build/mismatch/pair
+
+# ---------------------------------------------------------------------------
+# Drawn cells: GDS into build/gds, plots into doc
+# ---------------------------------------------------------------------------
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/pair.py
+	$(KLAYOUT) -r layout/divider.py
 
 clean:
 	rm -rf build

@@ -78,6 +78,15 @@ foreach setting 04 05 06
       alter vset dc = 10m
     end
 
+    * operating point of the case, read by the post script as vout_op_pct
+    alter lo_main = 1e-15
+    alter co_main = 1e-18
+    alter lo_miller = 1e-15
+    alter co_miller = 1e-18
+    destroy all
+    op
+    write op_{$setting}_{$load}.raw v(vout)
+
     foreach loop main buffer miller
       * closed everywhere, then open the outer loops for AC
       alter lo_main = 1e-15

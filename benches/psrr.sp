@@ -54,9 +54,15 @@ foreach setting 04 05 06
     alter vs0 dc = 0
   end
 
-  * closed loop, ripple on vdd
+  * operating point of the setting, read by the post script as vout_op_pct
   alter lo = 1e-15
   alter co = 1e-18
+  alter vsup ac = 0
+  destroy all
+  op
+  write psrr_{$setting}_op.raw v(vout)
+
+  * closed loop, ripple on vdd
   alter vsup ac = 1
   destroy all
   ac dec 20 1k 1g
@@ -64,14 +70,15 @@ foreach setting 04 05 06
   let vout = v(vout)
   write psrr_{$setting}_closed.raw vout vdd
 
-  * main loop open for AC
+  * main loop open for AC; vg is the pass gate, read as vg_track_1mhz
   alter lo = 1e6
   alter co = 1
   destroy all
   ac dec 20 1k 1g
   let vdd = v(vdd)
   let vout = v(vout)
-  write psrr_{$setting}_open.raw vout vdd
+  let vg = v(vg)
+  write psrr_{$setting}_open.raw vout vdd vg
 
   * loop gain, double injection with the supply quiet
   alter lo = 1e-15

@@ -2,6 +2,10 @@
 * =============================================================================
 * static.sp : operating point at 2 and 10 mA
 * =============================================================================
+* The buffer input stage's devices whose saturation margin is read are listed
+* at the top of the .control block (hr_pmos, hr_nmos), by instance name in
+* circuits/buffer.sp, so that the list can follow the circuit. For the NMOS
+* transconductor input stage it becomes hr_nmos = ( xgm ), hr_pmos = ( xtop ).
 .include ../circuits/busrill_open.sp
 .include ../circuits/busrill.sp
 
@@ -22,34 +26,34 @@ iload  vout  0     2m
 cdrv   vout  0     600f
 
 .control
+* buffer input stage: devices of xdut.xcore.xbuf whose vds less vdsat is read
+set hr_pmos = ( xtail xin1 xin2 xtop )
+set hr_nmos = ( xmo )
+
 set num_threads=1
 * destroy all before each analysis: a failed analysis then leaves no earlier
-* plot behind, so nothing old is written or printed under a new case's name
+* plot behind, so nothing old is written under a new case's name.
+* busrill.post.static reads both cases and fails on any that is missing.
+set filetype=binary
 
-* 2 mA
-destroy all
-op
-let err = 1000 * (v(vout) - 0.4)
-set err2 = $&err
-echo "verr_mv = $err2"
-echo "n1_2ma_v = $&v(xdut.n1)"
-echo "vg_2ma_v = $&v(xdut.vg)"
-
-* 10 mA
-alter iload dc = 10m
-destroy all
-op
-let err = 1000 * (v(vout) - 0.4)
-set err10 = $&err
-echo "verr_mv = $err10"
-echo "n1_10ma_v = $&v(xdut.n1)"
-echo "vg_10ma_v = $&v(xdut.vg)"
-
-* larger of the two, with its sign
-let worst = $err2
-if abs($err10) > abs($err2)
-  let worst = $err10
+foreach load 2ma 10ma
+  strcmp light $load 2ma
+  if $light = 0
+    alter iload dc = 2m
+  else
+    alter iload dc = 10m
+  end
+  destroy all
+  op
+  * PSP103 gives vsat = vds - vdss (the drain saturation voltage), in the
+  * device's own polarity, so it is the saturation margin of NMOS and PMOS alike
+  foreach dev $hr_pmos
+    let hr_{$dev} = @n.xdut.xcore.xbuf.{$dev}.nsg13_lv_pmos[vsat]
+  end
+  foreach dev $hr_nmos
+    let hr_{$dev} = @n.xdut.xcore.xbuf.{$dev}.nsg13_lv_nmos[vsat]
+  end
+  write static_{$load}.raw
 end
-echo "verr_worst_mv = $&worst"
 .endc
 .end

@@ -23,13 +23,17 @@ cdrv   vout  0     600f
 vsense vout  nload 0
 iload  nload 0     pwl(0 2m 2u 2m 2.1u 10m 7u 10m 7.1u 2m 12u 2m)
 
-.save v(vout) i(vsense)
+* fb and n1 are top-cell nets of busrill, vrf the filtered reference of busrill_open
+.save v(vout) i(vsense) v(xdut.fb) v(xdut.xcore.vrf) v(xdut.n1)
 
 .control
 set num_threads=1
 set filetype=binary
 tran 0.5n 12u 0 1n
 let iload = i(vsense)
-write step.raw vout iload
+* input error of the pair (fb less the filtered reference) and n1
+let vin_err = v(xdut.fb) - v(xdut.xcore.vrf)
+let n1 = v(xdut.n1)
+write step.raw vout iload vin_err n1
 .endc
 .end

@@ -120,3 +120,42 @@ def measure_droop(time, v, iload, window=None):
 
     return Droop(undershoot_mv=max(rises), overshoot_mv=max(falls),
                  v_before_first=edges[0].v_before, edges=tuple(edges))
+
+
+# -----------------------------------------------------------------------------
+# Peak swing of an inner node
+# -----------------------------------------------------------------------------
+def peak_swing(time, v, iload, window=None):
+    """Largest |v - v_before| after any load edge, v_before its settled value
+    before that edge (averaged as measure_droop does), with its sign.
+
+    Returns (swing in V with the sign of the excursion, time of the edge).
+    """
+    time, v, iload = _arrays(time, v, iload)
+    pairs = find_edges(iload)
+    worst, at = 0.0, None
+    settled_from = 0
+    for n, (start, end) in enumerate(pairs):
+        span = window if window is not None else WINDOW_SHARE * (time[start] - time[settled_from])
+        first = int(np.searchsorted(time, time[start] - span, side="left"))
+        first = max(settled_from, min(first, start))
+        v_before = _mean(time, v, first, start)
+        stop = pairs[n + 1][0] if n + 1 < len(pairs) else time.size - 1
+        deviation = v[start:stop + 1] - v_before
+        k = int(np.argmax(np.abs(deviation)))
+        if at is None or abs(deviation[k]) > abs(worst):
+            worst, at = float(deviation[k]), float(time[start])
+        settled_from = end
+    return worst, at
+
+
+def peak_abs(time, v):
+    """Value of v at its largest magnitude, with its sign, and its time."""
+    time = np.asarray(time, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if time.ndim != 1 or time.shape != v.shape or time.size < 3:
+        raise ValueError("time and v differ in length or hold fewer than three points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(v))):
+        raise ValueError("transient holds NaN or infinite values")
+    k = int(np.argmax(np.abs(v)))
+    return float(v[k]), float(time[k])

@@ -38,7 +38,7 @@ def netlist():
     for name, tap in TAPS.items():
         lines.append(f"x{name} {node(tap)} {name} fb vss {SWITCH}")
 
-    lines += ["", "* wiring estimate", "cwf  fb   vss 10f", ".ends divider"]
+    lines.append(".ends divider")
     return "\n".join(lines) + "\n"
 
 

@@ -31,9 +31,4 @@ xcsn  vcas vcas vss vss sg13_lv_nmos w=0.5u l=4u
 * n1 capacitance, 0.55 pF
 * with Cc it sets the Miller loop's crossover (40 MHz at 10 mA, tt)
 xc1   n1  vss cap_cmim w=19.2u l=19.2u
-
-* wiring estimate
-cwt   ntail vss 10f
-cwd   nd    vss 10f
-cwn   n1    vss 15f
 .ends pair

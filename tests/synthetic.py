@@ -193,10 +193,29 @@ def planted_step(currents, undershoot_mv, overshoot_mv):
     return load_step(currents, excursions, [LEVEL[i] for i in currents])
 
 
-def write_step(path, currents, undershoot_mv, overshoot_mv, ascii=False):
+# n1 settles at each load level; the pair's input error settles near zero
+N1_LEVEL  = {LIGHT: 0.41, HEAVY: 0.36}
+VIN_LEVEL = {LIGHT: 0.0002, HEAVY: -0.0001}
+# planted on (rising, falling) load edges, in mV: n1 swings from its level
+# before the edge, the input error dips on a rising load and rises on a falling one
+N1_SWING  = (120.0, 190.0)
+VIN_PEAK  = (53.0, 20.0)
+STEP_INNER_VARIABLES = STEP_VARIABLES + [("vin_err", "voltage"), ("n1", "voltage")]
+
+
+def planted_inner(currents, rising_falling, levels):
+    excursions = [rising_falling[0] if after > before else rising_falling[1]
+                  for before, after in zip(currents[:-1], currents[1:])]
+    return load_step(currents, excursions, [levels[i] for i in currents])[1]
+
+
+def write_step(path, currents, undershoot_mv, overshoot_mv, ascii=False,
+               n1_swing=N1_SWING, vin_peak=VIN_PEAK):
     time_s, vout, iload = planted_step(currents, undershoot_mv, overshoot_mv)
-    return write_raw(path, "Transient Analysis", STEP_VARIABLES,
-                     np.array([time_s, vout, iload]), ascii=ascii)
+    vin = planted_inner(currents, vin_peak, VIN_LEVEL)
+    n1 = planted_inner(currents, n1_swing, N1_LEVEL)
+    return write_raw(path, "Transient Analysis", STEP_INNER_VARIABLES,
+                     np.array([time_s, vout, iload, vin, n1]), ascii=ascii)
 
 
 # -----------------------------------------------------------------------------

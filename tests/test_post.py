@@ -7,8 +7,8 @@ import shutil
 import numpy as np
 import pytest
 
-from synthetic import (LEVEL, ORDERS, PLANTED, crossings, probe_runs, sweep, two_pole,
-                       write_loop, write_raw, write_step)
+from synthetic import (LEVEL, ORDERS, PLANTED, crossings, planted_step, probe_runs, sweep,
+                       two_pole, write_loop, write_raw, write_step)
 
 import make_cases
 from postrun import FIGURE, failed, figures, post
@@ -16,6 +16,25 @@ from postrun import FIGURE, failed, figures, post
 def cut_in_half(path):
     blob = path.read_bytes()
     path.write_bytes(blob[:len(blob) // 2])
+
+
+OP_VARIABLES = [("v(v-sweep)", "voltage"), ("v(vout)", "voltage")]
+
+
+def write_op(path, vout):
+    """An operating point file as ngspice writes one (a single real point)."""
+    return write_raw(path, "Operating Point", OP_VARIABLES, np.array([[0.0], [vout]]))
+
+
+# vout at each setting and load's operating point, and its error in percent:
+# unequal in both directions, so a swapped nominal or sign shows
+NOMINAL = {"04": 0.4, "05": 0.5, "06": 0.6}
+OP_VOUT = {("04", "2ma"): 0.401, ("04", "10ma"): 0.3988, ("05", "2ma"): 0.5015,
+           ("05", "10ma"): 0.4990, ("06", "2ma"): 0.6018, ("06", "10ma"): 0.5976}
+
+
+def op_pct(setting, load):
+    return 100 * (OP_VOUT[setting, load] / NOMINAL[setting] - 1)
 
 
 # -----------------------------------------------------------------------------
@@ -33,11 +52,41 @@ def test_step_figures(root_dir, tmp_path, order, planted, ascii):
     write_step(tmp_path / "step.raw", currents, undershoot_mv, overshoot_mv, ascii=ascii)
 
     found = figures(post(root_dir, "step", tmp_path))
-    assert [name for name, _ in found] == ["vout_before_mv", "undershoot_mv", "overshoot_mv"]
+    assert [name for name, _ in found] == ["vout_before_mv", "undershoot_mv", "overshoot_mv",
+                                           "input_error_peak_mv", "n1_swing_mv"]
     values = dict(found)
     assert values["vout_before_mv"] == pytest.approx(1e3 * LEVEL[currents[0]], abs=0.5)
     assert values["undershoot_mv"] == pytest.approx(undershoot_mv, abs=0.5)
     assert values["overshoot_mv"] == pytest.approx(overshoot_mv, abs=0.5)
+
+
+# (rising, falling) planted n1 swing and input error peak, each worst on
+# either edge; the input error's level before the edge counts in its peak
+INNER = {
+    "n1_worst_falling": ((120.0, 190.0), (53.0, 20.0)),
+    "n1_worst_rising":  ((190.0, 120.0), (20.0, 53.0)),
+}
+
+
+@pytest.mark.parametrize("inner", INNER)
+@pytest.mark.parametrize("order", ORDERS)
+def test_step_inner_figures(root_dir, tmp_path, order, inner):
+    n1_swing, vin_peak = INNER[inner]
+    write_step(tmp_path / "step.raw", ORDERS[order], 23.0, 31.0,
+               n1_swing=n1_swing, vin_peak=vin_peak)
+    values = dict(figures(post(root_dir, "step", tmp_path)))
+    assert values["n1_swing_mv"] == pytest.approx(190.0, abs=0.05)
+    # 53 mV below 0.2 mV on a rising load, or 53 mV above -0.1 mV on a falling one
+    expected = 52.8 if vin_peak[0] == 53.0 else 52.9
+    assert values["input_error_peak_mv"] == pytest.approx(expected, abs=0.05)
+
+
+def test_step_without_inner_nets(root_dir, tmp_path):
+    time_s, vout, iload = planted_step(ORDERS["2_10_2"], 23.0, 31.0)
+    write_raw(tmp_path / "step.raw", "Transient Analysis",
+              [("time", "time"), ("v(vout)", "voltage"), ("i(iload)", "current")],
+              [time_s, vout, iload])
+    failed(post(root_dir, "step", tmp_path), "step", r"has no vector 'vin_err'")
 
 
 def test_step_folder_as_argument(root_dir, tmp_path):
@@ -97,6 +146,8 @@ def loop_folder(cases_dir, tmp_path):
         for injection in ("v", "i"):
             shutil.copy(cases_dir / f"{source}_{injection}.raw",
                         tmp_path / f"{case}_{injection}.raw")
+    for (setting, load), vout in OP_VOUT.items():
+        write_op(tmp_path / f"op_{setting}_{load}.raw", vout)
     return tmp_path
 
 
@@ -123,7 +174,12 @@ def test_loop_figures(root_dir, loop_folder):
 
     titles = [f"case {case.split('_')[1]} s{case.split('_')[2]} {case.split('_')[3]}"
               for case in LOOP_CASES]
-    assert list(found) == titles
+    op_titles = [f"case op s{setting} {load}" for setting in SETTINGS for load in LOADS]
+    assert list(found) == op_titles + titles
+    for title, (setting, load) in zip(op_titles, [(s, l) for s in SETTINGS for l in LOADS]):
+        (name, value), = found[title]
+        assert name == "vout_op_pct"
+        assert value == pytest.approx(op_pct(setting, load), abs=1e-4)
     for title, case in zip(titles, LOOP_CASES):
         loop = case.split("_")[1]
         assert [name for name, _ in found[title]] == \
@@ -152,6 +208,8 @@ def test_loop_synthetic_two_pole(root_dir, tmp_path):
     runs = probe_runs(yaa, target * (yaa + ybb) - yba, yba, ybb)
     for case in LOOP_CASES:
         write_loop(tmp_path, case, freq, runs)
+    for (setting, load), vout in OP_VOUT.items():
+        write_op(tmp_path / f"op_{setting}_{load}.raw", vout)
 
     (crossing_hz, margin), = crossings(lambda f: two_pole(2 * np.pi * f, gain, pole1, pole2),
                                        freq)
@@ -190,6 +248,24 @@ def test_loop_empty_folder(root_dir, tmp_path):
     failed(post(root_dir, "loop", tmp_path), "loop", r"no loop_\*\.raw files")
 
 
+def test_loop_missing_operating_point(root_dir, loop_folder):
+    # a case whose operating point was never written must not pass
+    (loop_folder / "op_06_10ma.raw").unlink()
+    failed(post(root_dir, "loop", loop_folder), "loop", r"op_06_10ma\.raw is missing")
+
+
+def test_loop_operating_point_garbled(root_dir, loop_folder):
+    path = loop_folder / "op_04_2ma.raw"
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 1", b"No. Points: one"))
+    failed(post(root_dir, "loop", loop_folder), "loop", r"op_04_2ma\.raw: garbled header")
+
+
+def test_loop_operating_point_is_a_sweep(root_dir, loop_folder):
+    write_raw(loop_folder / "op_05_2ma.raw", "DC transfer characteristic", OP_VARIABLES,
+              np.array([[0.0, 1.0], [0.5, 0.5]]))
+    failed(post(root_dir, "loop", loop_folder), "loop", r"expected one operating point")
+
+
 def test_loop_swapped_runs(root_dir, loop_folder):
     run_v = loop_folder / "loop_main_05_2ma_v.raw"
     run_i = loop_folder / "loop_main_05_2ma_i.raw"
@@ -226,6 +302,16 @@ def open_gain(freq, scale):
     return scale / (1 + 1j * np.asarray(freq) / 3e6)
 
 
+OPEN_VARIABLES = SUPPLY_VARIABLES + [("v(vg)", "voltage")]
+# vg over vdd: a gain and a pole, unequal at each setting
+GATE = {"04": (1.04, 30e6), "05": (0.9, 5e6), "06": (1.1, 100e6)}
+
+
+def gate_gain(freq, setting):
+    gain, pole = GATE[setting]
+    return gain / (1 + 1j * np.asarray(freq) / pole)
+
+
 def psrr_folder(folder):
     freq = sweep(10, 1e10)
     vdd = 0.5 + 0 * freq
@@ -235,9 +321,12 @@ def psrr_folder(folder):
     runs = probe_runs(yaa, target * (yaa + ybb), 0 * freq, ybb)
 
     for setting, (closed, opened) in PSRR_SETTINGS.items():
-        for run, gain in (("closed", closed_gain(freq, closed)), ("open", open_gain(freq, opened))):
-            write_raw(folder / f"psrr_{setting}_{run}.raw", "AC Analysis", SUPPLY_VARIABLES,
-                      np.array([freq + 0j, gain * vdd, vdd + 0j]))
+        write_raw(folder / f"psrr_{setting}_closed.raw", "AC Analysis", SUPPLY_VARIABLES,
+                  np.array([freq + 0j, closed_gain(freq, closed) * vdd, vdd + 0j]))
+        write_raw(folder / f"psrr_{setting}_open.raw", "AC Analysis", OPEN_VARIABLES,
+                  np.array([freq + 0j, open_gain(freq, opened) * vdd, vdd + 0j,
+                            gate_gain(freq, setting) * vdd]))
+        write_op(folder / f"psrr_{setting}_op.raw", OP_VOUT[setting, "10ma"])
         write_loop(folder, f"psrr_{setting}", freq, runs)
     return two_pole_args
 
@@ -248,11 +337,17 @@ def test_psrr_figures(root_dir, tmp_path):
     found = figures(result)
     assert [line for line in result.stdout.splitlines() if line.startswith("case")] == \
         ["case s04", "case s05", "case s06"]
-    assert [name for name, _ in found] == ["psrr_1mhz_db", "t_1mhz_db", "as_1mhz_db"] * 3
+    names = ["vout_op_pct", "psrr_1mhz_db", "t_1mhz_db", "as_1mhz_db", "vg_track_1mhz",
+             "vg_track_1mhz_deg"]
+    assert [name for name, _ in found] == names * 3
 
     loop_db = 20 * np.log10(abs(two_pole(2 * np.pi * 1e6, *two_pole_args)))
-    for n, (closed, opened) in enumerate(PSRR_SETTINGS.values()):
-        values = dict(found[3 * n:3 * n + 3])
+    for n, (setting, (closed, opened)) in enumerate(PSRR_SETTINGS.items()):
+        values = dict(found[6 * n:6 * n + 6])
+        gate = gate_gain(1e6, setting)
+        assert values["vout_op_pct"] == pytest.approx(op_pct(setting, "10ma"), abs=1e-4)
+        assert values["vg_track_1mhz"] == pytest.approx(abs(gate), rel=1e-3)
+        assert values["vg_track_1mhz_deg"] == pytest.approx(np.degrees(np.angle(gate)), abs=0.05)
         assert values["psrr_1mhz_db"] == pytest.approx(
             -20 * np.log10(abs(closed_gain(1e6, closed))), abs=0.05)
         assert values["t_1mhz_db"] == pytest.approx(loop_db, abs=0.05)
@@ -277,4 +372,18 @@ def test_psrr_missing_setting(root_dir, tmp_path):
     psrr_folder(tmp_path)
     for path in tmp_path.glob("psrr_06_*.raw"):
         path.unlink()
-    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_06_closed\.raw is missing")
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_06_op\.raw is missing")
+
+
+def test_psrr_missing_operating_point(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    (tmp_path / "psrr_05_op.raw").unlink()
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_05_op\.raw is missing")
+
+
+def test_psrr_open_run_without_vg(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    freq = sweep(10, 1e10)
+    write_raw(tmp_path / "psrr_04_open.raw", "AC Analysis", SUPPLY_VARIABLES,
+              np.array([freq + 0j, open_gain(freq, 0.8) * 0.5, 0.5 + 0j * freq]))
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_04_open\.raw: .*has no vector 'vg'")

@@ -89,3 +89,21 @@ def run(program, measure, arguments=None):
 
     for line in lines:
         print(line)
+
+
+def check_operating_point(path, plot):
+    # ngspice turns an op that fails to converge into a transient without an
+    # error, so the plot's name and its single point are both demanded
+    if plot.is_complex or plot.points != 1 or plot.plotname != "Operating Point":
+        raise PostError(f"{path}: expected one operating point, found plot"
+                        f" '{plot.plotname}' with {plot.points} points")
+
+
+def vout_op_pct(path, nominal):
+    """Output error of an operating point file in percent of its setting."""
+    from busrill.rawfile import read_plot
+
+    plot = read_plot(path)
+    check_operating_point(path, plot)
+    vout = float(plot["vout"][0].real)
+    return 100 * (vout - nominal) / nominal

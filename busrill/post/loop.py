@@ -5,13 +5,14 @@
 import numpy as np
 
 from busrill.loopgain import phase_margins, probe_return_ratio
-from busrill.post import PostError, collect, figure, run
+from busrill.post import PostError, collect, figure, run, vout_op_pct
 from busrill.rawfile import read_plot
 
 LOOPS      = ("main", "buffer", "miller")
 SETTINGS   = ("04", "05", "06")
 LOADS      = ("2ma", "10ma")
 INJECTIONS = ("v", "i")
+NOMINAL    = {"04": 0.4, "05": 0.5, "06": 0.6}
 
 
 # -----------------------------------------------------------------------------
@@ -29,7 +30,14 @@ def _cases(folder):
 # -----------------------------------------------------------------------------
 def measure(folder):
     lines = []
-    for (loop, setting, load), runs in _cases(folder):
+    cases = _cases(folder)
+    # vout at each case's operating point, from op_SETTING_LOAD.raw
+    points = collect(folder, "op_{}_{}.raw", (SETTINGS, LOADS))
+    for (setting, load), path in points.items():
+        lines.append(f"case op s{setting} {load}")
+        lines.append(figure("vout_op_pct", vout_op_pct(path, NOMINAL[setting])))
+
+    for (loop, setting, load), runs in cases:
         freq, ratio = probe_return_ratio(read_plot(runs["v"]), read_plot(runs["i"]))
         margins = phase_margins(freq, ratio)
 
