@@ -7,6 +7,7 @@ BENCH   ?= function
 CORNER  ?= tt
 
 SAMPLES ?= 300
+JOBS    ?= 2
 
 .PHONY: signoff test check sim setup clean crossings mismatch split layout
 
@@ -52,22 +53,22 @@ split:
 
 # ---------------------------------------------------------------------------
 # Crossings that no sign-off corner holds (benches/crossings/crossings.toml),
-# two ngspice runs at once; results table in build/crossings/table.rst
+# JOBS ngspice runs at once; results table in build/crossings/table.rst
 # ---------------------------------------------------------------------------
 crossings:
 	python3 benches/make_split.py --check
-	python3 benches/crossings/run.py
+	JOBS=$(JOBS) python3 benches/crossings/run.py
 
 # ---------------------------------------------------------------------------
 # Mismatch: output_error_mismatch over SAMPLES samples (300 by default), and
-# 30 seeds of the pair alone against sqrt(2) A / sqrt(WL); two cores
+# 30 seeds of the pair alone against sqrt(2) A / sqrt(WL), on JOBS cores
 # ---------------------------------------------------------------------------
 mismatch:
 	set -o pipefail; mkdir -p build/mismatch; \
-	signoff sim signoff/busrill.toml static --corner tt --samples $(SAMPLES) -j 2 \
+	signoff sim signoff/busrill.toml static --corner tt --samples $(SAMPLES) -j $(JOBS) \
 	  --out build/mismatch/static | tee build/mismatch/static.log; \
 	status=$$?; [ $$status -le 1 ] || exit $$status
-	set -o pipefail; signoff sim benches/mismatch/pair.toml pair_offset --corner tt --samples 30 -j 2 \
+	set -o pipefail; signoff sim benches/mismatch/pair.toml pair_offset --corner tt --samples 30 -j $(JOBS) \
 	  --out build/mismatch/pair | tee build/mismatch/pair.log; \
 	status=$$?; [ $$status -le 1 ] || exit $$status
 	python3 benches/mismatch/pelgrom.py build/mismatch/pair
@@ -80,6 +81,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/pair.py
 	$(KLAYOUT) -r layout/divider.py
+	$(KLAYOUT) -r layout/buffer.py
 
 clean:
 	rm -rf build

@@ -4,6 +4,13 @@
 * =============================================================================
 .include ../circuits/busrill_open.sp
 
+* 1 TOhm from every node to ground, and fb started at the reference. Without
+* them, at ss_cold with the extracted buffer, gmin and source stepping both
+* failed for some AC analyses, whose operating point then fell back to a
+* transient one that did not regulate.
+.option rshunt=1e12
+.nodeset v(fb_tap)=0.3 v(fb_in)=0.3
+
 * supply and inputs
 vsup   vdd   0     {vdd}
 vrsrc  vrs   0     0.3

@@ -2,12 +2,18 @@
 * =============================================================================
 * static.sp : operating point at 2 and 10 mA
 * =============================================================================
-* The buffer input stage's devices whose saturation margin is read are listed
-* at the top of the .control block (hr_pmos, hr_nmos), by instance name in
-* circuits/buffer.sp, so that the list can follow the circuit. For the NMOS
-* transconductor input stage it becomes hr_nmos = ( xgm ), hr_pmos = ( xtop ).
+* The buffer input stage's saturation margin is read on replicas of xgm and
+* xtop whose terminals follow the buffer's nodes through ideal sources, so
+* that it reads the same on the schematic and on the extracted buffer, whose
+* devices lose their instance names.
 .include ../circuits/busrill_open.sp
 .include ../circuits/busrill.sp
+
+* 1 TOhm from every node to ground, as in the loop testbench. Without it the
+* operating point with the extracted buffer failed at ss_cold, 27 C, 1.2 V.
+* At ss_cold, -40 C, 1.2 and 1.32 V the 2 mA point still takes ngspice's
+* transient fallback, and lands where the loop regulates.
+.option rshunt=1e12
 
 * supply and inputs
 vsup   vdd   0     {vdd}
@@ -25,11 +31,15 @@ xdut   vdd 0 vref ibias en sel1 sel0 vout busrill
 iload  vout  0     2m
 cdrv   vout  0     600f
 
-.control
-* buffer input stage: devices of xdut.xcore.xbuf whose vds less vdsat is read
-set hr_pmos = ( xtail xin1 xin2 xtop )
-set hr_nmos = ( xmo )
+* input stage replicas, sized as xgm and xtop in circuits/buffer.sp
+bgm_d  hgm_d  0    v = v(xdut.xcore.xbuf.gp)
+bgm_g  hgm_g  0    v = v(xdut.n1)
+xhgm   hgm_d  hgm_g 0 0 sg13_lv_nmos w=1.2u l=3u
+btop_d htop_d 0    v = v(xdut.xcore.xbuf.gp)
+btop_g htop_g 0    v = v(xdut.xcore.xbuf.tg)
+xhtop  htop_d htop_g vdd vdd sg13_lv_pmos w=2u l=1u
 
+.control
 set num_threads=1
 * destroy all before each analysis: a failed analysis then leaves no earlier
 * plot behind, so nothing old is written under a new case's name.
@@ -47,12 +57,8 @@ foreach load 2ma 10ma
   op
   * PSP103 gives vsat = vds - vdss (the drain saturation voltage), in the
   * device's own polarity, so it is the saturation margin of NMOS and PMOS alike
-  foreach dev $hr_pmos
-    let hr_{$dev} = @n.xdut.xcore.xbuf.{$dev}.nsg13_lv_pmos[vsat]
-  end
-  foreach dev $hr_nmos
-    let hr_{$dev} = @n.xdut.xcore.xbuf.{$dev}.nsg13_lv_nmos[vsat]
-  end
+  let hr_xgm = @n.xhgm.nsg13_lv_nmos[vsat]
+  let hr_xtop = @n.xhtop.nsg13_lv_pmos[vsat]
   write static_{$load}.raw
 end
 .endc

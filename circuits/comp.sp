@@ -7,9 +7,9 @@
 .subckt comp vout vss cc s04 s05
 
 * nulling resistor
-* 1.6 kOhm keeps its pole with the n1 capacitance above 200 MHz, where it
+* 0.8 kOhm keeps its pole with the n1 capacitance above 400 MHz, where it
 * cannot eat the Miller loop's margin
-xrz   vout nrz vss rsil w=0.5u l=116u
+xrz   vout nrz vss rsil w=0.5u l=58u
 
 * base segment, 0.86 pF
 xc06  cc  nrz cap_cmim w=24u l=24u

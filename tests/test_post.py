@@ -175,7 +175,8 @@ def test_loop_figures(root_dir, loop_folder):
     titles = [f"case {case.split('_')[1]} s{case.split('_')[2]} {case.split('_')[3]}"
               for case in LOOP_CASES]
     op_titles = [f"case op s{setting} {load}" for setting in SETTINGS for load in LOADS]
-    assert list(found) == op_titles + titles
+    ratio_titles = [f"case ratios s{setting} {load}" for setting in SETTINGS for load in LOADS]
+    assert list(found) == op_titles + titles + ratio_titles
     for title, (setting, load) in zip(op_titles, [(s, l) for s in SETTINGS for l in LOADS]):
         (name, value), = found[title]
         assert name == "vout_op_pct"
@@ -198,6 +199,18 @@ def test_loop_figures(root_dir, loop_folder):
         assert fc == pytest.approx(crossing_hz / 1e6, rel=0.02)
         margins.append(pm)
     assert np.ptp(margins) > 40
+
+    # the Miller crossover over the main one and over the buffer's
+    crossover = {}
+    for title, case in zip(titles, LOOP_CASES):
+        _, loop, setting, load = case.split("_")
+        crossover[loop, setting, load] = found[title][2][1]
+    for title, (setting, load) in zip(ratio_titles, [(s, l) for s in SETTINGS for l in LOADS]):
+        (p2_name, p2_over_fc), (fm_name, fm_over_fb) = found[title]
+        assert (p2_name, fm_name) == ("p2_over_fc", "fm_over_fb")
+        miller = crossover["miller", setting, load]
+        assert p2_over_fc == pytest.approx(miller / crossover["main", setting, load], rel=1e-3)
+        assert fm_over_fb == pytest.approx(miller / crossover["buffer", setting, load], rel=1e-3)
 
 
 def test_loop_synthetic_two_pole(root_dir, tmp_path):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# run.py : runs the crossings of benches/crossings/crossings.toml, two at once
+# run.py : runs the crossings of benches/crossings/crossings.toml
 # =============================================================================
 # Each crossing runs the blocks' shortest benches (static for bias, pair,
 # buffer, divider and ctrl's code 00; loop for rfilt and comp; psrr for the
@@ -8,6 +8,7 @@
 # `signoff sim`, one ngspice run per crossing, two crossings at a time, with
 # vdd and temp pinned to the corner's. The logs go to build/crossings/, and
 # the results table, one line per crossing and row, to build/crossings/table.rst.
+import os
 import re
 import subprocess
 import sys
@@ -21,7 +22,7 @@ CONFIG = "benches/crossings/crossings.toml"
 SIGNOFF_CORNERS = ["ss_cold"]
 BENCHES = ["static", "loop", "psrr", "step"]
 OUT = ROOT / "build" / "crossings"
-AT_ONCE = 2
+AT_ONCE = int(os.environ.get("JOBS", "2"))
 
 
 def _load(path):

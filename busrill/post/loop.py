@@ -37,6 +37,7 @@ def measure(folder):
         lines.append(f"case op s{setting} {load}")
         lines.append(figure("vout_op_pct", vout_op_pct(path, NOMINAL[setting])))
 
+    crossover = {}
     for (loop, setting, load), runs in cases:
         freq, ratio = probe_return_ratio(read_plot(runs["v"]), read_plot(runs["i"]))
         margins = phase_margins(freq, ratio)
@@ -54,6 +55,16 @@ def measure(folder):
         lines.append(figure(f"t_dc_{loop}_db", 20 * np.log10(abs(ratio[0]))))
         lines.append(figure(f"pm_{loop}_deg", margins.margin_deg))
         lines.append(figure(f"fc_{loop}_mhz", margins.freq_hz / 1e6))
+        crossover[loop, setting, load] = margins.freq_hz
+
+    # The Miller crossover f_M is also the main loop's second pole p2
+    for setting in SETTINGS:
+        for load in LOADS:
+            lines.append(f"case ratios s{setting} {load}")
+            lines.append(figure("p2_over_fc", crossover["miller", setting, load]
+                                / crossover["main", setting, load]))
+            lines.append(figure("fm_over_fb", crossover["miller", setting, load]
+                                / crossover["buffer", setting, load]))
     return lines
 
 

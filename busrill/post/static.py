@@ -2,8 +2,8 @@
 # static.py : static output error and buffer input headroom, 0.4 V setting
 # =============================================================================
 # The static bench writes the operating point of each load as static_LOAD.raw,
-# with the saturation margin (vds less vdsat) of each listed buffer input
-# device as a vector hr_DEVICE.
+# with the saturation margin (vds less vdsat) of each buffer input stage
+# replica as a vector hr_DEVICE.
 
 import numpy as np
 

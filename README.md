@@ -7,10 +7,10 @@ selectable) from the 1.08 to 1.32 V core supply over -40 to 125 C, and drives
 capacitor. Nothing is off the chip and nothing is trimmed.
 
 The loop is a Miller-compensated two-stage amplifier around a common-source
-sg13_lv PMOS pass device. A class-AB buffer drives the pass gate. Its output is
-a common-source push-pull pair under local shunt feedback referenced to vdd, so
-the gate node is low-impedance, swings close to both rails, and follows supply
-ripple. The reference reaches the PMOS-input pair through an on-chip filter
+sg13_lv PMOS pass device. A class-AB buffer drives the pass gate. Its input is
+an NMOS transconductor gated by the first stage's output, so no headroom
+stacks on that node, and its output is a common-source push-pull pair under
+local shunt feedback whose high-frequency gain falls as the load rises. The reference reaches the PMOS-input pair through an on-chip filter
 that also ramps it at enable, and the selected rppd divider tap reaches the
 pair through an NMOS switch that carries no current.
 
@@ -36,42 +36,51 @@ pair through an NMOS switch that carries no current.
 ## 2. Results
 
 The table gives the worst figure of each row of the specification over its
-corners, as `signoff run signoff/busrill.toml` printed it. Every figure comes
-from the schematic (transistors, with estimated wire loads), because no block
-is drawn yet. Rows that are missed stand in `signoff/pending` with their
-reasons.
+corners, settings and loads, from `signoff run signoff/busrill.toml` with the
+input pair, the buffer and the divider drawn and extracted (the other blocks
+are schematics), and from the same benches run on the schematic alone
+(`signoff sim ... --schematic`). The extracted figures are the sign-off.
+Rows that are missed stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst figure | Bench | Corner | Status |
+| Row | Limit | Extracted core | Schematic | Bench | Status |
 |---|---|---|---|---|---|
-| function_typical (output error after start-up) | within 2.5 % | 0.17 % | function | tt | met |
-| function (output error after start-up) | within 2.5 % | -0.58 % | function | ff_hot | met |
-| startup_time | 10 us max | 5.32 us | function | ss_cold | met |
-| startup_overshoot | 80 mV max | 0.27 mV | function | ff_hot | met |
-| vout_before_enable (project row) | within 20 mV | 1.33 mV | function | ff_hot | met |
-| phase_margin_main | 45 deg min | 50.2 deg | loop | tt | met |
-| phase_margin_main | 45 deg min | 44.4 deg | loop | ss_cold | missed |
-| phase_margin_buffer | 45 deg min | 74.8 deg | loop | ff_hot | met |
-| phase_margin_miller | 45 deg min | 46.1 deg | loop | tt | met |
-| phase_margin_miller | 45 deg min | 39.6 deg | loop | ff_cold | missed |
-| undershoot | 80 mV max | 73.2 mV | step | tt | met |
-| undershoot | 80 mV max | 132.6 mV | step | ss_hot | missed |
-| overshoot | 80 mV max | 55.0 mV | step | tt | met |
-| overshoot | 80 mV max | 562.7 mV | step | ss_cold | missed |
-| psrr_1mhz | 20 dB min | 24.3 dB | psrr | tt | met |
-| psrr_1mhz | 20 dB min | 17.9 dB | psrr | ss_hot | missed |
-| output_error (supply and temperature swept) | within 10 mV | -2.07 mV | static | ff_hot, 1.32 V, 125 C | met |
-| output_error_mismatch (mean and 3 sigma, 30 seeds) | within 10 mV | 7.02 mV | static | tt | met |
-| quiescent_current | 160 uA max | 156.2 uA | iq | tt (0.6 V, 2 mA) | met |
-| quiescent_current_corners (project, stretch) | 160 uA max | 187.5 uA | iq | ff_hot | printed only |
-| model_agreement | within 1.5 mV | not built | model | | pending |
-| logic_bench, logic_reset, logic_slack, logic_route | | not built | logic, flow | | pending |
+| function_typical (output error after start-up) | within 2.5 % | 0.37 % (tt) | 0.36 % (tt) | function | met |
+| function (output error after start-up) | within 2.5 % | 0.90 % (ff_hot) | 1.09 % (ff_hot) | function | met |
+| startup_time | 10 us max | 5.31 us (ss_cold) | 5.32 us (ss_cold) | function | met |
+| startup_overshoot | 80 mV max | 0.04 mV (ss_cold) | 0.04 mV (ss_cold) | function | met |
+| phase_margin_main | 45 deg min | 46.8 deg (ff_hot) | 54.9 deg (ff_hot) | loop | met |
+| phase_margin_buffer | 45 deg min | 74.6 deg (ss_cold) | 79.8 deg (ff_cold) | loop | met |
+| phase_margin_miller | 45 deg min | 47.2 deg (ff_cold) | 58.5 deg (ff_cold) | loop | met |
+| undershoot | 80 mV max | 69.4 mV (ss_hot) | 68.1 mV (ss_hot) | step | met |
+| overshoot | 80 mV max | 59.3 mV (ss_hot) | 65.0 mV (ss_hot) | step | met |
+| psrr_1mhz | 20 dB min | 17.3 dB (ss_hot, 0.6 V) | 16.2 dB (ss_hot, 0.6 V) | psrr | missed, pending |
+| output_error (supply and temperature swept) | within 10 mV | 3.47 mV (ff_hot, 1.32 V, 125 C) | 4.38 mV (ff_hot, 1.32 V, 125 C) | static | met |
+| output_error_mismatch (mean and 3 sigma, 30 seeds) | within 10 mV | 6.68 mV (tt) | 7.77 mV (tt) | static | met |
+| quiescent_current | 160 uA max | 150.7 uA (tt, 0.6 V, 2 mA) | 145.8 uA (tt) | iq | met |
+| model_agreement | within 1.5 mV | not built | | model | pending |
+| logic_bench, logic_reset, logic_slack, logic_route | | not built | | logic, flow | pending |
 
-The stretch rows are missed: undershoot_stretch (40 mV) reads 132.6 mV at
-ss_hot and 73.2 mV at tt (step, schematic), and psrr_1mhz_stretch (30 dB) reads
-17.9 dB at ss_hot and 24.3 dB at tt (psrr, schematic). The loop testbench
-prints each loop's crossover beside its margin. At tt the main loop crosses
-over at 9.5 to 10.4 MHz, the buffer's local loop at 140 to 161 MHz and the
-Miller loop at 16 to 37 MHz (loop, tt, schematic).
+The stretch rows are printed only: undershoot_stretch (40 mV) reads 69.4 mV,
+psrr_1mhz_stretch (30 dB) 17.3 dB, both at ss_hot, and the typical quiescent
+bound carried to every corner reads 184.2 uA at ff_hot (extracted core).
+
+The project's own rows are met on the extracted core: vout at each loop and
+supply-rejection operating point within 0.92 % and 0.27 % of its setting,
+vout before enable within 1.33 mV, the generated iq wiring within 3e-7 uA
+of the top cell, the pass-gate capacitance 0.70 pF against 1.0 pF (cvg,
+ff_cold) and the ringing above 50 MHz at 2.0e-8 of the step's peak (ring,
+ff_cold). The loop testbench prints each loop's crossover and the ratios
+p2 / f_c and f_M / f_b beside its margin. At ff_cold the main loop crosses
+over at 16.1 to 17.2 MHz, the buffer at 147 to 150 MHz and the Miller loop
+at 33.5 to 73.0 MHz (loop, extracted core).
+
+The drawn cells pass their own configurations: the pair's offset
+(`signoff/pair.toml`), the divider's tap ratios (`signoff/divider.toml`) and
+the buffer's large-signal DC gain (`signoff/buffer.toml`, 2.54 at ss_hot
+against 2.0), each with the kit's DRC and netgen LVS at zero errors. The
+planted faults are the enable tied low (caught by vout_before_enable), a
+shorted divider unit (caught by the divider's LVS) and the n1 clamp tied to
+vss, which is not caught and stays pending with its reason.
 
 ## 3. Ports
 
@@ -101,7 +110,11 @@ make check
 ```
 
 `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner while
-designing. `bash .ci/run` is what CI runs.
+designing. `make crossings` runs the shortest benches at the corner crossings
+that no sign-off corner holds, and `make mismatch` runs 300 mismatch samples
+of the output error and 30 seeds of the input pair alone (`JOBS=N` sets the
+number of ngspice runs at once). Neither is part of CI. `bash .ci/run` is
+what CI runs.
 
 ## 5. Tools
 
@@ -110,7 +123,14 @@ command, described by `signoff help`), ngspice 45, GNU make and Python 3 with
 the packages of `requirements.txt`. The IHP SG13G2 PDK is read from
 `$PDK_ROOT/ihp-sg13g2`. Only the last line SIGNOFF PASS of `signoff run` is a
 sign-off. SIGNOFF OPEN means that every failure is on the pending list, which
-is the state of this release.
+is the state of this release. The drawn cells are laid out by `make layout`
+with KLayout's Python module and the kit's PCells.
+
+The kit's latch-up rule LU.b and its wide-metal spacing rules (M1.e, M1.f,
+Mn.e, Mn.f, TM2.bR) are checked by signoff's drc, which runs the kit's main
+KLayout deck with the recommended rules on, on every drawn cell. The
+project therefore has no rule script of its own, because it would repeat a
+check that signoff makes.
 
 ## 6. Contents
 
@@ -120,8 +140,9 @@ The repository holds these parts.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block, the wiring cell `busrill_open` (three loops open at port pairs) and the top cell `busrill` |
 | `circuits/make_divider.py`, `circuits/make_cout.py` | generators of `circuits/divider.sp` and `circuits/cout.sp` |
-| `benches/` | ngspice testbenches: function, loop, step, psrr, static, iq |
+| `benches/` | ngspice testbenches: function, loop, step, psrr, static, iq, ring, cvg, the cells' own benches, and the crossings and mismatch targets |
+| `layout/` | one klayout.db script per drawn cell (pair, buffer, divider), writing GDS under `build/gds` and a plot into `doc/` |
 | `busrill/` | measurement code that the testbenches run as post scripts (raw files, phase margin, droop, start-up) |
 | `tests/` | pytest cases, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | architecture, design review, design notes, crossings and mismatch reports, layout plots |
