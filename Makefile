@@ -68,7 +68,7 @@ mismatch:
 	signoff sim signoff/busrill.toml static --corner tt --samples $(SAMPLES) -j $(JOBS) \
 	  --out build/mismatch/static | tee build/mismatch/static.log; \
 	status=$$?; [ $$status -le 1 ] || exit $$status
-	set -o pipefail; signoff sim benches/mismatch/pair.toml pair_offset --corner tt --samples 30 -j $(JOBS) \
+	set -o pipefail; signoff sim benches/mismatch/pair.toml pair_offset --corner tt --samples 30 -j $(JOBS) --schematic \
 	  --out build/mismatch/pair | tee build/mismatch/pair.log; \
 	status=$$?; [ $$status -le 1 ] || exit $$status
 	python3 benches/mismatch/pelgrom.py build/mismatch/pair

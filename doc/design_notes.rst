@@ -150,7 +150,9 @@ at ss_hot (loop, step), because f_M still spread about 2.9 times between
 resistance falls as the load pulls vg down, narrowed the spread within a
 corner to 2.0 to 2.1. The margins are now 52.4 degrees (main, ff_hot),
 78.0 degrees (buffer, ss_cold) and 47.3 degrees (Miller, ff_cold), and
-undershoot and overshoot are 56.1 and 55.9 mV worst, at ss_hot (loop, step).
+undershoot and overshoot are 56.1 and 55.9 mV worst, at ss_hot (loop, step,
+schematic with estimated wire loads, before the buffer was drawn; section 17
+gives the drawn figures).
 A smaller C1 (0.40 to 0.47 pF instead of 0.55 pF) gave 20.4 dB of PSRR or
 more everywhere except ss_hot, but took the Miller margin at ff_cold to
 45.3 degrees, so C1 stays at 0.55 pF.
@@ -172,11 +174,15 @@ psrr_1mhz misses at ss_hot, and four attempts are recorded (psrr, ss_hot,
    from gp to vss made the tracking worse, while one from vdd to gp raised
    it. 200 kOhm from vdd with a narrower xtop (0.5 um) lost the buffer's
    high-frequency gain and the undershoot rose to 113 mV (step, ss_hot).
-4. The circuit as built, with 300 kOhm from vdd (xrx): 19.4, 18.4 and
+4. 300 kOhm from vdd (xrx), before the buffer was drawn: 19.4, 18.4 and
    17.4 dB at ss_hot, with vg/vdd of 0.991 to 1.008 and A_s of -0.4 to
-   +1.1 dB, and 21.3 dB or more at every other corner.
+   +1.1 dB, and 21.3 dB or more at every other corner (schematic with
+   estimated wire loads). With the core drawn and Rf2 and Rq resized
+   (section 17) the figures are 19.3, 18.4 and 17.3 dB at ss_hot
+   (extracted core), and 16.2 dB at 0.6 V on the schematic alone.
 
-The row stays pending with its best figure, 17.4 dB at ss_hot, 0.6 V. The
+The row stays pending with its best figure, 17.4 dB at ss_hot, 0.6 V
+(17.3 dB on the extracted core as built). The
 ripple would cancel at a tracking near 1.06, which none of the attempts
 reached without losing the loops' speed.
 

@@ -11,24 +11,29 @@ takes 30 fixed seeds. ``make mismatch`` runs it over 300 seeds
 (``signoff sim signoff/busrill.toml static --corner tt --samples 300``),
 and ``make mismatch SAMPLES=N`` over N.
 
-The 300-seed run has not been made yet. It will be made on the new circuit.
-A short run of 20 seeds on the first circuit proved the target, with the
-following result (static, tt, schematic).
+The runs on the circuit as built (pair, buffer and divider drawn and
+extracted) gave the following results (static, tt).
 
-=====  ===================  ================  ============
-Seeds  verr_worst_mv range  Mean and 3 sigma  Limit
-=====  ===================  ================  ============
-20     -3.21 to 4.28 mV     7.31 mV           within 10 mV
-30     -3.21 to 4.28 mV     7.02 mV           within 10 mV
-=====  ===================  ================  ============
+=====  ===================  =======================  ============
+Seeds  verr_worst_mv range  Mean less, plus 3 sigma  Limit
+=====  ===================  =======================  ============
+300    -3.62 to 7.23 mV     -4.73 and 6.52 mV        within 10 mV
+30     -2.17 to 4.57 mV     -3.60 and 6.68 mV        within 10 mV
+=====  ===================  =======================  ============
 
-The 30-seed line is the sign-off run (static, tt, schematic).
+The 30-seed line is the sign-off run. The 300-seed line is
+``make mismatch JOBS=3``. Its largest single sample, 7.23 mV, lies above
+mean plus 3 sigma, which one run in three of 300 normal samples shows, and
+every sample is within the limit. On the schematic alone the 30-seed run reads
+7.77 mV. The first circuit gave 7.02 mV over 30 seeds and 7.31 mV over 20.
 
 2. Input pair alone
 ===================
 
 The testbench ``benches/pair_offset.sp`` holds the first-stage pair and its
-bias cell. A bounded servo moves fb until n1 sits at 0.4 V, so fb less the
+bias cell. It runs on the pair's schematic, because it reads gm from the
+devices by instance name, which the extracted netlist does not keep. The
+extracted pair's offset is the row of the pair's own configuration. A bounded servo moves fb until n1 sits at 0.4 V, so fb less the
 0.3 V reference is the pair's input offset. ``make mismatch`` runs it over
 30 fixed seeds (``benches/mismatch/pair.toml``) and compares the sigma of
 the offset with the kit's per-device coefficients.
@@ -43,8 +48,9 @@ input pair, sg13_lv_pmos   20u/1.25u  2.2 mV um  0.622 mV
 mirror, sg13_lv_nmos       6u/3u      3.9 mV um  1.300 mV
 =========================  =========  =========  ====================
 
-The following table gives the run on the first circuit (pair_offset, tt,
-schematic, 30 seeds).
+The following table gives the run (pair_offset, tt, schematic, 30 seeds).
+The pair is the same as in the first circuit, and the run gave the same
+figures.
 
 ======================  ========
 Quantity                Value

@@ -1,11 +1,11 @@
 # =============================================================================
 # divider.py : interdigitated rppd divider and tap switches
 # =============================================================================
-import os
+import sys
 from pathlib import Path
 
-import klayout.db as db
-import klayout.lay as lay
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from canvas import Canvas  # noqa: E402
 
 UNITS = 20
 PITCH = 3.0                 # unit to unit, um
@@ -13,7 +13,6 @@ TAPS = {"s04": 15, "s05": 12, "s06": 10}
 TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.6
 SPINE_PITCH = 1.6
-ROOT = Path(__file__).resolve().parent.parent
 
 # Unit numbers from left to right, unit 1 at vss. Units 1 to 10 and 11 to 12
 # sit in pairs mirrored about the row's centre, so taps 10 and 12 cancel a
@@ -21,50 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # and tap 15 keeps 1/30 of a pitch of centroid shift.
 ORDER = [1, 16, 2, 13, 3, 11, 4, 17, 5, 14, 18, 6, 19, 7, 12, 8, 15, 9, 20, 10]
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("divider")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-tracks = []                 # net, y, x
-
-
-# -----------------------------------------------------------------------------
-# Drawing primitives
-# -----------------------------------------------------------------------------
-def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def cut(name, x, y, size=0.19):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(device, x, y, **params):
-    cell = layout.create_cell(device, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell
-
-
-def shapes_of(cell, name):
-    region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
-    return sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.each()), key=lambda b: b.left)
-
-
-def drop(x, y_from, y_track, net, vias=1):
-    """M1 stub from a terminal to its net's M2 track, with its vias."""
-    overhang = 0.155 if y_track > y_from else -0.155
-    offsets = [0.205 * (2 * index - vias + 1) for index in range(vias)]
-    rect("Metal1", x + offsets[0] - 0.105, y_from, x + offsets[-1] + 0.105, y_track + overhang)
-    for offset in offsets:
-        cut("Via1", x + offset, y_track)
-    tracks.append((net, y_track, x))
+canvas = Canvas("divider")
+rect, cut, place, shapes_of, drop = canvas.rect, canvas.cut, canvas.place, canvas.shapes_of, canvas.drop
+tracks = canvas.tracks
 
 
 def node(index):
@@ -142,24 +100,7 @@ for net in {name for name, _, _ in tracks} - set(spine_x):
 
 
 # -----------------------------------------------------------------------------
-# Port labels
+# Port labels and output
 # -----------------------------------------------------------------------------
-for port in ["vout", "vss", "s04", "s05", "s06", "fb"]:
-    x = spine_x[port]
-    y = min(y for name, y, _ in tracks if name == port)
-    rect("Metal3.pin", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    top.shapes(layer["Metal3.text"]).insert(db.DText(port, db.DTrans(x, y)))
-
-
-# -----------------------------------------------------------------------------
-# Output
-# -----------------------------------------------------------------------------
-(ROOT / "build" / "gds").mkdir(parents=True, exist_ok=True)
-layout.write(str(ROOT / "build" / "gds" / "divider.gds"))
-
-view = lay.LayoutView()
-view.load_layout(str(ROOT / "build" / "gds" / "divider.gds"), "sg13g2")
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(str(ROOT / "doc" / "layout_divider.png"), 800, 400)
+canvas.label(["vout", "vss", "s04", "s05", "s06", "fb"], spine_x)
+canvas.write(800, 400)
