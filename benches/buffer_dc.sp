@@ -33,6 +33,11 @@ bin    in    0     v = 0.55 + 0.5 * tanh(v(nsv) / 0.5)
 
 .control
 set num_threads=1
+* The gain is printed only where the servo met both loads within 1 %. A
+* servo on its clamp leaves the load short, and its gain would be read at
+* the wrong point.
+set servo_ok = 1
+
 destroy all
 op
 set n1_2ma = $&v(in)
@@ -41,6 +46,10 @@ let load = 1000 * i(vout)
 echo "load_2ma_ma = $&load"
 echo "n1_2ma_v = $n1_2ma"
 echo "vg_2ma_v = $vg_2ma"
+if abs(load - 2) > 0.02
+  echo "error: the servo did not reach 2 mA"
+  set servo_ok = 0
+end
 
 destroy all
 alter iset dc = 10m
@@ -49,7 +58,13 @@ let load = 1000 * i(vout)
 echo "load_10ma_ma = $&load"
 echo "n1_10ma_v = $&v(in)"
 echo "vg_10ma_v = $&v(vg)"
-let gain = ($vg_2ma - v(vg)) / ($n1_2ma - v(in))
-echo "gain = $&gain"
+if abs(load - 10) > 0.1
+  echo "error: the servo did not reach 10 mA"
+  set servo_ok = 0
+end
+if $servo_ok = 1
+  let gain = ($vg_2ma - v(vg)) / ($n1_2ma - v(in))
+  echo "gain = $&gain"
+end
 .endc
 .end

@@ -32,12 +32,11 @@ iload  vout  0     2m
 cdrv   vout  0     600f
 
 * input stage replicas, sized as xgm and xtop in circuits/buffer.sp
-bgm_d  hgm_d  0    v = v(xdut.xcore.xbuf.gp)
-bgm_g  hgm_g  0    v = v(xdut.n1)
-xhgm   hgm_d  hgm_g 0 0 sg13_lv_nmos w=1.2u l=3u
-btop_d htop_d 0    v = v(xdut.xcore.xbuf.gp)
-btop_g htop_g 0    v = v(xdut.xcore.xbuf.tg)
-xhtop  htop_d htop_g vdd vdd sg13_lv_pmos w=2u l=1u
+bgp    hgp    0    v = v(xdut.xcore.xbuf.gp)
+bn1    hn1    0    v = v(xdut.n1)
+btg    htg    0    v = v(xdut.xcore.xbuf.tg)
+xhgm   hgp    hn1  0   0   sg13_lv_nmos w=1.2u l=3u
+xhtop  hgp    htg  vdd vdd sg13_lv_pmos w=2u   l=1u
 
 .control
 set num_threads=1

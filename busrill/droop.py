@@ -34,19 +34,28 @@ class Droop:
 # -----------------------------------------------------------------------------
 # Input checks
 # -----------------------------------------------------------------------------
-def _arrays(time, v, iload):
+def transient_arrays(time, v, iload, error=ValueError):
+    """time, v and iload as float arrays, or error on a malformed transient."""
     time, v, iload = (np.asarray(a, dtype=float) for a in (time, v, iload))
     if time.ndim != 1 or not time.shape == v.shape == iload.shape:
-        raise ValueError(f"time, v and iload differ in length"
-                         f" ({time.size}, {v.size}, {iload.size})")
+        raise error(f"time, v and iload differ in length"
+                    f" ({time.size}, {v.size}, {iload.size})")
     if time.size < 3:
-        raise ValueError("transient has fewer than three points")
+        raise error("transient has fewer than three points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(v))
             and np.all(np.isfinite(iload))):
-        raise ValueError("transient holds NaN or infinite values")
+        raise error("transient holds NaN or infinite values")
     if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not increasing")
+        raise error("time is not increasing")
     return time, v, iload
+
+
+def _settled_before(time, v, start, settled_from, window):
+    """Mean of v over the settled span before the edge at index start."""
+    span = window if window is not None else WINDOW_SHARE * (time[start] - time[settled_from])
+    first = int(np.searchsorted(time, time[start] - span, side="left"))
+    first = max(settled_from, min(first, start))
+    return _mean(time, v, first, start)
 
 
 # -----------------------------------------------------------------------------
@@ -88,16 +97,13 @@ def _mean(time, v, start, stop):
 # -----------------------------------------------------------------------------
 def measure_droop(time, v, iload, window=None):
     """Worst undershoot (rising load) and overshoot (falling load) in mV."""
-    time, v, iload = _arrays(time, v, iload)
+    time, v, iload = transient_arrays(time, v, iload)
     pairs = find_edges(iload)
 
     edges = []
     settled_from = 0
     for n, (start, end) in enumerate(pairs):
-        span = window if window is not None else WINDOW_SHARE * (time[start] - time[settled_from])
-        first = int(np.searchsorted(time, time[start] - span, side="left"))
-        first = max(settled_from, min(first, start))
-        v_before = _mean(time, v, first, start)
+        v_before = _settled_before(time, v, start, settled_from, window)
 
         stop = pairs[n + 1][0] if n + 1 < len(pairs) else time.size - 1
         rising = bool(iload[end] > iload[start])
@@ -131,15 +137,12 @@ def peak_swing(time, v, iload, window=None):
 
     Returns (swing in V with the sign of the excursion, time of the edge).
     """
-    time, v, iload = _arrays(time, v, iload)
+    time, v, iload = transient_arrays(time, v, iload)
     pairs = find_edges(iload)
     worst, at = 0.0, None
     settled_from = 0
     for n, (start, end) in enumerate(pairs):
-        span = window if window is not None else WINDOW_SHARE * (time[start] - time[settled_from])
-        first = int(np.searchsorted(time, time[start] - span, side="left"))
-        first = max(settled_from, min(first, start))
-        v_before = _mean(time, v, first, start)
+        v_before = _settled_before(time, v, start, settled_from, window)
         stop = pairs[n + 1][0] if n + 1 < len(pairs) else time.size - 1
         deviation = v[start:stop + 1] - v_before
         k = int(np.argmax(np.abs(deviation)))

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.signal import butter, sosfiltfilt
 
-from busrill.droop import find_edges
+from busrill.droop import find_edges, transient_arrays
 
 BAND      = (50e6, 1e9)
 ORDER     = 4
@@ -46,18 +46,8 @@ class Ring:
 
 
 def _arrays(time, v, iload):
-    time, v, iload = (np.asarray(a, dtype=float) for a in (time, v, iload))
-    if time.ndim != 1 or not time.shape == v.shape == iload.shape:
-        raise RingingError(f"time, v and iload differ in length"
-                           f" ({time.size}, {v.size}, {iload.size})")
-    if time.size < 3:
-        raise RingingError("transient has fewer than three points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(v))
-            and np.all(np.isfinite(iload))):
-        raise RingingError("transient holds NaN or infinite values")
+    time, v, iload = transient_arrays(time, v, iload, RingingError)
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        raise RingingError("time is not increasing")
     if np.max(steps) > MAX_STEP * 1.001:
         raise RingingError(f"time step reaches {np.max(steps):.3g} s, above {MAX_STEP:g} s:"
                            " the transient is too coarse for the band")

@@ -148,7 +148,9 @@ is push-pull as well.
 
 xgm does not carry the 2 uA of xtop alone. gp sits a Vsg of xpo below vdd and
 vg lower still, so Rf carries 1 to 3 uA from gp to vg at DC and xgm runs at
-0.7 to 4 uA over corner and load. Its gm, and with it the buffer's DC gain,
+0.7 to 4 uA over corner and load (0.68 uA at ff_hot with vg held at 0.5 V in
+an earlier form of the buffer_dc testbench, schematic; the other figures are
+hand estimates). Its gm, and with it the buffer's DC gain,
 is therefore lower than gm Rf at 2 uA would suggest (section 4.4).
 
 4.2 Feedback network
@@ -185,8 +187,8 @@ while the replica's sits at its own Vgs. The pair draws 53 to 63 uA at tt
 (the buffer's 64 to 76 uA in the iq testbench, less 13 uA of fixed branches)
 and ten times that at peak in either direction. Rb is 50 kOhm of rhigh, so
 the Cab and Rb corner sits near 3 MHz. Above it gn follows gp and the pair
-is push-pull for the load edges. At 1 MHz gn still follows gp by about a
-third, which lowers gp's supply tracking (section 6).
+is push-pull for the load edges. By hand, gn still follows gp by about a
+third at 1 MHz, which lowers gp's supply tracking (section 6).
 
 4.4 Budgets
 -----------
@@ -472,8 +474,8 @@ in this table with the iq testbench's branches.
 The buffer no longer needs its first circuit's 8 uA input pair tail and 1 uA
 input replica. The 20 kOhm divider is kept, because its taps' poles sit above
 170 MHz without a feed-forward capacitor. While disabled the bias is off, but
-Rf and xrx still carry vdd/150 kOhm and vdd/300 kOhm (about 12 uA at 1.2 V),
-because vg is pulled to vdd and gp to vss.
+Rf and xrx still carry vdd/150 kOhm and vdd/300 kOhm (about 12 uA at 1.2 V
+by hand, not simulated), because vg is pulled to vdd and gp to vss.
 
 9. Modes
 ========
