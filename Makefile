@@ -9,7 +9,7 @@ CORNER  ?= tt
 SAMPLES ?= 300
 JOBS    ?= 2
 
-.PHONY: signoff test check sim setup clean crossings mismatch split layout
+.PHONY: signoff test check sim setup clean crossings mismatch split layout yield model-psrr
 
 # ---------------------------------------------------------------------------
 # Setup
@@ -72,6 +72,33 @@ mismatch:
 	  --out build/mismatch/pair | tee build/mismatch/pair.log; \
 	status=$$?; [ $$status -le 1 ] || exit $$status
 	python3 benches/mismatch/pelgrom.py build/mismatch/pair
+
+# ---------------------------------------------------------------------------
+# Accuracy yield at tt: the static model, each matched device's spread under
+# the kit's mismatch models (two samples) and the pair's gm weight, then
+# 200,000 draws of the model (build/yield/yield.txt)
+# ---------------------------------------------------------------------------
+yield:
+	set -o pipefail; mkdir -p build/yield; \
+	signoff sim signoff/busrill.toml model --corner tt --out build/yield/model | tee build/yield/model.log; \
+	status=$$?; [ $$status -le 1 ] || exit $$status
+	python3 benches/yield/make_spread.py --check
+	set -o pipefail; signoff sim benches/yield/yield.toml spread --corner tt --samples 2 -j $(JOBS) \
+	  --out build/yield/spread | tee build/yield/spread.log
+	set -o pipefail; signoff sim benches/mismatch/pair.toml pair_offset --corner tt --schematic \
+	  --out build/yield/pair | tee build/yield/pair.log
+	python3 -m busrill.model_yield build/yield
+
+# ---------------------------------------------------------------------------
+# Supply rejection of the model, |1 + T| / |A_s|, against the psrr testbench
+# at the five corners (build/model/psrr/model_psrr.txt)
+# ---------------------------------------------------------------------------
+model-psrr:
+	set -o pipefail; mkdir -p build/model; \
+	signoff sim signoff/busrill.toml psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) \
+	  --out build/model/psrr | tee build/model/psrr.log; \
+	status=$$?; [ $$status -le 1 ] || exit $$status
+	python3 -m busrill.model_psrr build/model/psrr
 
 # ---------------------------------------------------------------------------
 # Drawn cells: GDS into build/gds, plots into doc
