@@ -9,7 +9,7 @@ CORNER  ?= tt
 SAMPLES ?= 300
 JOBS    ?= 2
 
-.PHONY: signoff test check sim setup clean crossings mismatch split layout
+.PHONY: signoff test check sim setup clean crossings mismatch split layout datasheet
 
 # ---------------------------------------------------------------------------
 # Setup
@@ -82,6 +82,13 @@ layout:
 	$(KLAYOUT) -r layout/pair.py
 	$(KLAYOUT) -r layout/divider.py
 	$(KLAYOUT) -r layout/buffer.py
+
+# ---------------------------------------------------------------------------
+# Datasheet curves into doc/datasheet, from the last sign-off run, the
+# mismatch run, build/yield/yield.json and build/noise/noise_10ma.csv
+# ---------------------------------------------------------------------------
+datasheet:
+	python3 doc/make_datasheet.py
 
 clean:
 	rm -rf build
