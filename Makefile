@@ -9,7 +9,7 @@ CORNER  ?= tt
 SAMPLES ?= 300
 JOBS    ?= 2
 
-.PHONY: signoff test check sim setup clean crossings mismatch split layout
+.PHONY: signoff test check sim setup clean crossings mismatch split layout noise
 
 # ---------------------------------------------------------------------------
 # Setup
@@ -72,6 +72,13 @@ mismatch:
 	  --out build/mismatch/pair | tee build/mismatch/pair.log; \
 	status=$$?; [ $$status -le 1 ] || exit $$status
 	python3 benches/mismatch/pelgrom.py build/mismatch/pair
+
+# ---------------------------------------------------------------------------
+# Output noise at tt: block and whole-circuit .noise runs, two at a time, and
+# the noise model against the whole circuit, into build/noise
+# ---------------------------------------------------------------------------
+noise:
+	python3 benches/noise/run.py
 
 # ---------------------------------------------------------------------------
 # Drawn cells: GDS into build/gds, plots into doc

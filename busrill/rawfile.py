@@ -156,12 +156,17 @@ def _header(cursor, number):
     names, types = [], []
     for index in range(count):
         text = cursor.line(f"variable {index}")
-        parts = text.split()
-        if len(parts) < 3 or parts[0] != str(index):
+
+        # ngspice separates the fields with tabs, and the noise contributions
+        # of OSDI devices have spaces in their names ('nr1_body 1/f noise')
+        parts = [part.strip() for part in text.strip().split("\t")]
+        if len(parts) < 3:
+            parts = text.split()
+        if len(parts) < 3 or parts[0] != str(index) or not parts[1] or not parts[2]:
             cursor.fail(f"garbled variable line {text[:40]!r}"
                         f" (expected variable {index} of {count})")
         names.append(parts[1])
-        types.append(parts[2])
+        types.append(parts[2].split()[0])
 
     text = cursor.line("'Binary:' or 'Values:'").strip()
     if text not in ("Binary:", "Values:"):

@@ -1,0 +1,213 @@
+=====================
+Busrill output noise
+=====================
+
+1. Noise sources
+================
+
+The output noise of Busrill is the noise of its input pair, its reference
+filter and its feedback divider, carried to vout by the closed loop with a
+gain of 1/beta (4/3 at the 0.4 V setting) inside the loop's bandwidth. The
+sources are as follows:
+
+* the pair's own noise, flicker noise of the input devices and mirror below
+  about 100 kHz and a thermal floor of 24 nV/rtHz at the input above it;
+* the reference filter, whose rhigh resistor (xr) and the 10 kOhm source
+  make thermal noise that the 4 pF capacitor rolls off above about 200 kHz;
+* the divider's Thevenin resistance at the selected tap with its switch,
+  8.2 nV/rtHz, with flicker noise of the rppd units below 1 kHz, because
+  the divider carries 20 uA;
+* the buffer, which enters behind the pair and is suppressed by the loop
+  gain, so it appears near the main crossover (10 MHz) and above;
+* the bias block, which reaches vout through the pair's tail and the
+  buffer's bias branches and stays small at every frequency.
+
+The pass device, the compensation network, the output capacitor's strap
+resistors and the control cells add little. The kit's rppd and rsil
+resistors make thermal noise in ngspice's noise analysis (section 4).
+
+2. Model
+========
+
+The model lives in ``busrill/noise.py``. The output density is the sum of
+the input-referred source powers times the squared closed-loop gain::
+
+   S_out(f) = |G(f)|^2 (S_forward + S_reference + S_tap)
+   G(f)     = (1 / beta) T(f) / (1 + T(f))
+
+T is the main loop's return ratio from a Tian probe at the break between
+fb_tap and fb_in, with the buffer and Miller loops closed. beta is the gain
+from vout to the tap in the divider testbench. Uncorrelated sources add in
+power.
+
+S_forward is the noise of every block except the reference, referred to
+fb_in. It comes from a run of the whole regulator with the main loop closed
+for DC and open for AC, where each block's contribution at vout is divided
+by that run's gain A from fb_in to vout. A source behind the pair reaches
+vout as v_open / (1 + T) in the closed loop, which is also
+(v_open / A) times A / (1 + T). The buffer, pass device, compensation,
+output capacitor and the divider's noise current into vout are therefore
+carried in S_forward, and the model needs no separate term for sources
+that enter behind the pair. S_reference is the density at vrf from the
+reference filter and its source, which the pair passes to vout as it
+passes fb_in. S_tap is the divider's density at the tap with vout held.
+
+Each block's contribution is the root-sum-square of its devices' noise
+vectors in ngspice's noise1 plot, grouped by instance name (xpair, xbias,
+xbuf and so on). A run whose device powers do not add up to ngspice's
+total within 1e-6 is refused. The integrated noise is taken over 10 Hz to
+10 MHz, the noise band that ends at the main crossover.
+
+3. Testbenches
+==============
+
+The noise testbenches are in ``benches/noise/``. ``make noise`` runs them
+through ``benches/noise/run.py``, which writes each deck's header (the kit's
+tt models of the low-voltage MOS, resistors and capacitors, the kit's
+standard cells and every file of ``circuits/``), runs ngspice in a folder of
+its own under ``build/noise/`` with one thread, two runs at a time, and
+fails on a failed analysis, a missing or unreadable result or an operating
+point more than 2 % from its nominal level. Every run sweeps 20 points a
+decade from 10 Hz to 100 MHz, except the resistor check. The testbenches are
+listed in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Testbench
+     - Surroundings
+     - Output and source
+     - Used for
+   * - whole.sp
+     - the closed regulator (busrill), 0.4 V setting, 2 and 10 mA
+     - v(vout), referred to vrsrc
+     - the reference figure
+   * - pair.sp
+     - busrill_open with the main loop open for AC (1 MH from fb_tap, 1 F
+       from fb_in to the source), 2 and 10 mA
+     - v(vout), referred to fb_in
+     - S_forward: pair, bias, buffer, pass, comp, cout, divider at vout
+   * - rfilt.sp
+     - the closed regulator at 10 mA
+     - v(vrf), referred to vrsrc
+     - S_reference: xrfilt and the 10 kOhm source
+   * - divider.sp
+     - the divider at code 00 with vout held at 0.4 V, the tap loaded by
+       the pair's fb gate
+     - v(fb), referred to vout
+     - S_tap and beta
+   * - loop.sp
+     - busrill_open with the Tian probe between fb_tap and fb_in, 2 and
+       10 mA
+     - two AC runs
+     - T
+   * - resistor.sp
+     - one rppd unit (2 by 7.4 um) and one rsil resistor (0.5 by 58 um),
+       each fed by an AC current source with no DC current
+     - v across each resistor, 1 kHz to 1 MHz
+     - the 4kTR check
+
+``make noise`` writes ``build/noise/noise.csv`` (10 mA) and
+``build/noise/noise_2ma.csv`` (2 mA), each with the columns frequency_hz,
+whole_v_rthz and model_v_rthz, and ``build/noise/summary.txt``. The whole
+target takes about 5 s. It is not part of CI.
+
+4. Poly resistor check
+======================
+
+Each resistor's density is compared with sqrt(4kTR) at 27 C, with R read from
+the run's own gain and checked to lie within 10 % of its drawn value. The run
+fails if the density is more than 3 % from sqrt(4kTR) at any point. The last
+run gave the figures in this table.
+
+=====  ============  ==========  ===============  ===============  ==========
+Kind   Size          R           Density          sqrt(4kTR)       Difference
+=====  ============  ==========  ===============  ===============  ==========
+rppd   2 by 7.4 um   991.3 Ohm   4.054 nV/rtHz    4.054 nV/rtHz    under 0.01 %
+rsil   0.5 by 58 um  798.8 Ohm   3.639 nV/rtHz    3.639 nV/rtHz    under 0.01 %
+=====  ============  ==========  ===============  ===============  ==========
+
+5. Results
+==========
+
+The figures of this section are from the last ``make noise`` run on the
+circuits of this commit, at tt, 1.2 V and 27 C, on the schematic netlists,
+with ngspice 45. The extracted core and the other corners were not run. The
+output density of the whole circuit and of the model is given in this table
+(nV/rtHz).
+
+=======  ==============  =========  ==============  =========
+f        whole, 2 mA     model      whole, 10 mA    model
+=======  ==============  =========  ==============  =========
+10 Hz    3417.2          3417.2     3414.4          3414.4
+1 kHz    352.0           352.0      351.7           351.7
+100 kHz  83.9            84.1       84.0            84.1
+1 MHz    38.5            38.5       38.6            38.6
+10 MHz   48.9            48.9       47.8            47.8
+=======  ==============  =========  ==============  =========
+
+The integrated noise is given in this table.
+
+====================  ===========  ===========
+Band 10 Hz to 10 MHz  2 mA         10 mA
+====================  ===========  ===========
+whole circuit         138.85 uV    139.15 uV
+model                 138.82 uV    139.12 uV
+difference            -0.02 %      -0.03 %
+====================  ===========  ===========
+
+The density rises above 1 MHz, where the loop gain falls, to about
+58 nV/rtHz at 18 MHz (2 mA) and 32 MHz (10 mA), above the main crossover
+near 10 MHz, and falls beyond. The noise up to 100 MHz is therefore much
+larger than in the band: 359 uV at 2 mA and 498 uV at 10 mA from 10 Hz to
+100 MHz (whole circuit).
+
+The share of each block at vout in the whole-circuit run at 10 mA is given
+in this table (nV/rtHz, and uV rms over 10 Hz to 10 MHz).
+
+==============  =======  =======  =======  =======  =======  ==========
+Block           10 Hz    1 kHz    100 kHz  1 MHz    10 MHz   10 Hz to 10 MHz
+==============  =======  =======  =======  =======  =======  ==========
+pair            3410.6   342.5    46.3     33.5     27.4     103.5
+buffer          128.0    13.0     3.4      5.9      37.9     75.4
+rfilt           76.2     76.2     67.5     14.2     1.2      41.4
+divider         54.8     12.2     10.9     10.9     9.3      32.8
+bias            23.8     2.4      1.2      1.4      1.6      6.0
+10 kOhm source  17.1     17.1     15.2     3.2      0.3      9.3
+pass            6.3      0.6      0.1      0.2      2.2      4.7
+comp            0.0      0.0      0.0      0.3      2.9      5.7
+==============  =======  =======  =======  =======  =======  ==========
+
+The pair dominates the band, through its flicker noise below about
+100 kHz and its thermal floor above. The buffer is second, because its noise is suppressed
+only by the loop gain, which is 0 dB at 10 MHz. The reference filter's xr
+reads 57.2 nV/rtHz at vrf inside the filter's bandwidth, which is 4kTR for
+about 197 kOhm rather than the 170 kOhm of the block's nominal value. The
+resistance itself was not measured apart from this.
+
+6. Agreement
+============
+
+The model agrees with the whole-circuit run within 0.27 % at every frequency
+from 10 Hz to 100 MHz at both loads and within 0.23 % in the band, and
+within 0.03 % in integrated noise. Both use the same devices at the same
+operating points, except that the rfilt run is made at 10 mA for both loads,
+so the remaining differences are small and come from the terms below:
+
+* the reference term is 0.13 % (10 mA) and 0.33 % (2 mA) higher in the
+  model than in the whole run below 300 kHz. The model carries vrf to vout
+  with the gain of the feedback input, and at 2 mA it takes the 10 mA
+  rfilt run. At 2 mA and 112 kHz, where the reference is 69 of the 84 nV/rtHz,
+  this gives the largest in-band difference, 0.23 %;
+* the divider's tap term is 0.33 % (2 mA) and 0.16 % (10 mA) lower than in
+  the whole run at 10 Hz, where the divider's flicker noise follows its
+  current and the divider run holds vout at exactly 0.4 V;
+* the bias term is 3 % higher in the model at 1 MHz and 12 to 31 % higher
+  at 10 MHz. Its cause was not traced. The bias block adds under 2 nV/rtHz
+  at vout there, against 48 nV/rtHz in all;
+* above the crossover the reference term falls short of the whole run
+  (13 % at 100 MHz), where it is under 0.1 nV/rtHz.
+
+No limit of the specification applies to the output noise, so these
+figures are printed only.
