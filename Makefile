@@ -9,7 +9,7 @@ CORNER  ?= tt
 SAMPLES ?= 300
 JOBS    ?= 2
 
-.PHONY: signoff test check sim setup clean crossings mismatch split layout yield model-psrr datasheet
+.PHONY: signoff test check sim setup clean crossings mismatch split layout yield model-psrr datasheet noise
 
 # ---------------------------------------------------------------------------
 # Setup
@@ -99,6 +99,13 @@ model-psrr:
 	  --out build/model/psrr | tee build/model/psrr.log; \
 	status=$$?; [ $$status -le 1 ] || exit $$status
 	python3 -m busrill.model_psrr build/model/psrr
+
+# ---------------------------------------------------------------------------
+# Output noise at tt: block and whole-circuit .noise runs, two at a time, and
+# the noise model against the whole circuit, into build/noise
+# ---------------------------------------------------------------------------
+noise:
+	python3 benches/noise/run.py
 
 # ---------------------------------------------------------------------------
 # Drawn cells: GDS into build/gds, plots into doc
