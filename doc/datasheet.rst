@@ -345,13 +345,22 @@ gate nothing.
      - extracted core
    * - Model agreement (model_agreement)
      - model static output less the transistors, 2 and 10 mA, each setting
-     - to be filled from the model run
-     - to be filled from the model run
-     - to be filled from the model run
+     - 0.0004 (ff_cold)
+     - 0.0006 to 0.0009
+     - 0.295 (ss_cold, 0.6 V, 10 mA)
      - mV
      - within 1.5
-     - model
-     - model
+     - model, all five
+     - model against extracted core
+   * - Model static error at 0.4 V (model_output_error)
+     - model static output less 0.4 V, 2 and 10 mA
+     - 0.21 (ss_cold, 10 mA)
+     - 0.35 to 1.23
+     - 3.58 (ff_hot, 2 mA)
+     - mV
+     - within 10
+     - model, all five
+     - model from extracted blocks
    * - Logic bench failures (logic_bench)
      - self-checking bench of ctrl
      - to be filled from the model run
@@ -489,13 +498,16 @@ curve, when any of its inputs is missing or cannot be read.
    125 C where it is largest, for both loads at tt, ss_cold and ff_hot
    (static bench, extracted core, ``signoff run signoff/busrill.toml``).
 
-Two more curves are drawn by the same script once the model's runs exist,
-and are not part of this edition. ``datasheet/mismatch.png`` is the
-histogram of the output error over the 300 samples of ``make mismatch``
-(static, tt, extracted core) with the model's accuracy yield of
-``make yield`` drawn over it. ``datasheet/noise.png`` is the output noise
-density at 0.4 V and 10 mA at tt, of the whole circuit and of the model,
-from ``make noise``.
+.. figure:: datasheet/mismatch.png
+
+   Output error at 0.4 V under mismatch, the larger error of 2 and 10 mA,
+   over the 300 samples of ``make mismatch`` (static bench, tt, extracted
+   core), with the model's 200,000 draws of ``make yield`` drawn over it.
+
+.. figure:: datasheet/noise.png
+
+   Output noise density at 0.4 V and 10 mA at tt, of the whole circuit's
+   ``.noise`` run and of the noise model (``make noise``, schematic).
 
 6. Layout of the core
 =====================
@@ -568,9 +580,6 @@ pending list.
 * The stretch rows are missed: undershoot 69.4 mV against 40 mV and PSRR
   17.3 dB against 30 dB, both at ss_hot. The typical quiescent bound carried
   to every corner reads 184.2 uA at ff_hot against 160 uA.
-* The Python model (static error budget, PSRR, noise and accuracy yield) is
-  not built, so model_agreement is not measured and the mismatch and noise
-  curves of section 5 are not drawn.
 * ctrl is kit cells only. Its SystemVerilog, reference model, self-checking
   bench, reset test and its run through the kit's OpenROAD flow are not
   written, so logic_bench, logic_reset, logic_slack and logic_route are not

@@ -89,8 +89,9 @@ taken and the test or run that covers it.
        bench on the cell netlist, crossings target.
      - The function testbench runs code 11 (0.4 V) at every corner. The
        enable fault (R2-3) and the shorted divider unit (LVS of the divider)
-       are caught. The n1-clamp fault is not caught (DR-7). The model and
-       logic faults wait for their benches (pending).
+       are caught. The n1-clamp fault is not caught (DR-7). The tap-14 fault
+       fails model_output_error (29.8 mV at tt). The logic fault waits for
+       its bench (pending).
    * - DR-7
      - An ideal sink pulls vout to about -21 V before the enable edge, so a
        start-up fault hides.
@@ -216,7 +217,8 @@ taken and the test or run that covers it.
      - The model bench would check one setting of three.
      - medium
      - The model reads every tap ratio and the pass device at each output.
-     - Waits for the model (pending).
+     - model: every setting at 2 and 10 mA at the five corners, within
+       0.295 mV of the transistors (ss_cold, 0.6 V, 10 mA).
    * - DR-19
      - Gear damps the ringing that the step check looks for.
      - low
@@ -324,7 +326,8 @@ taken and the test or run that covers it.
      - The model-agreement row is not addressed.
      - minor
      - Section 7 names the block runs that feed the model.
-     - Waits for the model (pending).
+     - model: 0.295 mV worst against 1.5 mV (ss_cold); the model's static
+       error 3.58 mV worst (ff_hot, 2 mA).
    * - R3-14
      - Budget rows name no measurement; the loop-break method and the PSRR
        load are not given.

@@ -86,7 +86,7 @@ class Inputs:
 
     @property
     def noise_csv(self):
-        return self.build / "noise" / "noise_10ma.csv"
+        return self.build / "noise" / "noise.csv"
 
 
 def need_file(path):

@@ -124,7 +124,7 @@ def test_bad_yield_fails(sheet, tmp_path, case):
 ])
 def test_bad_noise_fails(sheet, tmp_path, text, message):
     (tmp_path / "noise").mkdir()
-    (tmp_path / "noise" / "noise_10ma.csv").write_text(text)
+    (tmp_path / "noise" / "noise.csv").write_text(text)
     with pytest.raises(sheet.DatasheetError, match=message):
         sheet.load_noise(sheet.Inputs(tmp_path))
 

@@ -1,0 +1,154 @@
+===================
+Busrill model
+===================
+
+1. Static output
+================
+
+The model in ``busrill/model.py`` gives the regulator's static output from
+three block runs at the same corner, and the model bench
+(``busrill/model_bench.py``, the signoff command bench ``model``) compares it
+with the whole circuit's operating point. The block runs are plain ngspice
+decks in ``benches/model`` that signoff's corner header and cell netlists are
+put in front of, so the drawn pair, buffer and divider are their extracted
+netlists.
+
+The following table lists the block runs.
+
+==================  ======================================  ==========================
+Deck                Blocks and conditions                   Model term
+==================  ======================================  ==========================
+pair_sweep.sp       bias, rfilt with the 10 kOhm source,    v_rf and v_id(n1): the
+                    pair; the tap swept 0.28 to 0.32 V      pair's gain and systematic
+                    in 20 uV steps                          offset as one curve
+drive_sweep.sp      bias, buffer with its local loop        I_p(n1, vout): the
+                    closed, pass device; n1 swept 0.05 to   buffer's gain and the pass
+                    0.9 V, vout held 15 mV either side of   device's gm and gds
+                    each setting
+divider_taps.sp     divider with its switches, vout held    beta and G_div of each
+                    at each setting                         setting
+whole_op.sp         the whole regulator, each setting at    the reference for
+                    2 and 10 mA                             model_agreement
+==================  ======================================  ==========================
+
+The output is the solution of two conditions. The pass device must carry
+the load and the divider current, I_p(n1, vout) = I_L + G_div vout, which
+sets n1. The pair must then see the input difference that holds n1 there,
+so vout = (v_rf + v_id(n1)) / beta. The two are solved by iteration, which
+settles in a few rounds because the pair's gain makes v_id move little with
+n1. The model's static error at the 0.4 V setting is split into a divider
+term (v_rf / beta less 0.4 V), an offset term (v_id at 2 mA over beta) and
+a load-regulation term (the change of v_id from 2 to 10 mA over beta).
+
+2. Agreement with the transistors
+=================================
+
+The following table gives the run ``signoff sim signoff/busrill.toml model
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` with the pair, buffer and divider
+extracted. The difference is the largest over the three settings at 2 and
+10 mA, and the terms are those of the 0.4 V setting.
+
+=========  ==============  ==============  =============  ==========  ============  ==========
+Corner     Model less      Model error,    Model error,   Divider     Offset        Load
+           transistors     2 mA            10 mA          term        term, 2 mA    regulation
+=========  ==============  ==============  =============  ==========  ============  ==========
+tt         0.001 mV        1.23 mV         0.35 mV        0.23 mV     1.00 mV       -0.88 mV
+ss_cold    0.295 mV        0.82 mV         0.21 mV        0.22 mV     0.60 mV       -0.61 mV
+ss_hot     0.005 mV        2.01 mV         0.25 mV        0.19 mV     1.82 mV       -1.75 mV
+ff_cold    0.001 mV        1.09 mV         0.46 mV        0.26 mV     0.82 mV       -0.63 mV
+ff_hot     0.188 mV        3.58 mV         1.01 mV        -0.23 mV    3.82 mV       -2.57 mV
+=========  ==============  ==============  =============  ==========  ============  ==========
+
+Every case lies within the specification's 1.5 mV (model_agreement), and the
+model's static error lies within 10 mV (the project row model_output_error).
+At most corners the model and the transistors agree to a few microvolts.
+At ss_cold the 0.5 V and 0.6 V settings at 10 mA differ by 0.24 and 0.29 mV,
+with n1 of the whole circuit 1.7 to 1.9 mV above the model's. At ff_hot
+every case differs by 0.12 to 0.19 mV with n1 equal within 0.1 mV. Neither cause
+was traced. The whole circuit's operating point at ss_cold, -40 C reaches
+some cases only through ngspice's transient fallback, which the static
+testbench shows too.
+
+The offset term is largest at ff_hot, where the pair's gain falls to 27 to
+42 (29 to 32 dB) and the buffer needs n1 near 0.38 V at 10 mA. The load
+regulation term has the opposite sign, so the 10 mA error is the smaller.
+
+The planted fault that moves the 0.4 V switch to tap 14 moves the model's
+static error to 28.9 and 29.8 mV at 2 and 10 mA (tt, applied by hand to a
+copy and run with ``signoff sim ... model --corner tt``), because the model
+reads the tap ratio from the divider run. The model still agrees with the
+transistors within 1 uV there.
+
+3. Accuracy yield
+=================
+
+``make yield`` draws the 0.4 V output error at typical 200,000 times with a
+fixed seed (20261225). Each draw adds the model's static error at 2 and
+10 mA to a mismatch shift shared by both loads. The shift sums every
+matched device with its own sigma and weight:
+
+* each input device's Vgs, with weight 1/beta;
+* each mirror device's Vgs, weighted by gm_n / gm_p of the pair
+  (pair_offset testbench, schematic, tt);
+* each of the 20 divider units, through its share of beta.
+
+The device sigmas come from a testbench of 400 copies of each device, drawn
+as in the layout (four fingers each, at 10 uA) with the kit's mismatch
+models, over two samples (``benches/yield/spread.sp``, typed by
+``benches/yield/make_spread.py``). The buffer's input stage and the pass
+device enter behind the pair's gain and are left out.
+
+The following table gives the last run of ``make yield`` next to the
+300-sample mismatch run of the static testbench (extracted core, tt).
+
+=============================  ===================  =====================
+Quantity                       Model, 200,000       Transistors, 300
+                               draws                samples
+=============================  ===================  =====================
+sigma of an input device Vgs   0.453 mV
+sigma of a mirror device Vgs   0.908 mV
+sigma of a divider unit        0.432 %
+gm_n / gm_p                    0.786
+larger error, mean             0.96 mV              0.89 mV
+larger error, sigma            1.94 mV              1.88 mV
+mean plus 3 sigma              6.78 mV              6.52 mV
+mean less 3 sigma              -4.86 mV             -4.73 mV
+within 10 mV                   100 % (no draw out)  100 % (no sample out)
+=============================  ===================  =====================
+
+The model's sigma is 3 % above that of the 300 samples, whose own sigma is
+known to about 4 %. No draw of 200,000 leaves 10 mV, so the accuracy yield
+is above 99.999 %. The histogram is a plot of the datasheet.
+
+4. Supply rejection
+===================
+
+The model's supply rejection is |1 + T| / |A_s|, with T the main loop's
+return ratio from the double injection and A_s the supply gain with the
+main loop open for AC, both from the psrr testbench. ``make model-psrr``
+runs that testbench at the five corners and compares the model with the
+closed-loop run of the same testbench.
+
+The following table gives the last run (psrr, extracted core, 10 mA).
+
+=========  ===========================  ==============================
+Corner     Model less testbench at      Largest difference, 1 kHz
+           1 MHz, every setting         to 100 MHz
+=========  ===========================  ==============================
+tt         -0.05 to -0.08 dB            0.09 dB
+ss_cold    -0.07 to -0.11 dB            0.11 dB
+ss_hot     -0.04 to -0.06 dB            0.07 dB
+ff_cold    -0.07 to -0.11 dB            0.14 dB
+ff_hot     -0.04 to -0.07 dB            0.07 dB
+=========  ===========================  ==============================
+
+The model reproduces the missed row: 17.28 dB against the testbench's
+17.34 dB at ss_hot, 0.6 V. It shows where the miss comes from, an open-loop
+supply gain of +1.2 dB against 18.5 dB of loop gain.
+
+5. Noise
+========
+
+The noise model and its comparison with the whole circuit's ``.noise`` run
+are described in the output noise report. It runs at typical on the
+schematic, through ``make noise``.

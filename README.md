@@ -57,7 +57,8 @@ Rows that are missed stand in `signoff/pending` with their reasons.
 | output_error (supply and temperature swept) | within 10 mV | 3.47 mV (ff_hot, 1.32 V, 125 C) | 4.38 mV (ff_hot, 1.32 V, 125 C) | static | met |
 | output_error_mismatch (mean and 3 sigma, 30 seeds) | within 10 mV | 6.68 mV (tt) | 7.77 mV (tt) | static | met |
 | quiescent_current | 160 uA max | 150.7 uA (tt, 0.6 V, 2 mA) | 145.8 uA (tt) | iq | met |
-| model_agreement | within 1.5 mV | not built | | model | pending |
+| model_agreement (model less transistors, every setting, 2 and 10 mA) | within 1.5 mV | 0.295 mV (ss_cold, 0.6 V, 10 mA) | | model | met |
+| model_output_error (project row, the model's static error at 0.4 V) | within 10 mV | 3.58 mV (ff_hot, 2 mA) | | model | met |
 | logic_bench, logic_reset, logic_slack, logic_route | | not built | | logic, flow | pending |
 
 The stretch rows are printed only: undershoot_stretch (40 mV) reads 69.4 mV,
@@ -113,8 +114,13 @@ make check
 designing. `make crossings` runs the shortest benches at the corner crossings
 that no sign-off corner holds, and `make mismatch` runs 300 mismatch samples
 of the output error and 30 seeds of the input pair alone (`JOBS=N` sets the
-number of ngspice runs at once). Neither is part of CI. `bash .ci/run` is
-what CI runs.
+number of ngspice runs at once). `make yield` runs the model's accuracy-yield
+Monte Carlo, `make noise` the noise model against the whole circuit's
+`.noise` run, and `make model-psrr` the model's supply rejection against the
+psrr testbench at the five corners; their results are recorded in
+`doc/model.rst` and `doc/noise.rst`. `make datasheet` draws the datasheet's
+curves from the last runs. None of these is part of CI, which runs the
+static model as the signoff bench `model`. `bash .ci/run` is what CI runs.
 
 ## 5. Tools
 
@@ -140,9 +146,9 @@ The repository holds these parts.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block, the wiring cell `busrill_open` (three loops open at port pairs) and the top cell `busrill` |
 | `circuits/make_divider.py`, `circuits/make_cout.py` | generators of `circuits/divider.sp` and `circuits/cout.sp` |
-| `benches/` | ngspice testbenches: function, loop, step, psrr, static, iq, ring, cvg, the cells' own benches, and the crossings and mismatch targets |
+| `benches/` | ngspice testbenches: function, loop, step, psrr, static, iq, ring, cvg, the cells' own benches, the model's block runs (`benches/model`), the noise runs (`benches/noise`), the device spread of the yield run (`benches/yield`), and the crossings and mismatch targets |
 | `layout/` | one klayout.db script per drawn cell (pair, buffer, divider), writing GDS under `build/gds` and a plot into `doc/` |
-| `busrill/` | measurement code that the testbenches run as post scripts (raw files, phase margin, droop, start-up) |
+| `busrill/` | measurement code that the testbenches run as post scripts (raw files, phase margin, droop, start-up), the model (`model.py`, `noise.py`) and its bench and runs (`model_bench.py`, `model_yield.py`, `model_psrr.py`) |
 | `tests/` | pytest cases, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | architecture, design review, design notes, crossings and mismatch reports, layout plots |
+| `doc/` | datasheet and its curves (`make_datasheet.py`), architecture, design review, design notes, model, noise, crossings and mismatch reports, layout plots |
