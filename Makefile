@@ -9,7 +9,7 @@ CORNER  ?= tt
 SAMPLES ?= 300
 JOBS    ?= 2
 
-.PHONY: signoff test check sim setup clean crossings mismatch split layout
+.PHONY: signoff test check sim setup clean crossings mismatch split layout logic flow
 
 # ---------------------------------------------------------------------------
 # Setup
@@ -72,6 +72,15 @@ mismatch:
 	  --out build/mismatch/pair | tee build/mismatch/pair.log; \
 	status=$$?; [ $$status -le 1 ] || exit $$status
 	python3 benches/mismatch/pelgrom.py build/mismatch/pair
+
+# ---------------------------------------------------------------------------
+# ctrl: bench and reset test in Icarus, stock OpenROAD flow to routed
+# ---------------------------------------------------------------------------
+logic:
+	python3 benches/logic/run.py
+
+flow:
+	python3 flow/run.py
 
 # ---------------------------------------------------------------------------
 # Drawn cells: GDS into build/gds, plots into doc

@@ -234,3 +234,28 @@ added to the schematic buffer at gp, nlf, nm and n1 reproduced the loss
 
 The buffer as built has Rf2 of 27.36 um and Rq of 43.78 um of rppd. Its
 figures are in the README's results table.
+
+18. Supply grid of the control logic
+====================================
+
+The first flow run of ctrl stopped at the supply grid (PDN-0185). The
+platform's stock grid places a TopMetal1 and TopMetal2 strap pair at a
+75.6 um pitch, 13.6 um into the core, and needs a core 53.6 um wide, while
+the core of ctrl is 25 um. Growing the core to fit the straps would have put
+11 cells in about 90 by 90 um. The flow now uses its own grid, the stock ring
+and Metal1 rails with the rails joined to the ring and no straps (Busrill
+control logic, section 6).
+
+19. Port buffers and the operating point at ss_cold
+===================================================
+
+The first routed netlist of ctrl held the seven sg13g2_buf_1 port buffers
+that the flow places by default, 11 cells in all. With it the regulator met
+no operating point at ss_cold in cvg (code 01 at 10 mA), psrr and static at
+-40 C and 1.08 V. ngspice's gmin and source stepping and its transient
+operating point all failed, where the four-cell netlist had converged. The
+buffers serve nothing in this block, because the inputs come from the
+regulator's own wiring and the outputs drive switch gates beside it. The flow
+now places no port buffers, the routed netlist is the four decoder cells, and
+cvg, psrr and static at ss_cold give 0.629 pF, 21.8 dB and 2.19 mV (signoff
+sim at ss_cold).

@@ -58,7 +58,13 @@ Rows that are missed stand in `signoff/pending` with their reasons.
 | output_error_mismatch (mean and 3 sigma, 30 seeds) | within 10 mV | 6.68 mV (tt) | 7.77 mV (tt) | static | met |
 | quiescent_current | 160 uA max | 150.7 uA (tt, 0.6 V, 2 mA) | 145.8 uA (tt) | iq | met |
 | model_agreement | within 1.5 mV | not built | | model | pending |
-| logic_bench, logic_reset, logic_slack, logic_route | | not built | | logic, flow | pending |
+| logic_bench, logic_reset (Icarus, RTL and netlist) | 0 max | 0 failures, 0 unknown outputs | | logic | met |
+| logic_slack, logic_route (routed ctrl) | 0 ns min, 0 max | 4.098 ns (fast, hold), 0 violations | | flow | met |
+
+The four logic rows were run on their own for the present ctrl
+(`signoff run signoff/busrill.toml --only spec --items 'logic_*'`), and the
+other rows are from the last whole run. The flow's settings and figures are
+given in Busrill control logic.
 
 The stretch rows are printed only: undershoot_stretch (40 mV) reads 69.4 mV,
 psrr_1mhz_stretch (30 dB) 17.3 dB, both at ss_hot, and the typical quiescent
@@ -79,7 +85,8 @@ The drawn cells pass their own configurations: the pair's offset
 the buffer's large-signal DC gain (`signoff/buffer.toml`, 2.54 at ss_hot
 against 2.0), each with the kit's DRC and netgen LVS at zero errors. The
 planted faults are the enable tied low (caught by vout_before_enable), a
-shorted divider unit (caught by the divider's LVS) and the n1 clamp tied to
+shorted divider unit (caught by the divider's LVS), code 11 of the control
+logic decoded to no tap (caught by logic_bench) and the n1 clamp tied to
 vss, which is not caught and stays pending with its reason.
 
 ## 3. Ports
@@ -110,17 +117,23 @@ make check
 ```
 
 `make sim BENCH=loop CORNER=ss_hot` runs one testbench at one corner while
-designing. `make crossings` runs the shortest benches at the corner crossings
-that no sign-off corner holds, and `make mismatch` runs 300 mismatch samples
-of the output error and 30 seeds of the input pair alone (`JOBS=N` sets the
-number of ngspice runs at once). Neither is part of CI. `bash .ci/run` is
-what CI runs.
+designing. `make logic` runs the control logic's testbench and reset test in
+Icarus, and `make flow` takes it through the OpenROAD flow, fails when
+`circuits/ctrl.sp` is not the routed netlist, and leaves the run in
+`build/flow`. After a change to `rtl/ctrl.sv`, `make flow` and then `python3
+circuits/make_ctrl.py` renew the subcircuit. `make crossings` runs the
+shortest benches at the corner crossings that no sign-off corner holds, and
+`make mismatch` runs 300 mismatch samples of the output error and 30 seeds of
+the input pair alone (`JOBS=N` sets the number of ngspice runs at once).
+Neither is part of CI. `bash .ci/run` is what CI runs.
 
 ## 5. Tools
 
 The project needs these tools on the path: `signoff` (the project's sign-off
-command, described by `signoff help`), ngspice 45, GNU make and Python 3 with
-the packages of `requirements.txt`. The IHP SG13G2 PDK is read from
+command, described by `signoff help`), ngspice 45, Icarus Verilog 13, Yosys
+with the slang front end, OpenROAD with OpenROAD-flow-scripts at
+`$FLOW_HOME`, KLayout, GNU make and Python 3 with the packages of
+`requirements.txt`. The IHP SG13G2 PDK is read from
 `$PDK_ROOT/ihp-sg13g2`. Only the last line SIGNOFF PASS of `signoff run` is a
 sign-off. SIGNOFF OPEN means that every failure is on the pending list, which
 is the state of this release. The drawn cells are laid out by `make layout`
@@ -138,11 +151,14 @@ The repository holds these parts.
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit per block, the wiring cell `busrill_open` (three loops open at port pairs) and the top cell `busrill` |
-| `circuits/make_divider.py`, `circuits/make_cout.py` | generators of `circuits/divider.sp` and `circuits/cout.sp` |
+| `circuits/` | one SPICE subcircuit per block, the wiring cell `busrill_open` (three loops open at port pairs) and the top cell `busrill` |
+| `circuits/make_divider.py`, `circuits/make_cout.py`, `circuits/make_ctrl.py` | generators of `circuits/divider.sp`, `circuits/cout.sp` and, from the routed netlist, `circuits/ctrl.sp` |
+| `rtl/` | SystemVerilog of the control logic |
+| `flow/` | the control logic's OpenROAD flow: design configuration, constraints, tracks, supply grid and the run script |
 | `benches/` | ngspice testbenches: function, loop, step, psrr, static, iq, ring, cvg, the cells' own benches, and the crossings and mismatch targets |
+| `benches/logic/` | Icarus testbench and reset test of the control logic, and their runner |
 | `layout/` | one klayout.db script per drawn cell (pair, buffer, divider), writing GDS under `build/gds` and a plot into `doc/` |
 | `busrill/` | measurement code that the testbenches run as post scripts (raw files, phase margin, droop, start-up) |
 | `tests/` | pytest cases, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | architecture, design review, design notes, crossings and mismatch reports, layout plots |
+| `doc/` | architecture, control logic, design review, design notes, crossings and mismatch reports, layout plots |
