@@ -9,7 +9,7 @@ CORNER  ?= tt
 SAMPLES ?= 300
 JOBS    ?= 2
 
-.PHONY: signoff test check sim setup clean crossings mismatch split layout yield model-psrr datasheet noise
+.PHONY: signoff test check sim setup clean crossings mismatch split layout yield model-psrr datasheet noise logic flow
 
 # ---------------------------------------------------------------------------
 # Setup
@@ -106,6 +106,15 @@ model-psrr:
 # ---------------------------------------------------------------------------
 noise:
 	python3 benches/noise/run.py
+
+# ---------------------------------------------------------------------------
+# ctrl: bench and reset test in Icarus, stock OpenROAD flow to routed
+# ---------------------------------------------------------------------------
+logic:
+	python3 benches/logic/run.py
+
+flow:
+	python3 flow/run.py
 
 # ---------------------------------------------------------------------------
 # Drawn cells: GDS into build/gds, plots into doc
