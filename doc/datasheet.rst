@@ -362,41 +362,50 @@ gate nothing.
      - model, all five
      - model from extracted blocks
    * - Logic bench failures (logic_bench)
-     - self-checking bench of ctrl
-     - to be filled from the model run
-     - to be filled from the model run
-     - to be filled from the model run
-     -
+     - self-checking bench of ctrl, RTL and cell netlist, every state and change
+     - 0
+     - 0
+     - 0
+     - 
      - 0 max
-     - logic, tt
-     - to be filled from the model run
+     - logic, no corner
+     - Icarus, RTL and routed netlist
    * - Unknown outputs after reset (logic_reset)
-     - reset test of ctrl
-     - to be filled from the model run
-     - to be filled from the model run
-     - to be filled from the model run
-     -
+     - all inputs unknown, en low with each strap code
+     - 0
+     - 0
+     - 0
+     - 
      - 0 max
-     - logic, tt
-     - to be filled from the model run
+     - logic, no corner
+     - Icarus, RTL and routed netlist
    * - Logic slack (logic_slack)
-     - ctrl through the kit's flow, slow and fast corners, 5 % derate
-     - to be filled from the model run
-     - to be filled from the model run
-     - to be filled from the model run
+     - ctrl through the kit's flow, worst of setup and hold at the slow and fast corners, 5 % derate
+     - 4.098 (fast, hold)
+     - 
+     - 
      - ns
      - 0 min
-     - flow, tt
-     - to be filled from the model run
+     - flow, slow and fast Liberty
+     - routed
    * - Routing violations (logic_route)
      - ctrl through the kit's flow
-     - to be filled from the model run
-     - to be filled from the model run
-     - to be filled from the model run
-     -
+     - 0
+     - 0
+     - 0
+     - 
      - 0 max
-     - flow, tt
-     - to be filled from the model run
+     - flow
+     - routed
+   * - Output noise, 10 Hz to 10 MHz
+     - 0.4 V, 10 mA (2 mA: 138.9)
+     - 
+     - 139.2
+     - 
+     - uV rms
+     - none set
+     - make noise, tt
+     - schematic, .noise (model 139.1)
    * - vout before enable (vout_before_enable)
      - just before each enable edge, every code and load
      - 1.3e-5 (ss_cold)
@@ -518,8 +527,9 @@ and the tap switches) and the buffer (matched devices side by side with
 dummies, the capacitors placed so that gp, gn and tg run short). Each cell
 passes the kit's DRC and netgen LVS at zero errors in its own configuration.
 The pass device, the compensation, the reference filter and the output
-capacitor are schematics with estimated wiring, and the bias and ctrl are
-schematics.
+capacitor are schematics with estimated wiring, and the bias is a schematic.
+ctrl is the netlist of kit cells that the stock OpenROAD flow placed and
+routed on its own (Busrill control logic, section 6).
 
 .. figure:: datasheet/layout_core.png
 
@@ -580,13 +590,8 @@ pending list.
 * The stretch rows are missed: undershoot 69.4 mV against 40 mV and PSRR
   17.3 dB against 30 dB, both at ss_hot. The typical quiescent bound carried
   to every corner reads 184.2 uA at ff_hot against 160 uA.
-* ctrl is kit cells only. Its SystemVerilog, reference model, self-checking
-  bench, reset test and its run through the kit's OpenROAD flow are not
-  written, so logic_bench, logic_reset, logic_slack and logic_route are not
-  measured.
 * The planted fault that clamps n1 to vss while disabled is not caught,
-  because startup_overshoot stays at 0.04 mV with it. The planted faults of
-  tap 14 and of code 11 wait for the model and the logic bench.
+  because startup_overshoot stays at 0.04 mV with it.
 * Outside the sign-off corners the crossings run misses three figures: the
   Miller margin is 34.8 deg at ff, 1.32 V, -40 C with slow resistors and
   fast capacitors, and 42.2 deg with every passive slow, and PSRR is

@@ -80,8 +80,9 @@ The drawn cells pass their own configurations: the pair's offset
 (`signoff/pair.toml`), the divider's tap ratios (`signoff/divider.toml`) and
 the buffer's large-signal DC gain (`signoff/buffer.toml`, 2.54 at ss_hot
 against 2.0), each with the kit's DRC and netgen LVS at zero errors. The
-planted faults are the enable tied low (caught by vout_before_enable), a
-shorted divider unit (caught by the divider's LVS), code 11 of the control
+planted faults are the enable tied low (caught by vout_before_enable), the
+0.4 V switch moved to tap 14 (caught by the model's static error,
+model_output_error), a shorted divider unit (caught by the divider's LVS), code 11 of the control
 logic decoded to no tap (caught by logic_bench) and the n1 clamp tied to
 vss, which is not caught and stays pending with its reason.
 
