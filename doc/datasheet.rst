@@ -179,8 +179,10 @@ corner where each occurs. Typ is the value at tt, given as a range where
 the row holds several settings or loads. The figures are those of the
 run's values table (``build/signoff/busrill/spec/values.csv``), as printed
 by ``python3 doc/make_datasheet.py --table``, and agree with the results
-table of the project overview (Busrill, section 2). Every measured row is
-on the extracted core. Rows marked stretch are printed for information and
+table of the project overview (Busrill, section 2). Every row of a
+regulator testbench is on the extracted core. The model rows compare the
+model with that run, the logic rows come from Icarus and the routed netlist,
+and the noise row from ``make noise`` on the schematic. Rows marked stretch are printed for information and
 gate nothing.
 
 .. list-table::
@@ -436,9 +438,9 @@ gate nothing.
      - extracted core
    * - Split wiring against the top cell (iq_split_sum)
      - sum of the block branches less the quiescent current
-     - -2.7e-7 (ff_cold)
-     - -6.7e-8 to -4.4e-9
-     - 1.6e-7 (ff_hot)
+     - -3.4e-7 (ff_cold)
+     - -1.1e-7 to -1.0e-8
+     - 1.4e-7 (ff_hot)
      - uA
      - within 0.1
      - iq, all five
@@ -455,9 +457,9 @@ gate nothing.
    * - Ringing after a fast step (step_ringing)
      - output above 50 MHz 400 to 500 ns after a 1 ns step of a fifth, over
        its first peak, 2 and 10 mA
-     - 2.7e-9 (ss_cold)
-     - 1.0e-8 to 1.8e-8
-     - 2.0e-8 (ff_cold)
+     - 1.5e-9 (ss_hot)
+     - 2.8e-9 to 1.6e-8
+     - 1.9e-8 (ff_cold)
      - ratio
      - 0.1 max
      - ring, all five

@@ -40,6 +40,9 @@ corners, settings and loads, from `signoff run signoff/busrill.toml` with the
 input pair, the buffer and the divider drawn and extracted (the other blocks
 are schematics), and from the same benches run on the schematic alone
 (`signoff sim ... --schematic`). The extracted figures are the sign-off.
+The schematic column comes from runs made before ctrl became the flow's
+routed netlist, which holds the same four cells less a 5 fF wiring
+estimate.
 Rows that are missed stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Extracted core | Schematic | Bench | Status |
@@ -68,9 +71,9 @@ bound carried to every corner reads 184.2 uA at ff_hot (extracted core).
 
 The project's own rows are met on the extracted core: vout at each loop and
 supply-rejection operating point within 0.92 % and 0.27 % of its setting,
-vout before enable within 1.33 mV, the generated iq wiring within 3e-7 uA
+vout before enable within 1.33 mV, the generated iq wiring within 3.4e-7 uA
 of the top cell, the pass-gate capacitance 0.70 pF against 1.0 pF (cvg,
-ff_cold) and the ringing above 50 MHz at 2.0e-8 of the step's peak (ring,
+ff_cold) and the ringing above 50 MHz at 1.9e-8 of the step's peak (ring,
 ff_cold). The loop testbench prints each loop's crossover and the ratios
 p2 / f_c and f_M / f_b beside its margin. At ff_cold the main loop crosses
 over at 16.1 to 17.2 MHz, the buffer at 147 to 150 MHz and the Miller loop
