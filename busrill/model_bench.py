@@ -13,10 +13,14 @@ import sys
 from pathlib import Path
 
 from busrill import model
+from busrill.post import PostError, check_operating_point
 from busrill.rawfile import RawFileError, read_plot
 
 DECKS      = Path("benches/model")
 DRIVE_STEP = 0.015
+# points of each DC sweep as the decks set them, so a sweep cut short fails
+PAIR_POINTS  = 2001
+DRIVE_POINTS = 1701
 FAILURE    = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|"
                         r"interrupted due to error|timestep too small|no such command|"
                         r"unable to open|unable to find definition|"
@@ -88,14 +92,28 @@ def drive_levels():
             for code, nominal in model.SETTINGS.items()}
 
 
+def _sweep(path, points):
+    plot = read_plot(path)
+    if plot.is_complex or plot.points != points or not plot.plotname.startswith("DC"):
+        raise BenchError(f"{path}: expected a DC sweep of {points} points, found plot"
+                         f" '{plot.plotname}' with {plot.points} points")
+    return plot
+
+
+def _operating_point(path):
+    plot = read_plot(path)
+    check_operating_point(path, plot)
+    return plot
+
+
 def read_pair(folder):
-    plot = read_plot(folder / "pair_sweep.raw")
+    plot = _sweep(folder / "pair_sweep.raw", PAIR_POINTS)
     return model.Pair(plot["fb"].real, plot["n1"].real, plot["vrf"].real)
 
 
 def read_drive(folder, code):
     low, high = drive_levels()[code]
-    runs = [read_plot(folder / f"drive_{_level(level)}.raw") for level in (low, high)]
+    runs = [_sweep(folder / f"drive_{_level(level)}.raw", DRIVE_POINTS) for level in (low, high)]
     n1 = runs[0].scale.real
     if len(runs[1].scale) != len(n1) or abs(runs[1].scale.real - n1).max() > 1e-9:
         raise BenchError(f"drive sweeps at {low} and {high} V have different n1 points")
@@ -104,14 +122,14 @@ def read_drive(folder, code):
 
 
 def read_divider(folder, code):
-    plot = read_plot(folder / f"divider_{code}.raw")
+    plot = _operating_point(folder / f"divider_{code}.raw")
     vout = float(plot["vout"][0].real)
     # the source delivers the divider current, so its branch current is negative
     return model.Divider(vout, float(plot["fb"][0].real), -float(plot["vout#branch"][0].real))
 
 
 def read_whole(folder, code, load):
-    plot = read_plot(folder / f"whole_{code}_{load}.raw")
+    plot = _operating_point(folder / f"whole_{code}_{load}.raw")
     return {name: float(plot[name][0].real) for name in ("vout", "xdut.n1", "xdut.vg")}
 
 
@@ -175,7 +193,7 @@ def run():
 def main():
     try:
         lines = run()
-    except (BenchError, model.ModelError, RawFileError) as error:
+    except (BenchError, model.ModelError, RawFileError, PostError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

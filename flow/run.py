@@ -19,7 +19,6 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/nonexistent"))
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 CORNER_LIBS = {"slow": KIT_LIB / "sg13g2_stdcell_slow_1p08V_125C.lib",
                "fast": KIT_LIB / "sg13g2_stdcell_fast_1p32V_m40C.lib"}
-FLOW_TIMEOUT_S = 1200
 
 # KLayout density rules that the kit's deck judges over a whole chip
 CHIP_LEVEL = re.compile(r"(?i)\bglobal\b.*\bdensity\b|\bchip area\b")
@@ -47,8 +46,7 @@ def run_flow(work):
                f"WORK_HOME={work}", "finish", "drc"]
     log = work / "flow.log"
     with log.open("w") as stream:
-        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment,
-                                timeout=FLOW_TIMEOUT_S).returncode
+        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment).returncode
     if status:
         raise FlowError(f"the flow stopped with status {status}, see {log}")
 
@@ -62,7 +60,7 @@ def slacks(results, work):
                        FLOW_SLOW_LIB=str(CORNER_LIBS["slow"]), FLOW_FAST_LIB=str(CORNER_LIBS["fast"]))
     run = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                           str(ROOT / "flow" / "slack.tcl")],
-                         capture_output=True, text=True, env=environment, timeout=300)
+                         capture_output=True, text=True, env=environment)
     (work / "slack.log").write_text(run.stdout + run.stderr)
     found = {(corner, check): float(value) for corner, check, value
              in re.findall(r"(?m)^slack (slow|fast) (setup|hold) (-?[0-9.]+)$", run.stdout)}

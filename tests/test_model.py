@@ -207,3 +207,12 @@ def test_yield_fails_without_its_runs(tmp_path):
     record.mkdir(parents=True)
     (record / "model.json").write_text(json.dumps({"cases": {}}))
     assert model_yield.main(tmp_path) == 1
+
+
+def test_sweep_of_another_analysis_fails(tmp_path):
+    (tmp_path / "pair_sweep.raw").write_bytes((CASES / "rc_tran_binary.raw").read_bytes())
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_pair(tmp_path)
+    (tmp_path / "whole_04_2ma.raw").write_bytes((CASES / "rc_tran_binary.raw").read_bytes())
+    with pytest.raises(model_bench.PostError):
+        model_bench.read_whole(tmp_path, "04", "2ma")

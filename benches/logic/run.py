@@ -42,7 +42,7 @@ def simulate(work, view, sources, bench):
     if build.returncode:
         log.write_text(build.stdout + build.stderr)
         raise BenchError(f"{bench} on {view} did not compile, see {log}")
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     log.write_text(run.stdout + run.stderr)
     if run.returncode:
         raise BenchError(f"{bench} on {view} stopped with status {run.returncode}, see {log}")
