@@ -95,6 +95,21 @@ def need_file(path):
     return path
 
 
+def csv_rows(path, columns):
+    """Numbered rows of a CSV file whose header is columns, each of that width."""
+    need_file(path)
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or [column.strip() for column in rows[0]] != columns:
+        found = rows[0] if rows else "nothing"
+        raise DatasheetError(f"{path}: header is {found}, expected {columns}")
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != len(columns):
+            raise DatasheetError(f"{path}, line {number}: {len(fields)} fields,"
+                                 f" expected {len(columns)}")
+    return list(enumerate(rows[1:], start=2))
+
+
 def need_folder(path):
     if not path.is_dir():
         raise DatasheetError(f"{path}: no such folder")
@@ -127,18 +142,8 @@ class Value:
 
 
 def read_values(path):
-    need_file(path)
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != VALUES_COLUMNS:
-        found = rows[0] if rows else "nothing"
-        raise DatasheetError(f"{path}: header is {found}, expected {VALUES_COLUMNS}")
-
     values = []
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(VALUES_COLUMNS):
-            raise DatasheetError(f"{path}, line {number}: {len(fields)} fields,"
-                                 f" expected {len(VALUES_COLUMNS)}")
+    for number, fields in csv_rows(path, VALUES_COLUMNS):
         row, where, text, unit, _ = fields
         if not row or not where:
             raise DatasheetError(f"{path}, line {number}: empty row or where field")
@@ -370,16 +375,9 @@ def load_yield(inputs):
 
 
 def load_noise(inputs):
-    path = need_file(inputs.noise_csv)
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or [c.strip() for c in rows[0]] != NOISE_COLUMNS:
-        raise DatasheetError(f"{path}: header is not {','.join(NOISE_COLUMNS)}")
+    path = inputs.noise_csv
     table = []
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(NOISE_COLUMNS):
-            raise DatasheetError(f"{path}, line {number}: {len(fields)} fields,"
-                                 f" expected {len(NOISE_COLUMNS)}")
+    for number, fields in csv_rows(path, NOISE_COLUMNS):
         table.append([finite(f, f"{path}, line {number}") for f in fields])
     table = np.array(table)
     if len(table) < 2:
