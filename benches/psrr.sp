@@ -1,6 +1,6 @@
 * Busrill supply rejection at 10 mA
 * =============================================================================
-* psrr.sp : supply gain closed and open, main loop gain
+* psrr.sp : supply gains, loop gain and pass-stage terms
 * =============================================================================
 .include ../circuits/busrill_open.sp
 
@@ -16,20 +16,29 @@ rs1    sel1s sel1  1k
 vs0    sel0s 0     0
 rs0    sel0s sel0  1k
 
-* buffer and Miller loops closed, main loop probed
-xdut   vdd 0 vref ibias en sel1 sel0 vout fb_tap fb_in vg vg n1 n1 busrill_open
+* buffer loop closed, main and Miller loops broken at their port pairs
+xdut   vdd 0 vref ibias en sel1 sel0 vout fb_tap fb_in vg vg cc n1 busrill_open
 
 * 10 mA sink, fading to zero at 0 V as a driver does
 bload  vout  0     i = 10m * tanh(v(vout) / 0.02)
 cdrv   vout  0     600f
 
-* main loop probe
-* lo and co leave the loop closed (1 fH, 1 aF) or open for AC only (1 MH, 1 F)
-vpr    pb    mid   dc 0 ac 0
-lo     mid   fb_tap 1e-15
-co     pb    0     1e-18
-ipr    0     pb    dc 0 ac 0
-rw     pb    fb_in 1m
+* test current into vout, for the Miller loop's output conductance
+iout   0     vout  dc 0 ac 0
+
+* breaks
+* Each break is an inductor and a capacitor that leave it closed (1 fH, 1 aF)
+* or open for AC only (1 MH, 1 F) with the operating point kept. Open, the
+* Miller break's 1 F holds n1 at AC ground.
+vpr_main   pb_main   mid_main    dc 0 ac 0
+lo_main    mid_main  fb_tap      1e-15
+co_main    pb_main   0           1e-18
+ipr_main   0         pb_main     dc 0 ac 0
+rw_main    pb_main   fb_in       1m
+
+lo_miller  cc        pb_miller   1e-15
+co_miller  pb_miller 0           1e-18
+rw_miller  pb_miller n1          1m
 
 .control
 set num_threads=1
@@ -41,6 +50,7 @@ let vddval = v(vdd)
 set vddsel = $&vddval
 
 foreach setting 04 05 06
+  * select code
   if $setting = 04
     alter vs1 dc = 0
     alter vs0 dc = 0
@@ -54,13 +64,18 @@ foreach setting 04 05 06
     alter vs0 dc = 0
   end
 
-  * operating point of the setting, read by the post script as vout_op_pct
-  alter lo = 1e-15
-  alter co = 1e-18
+  * operating point, with gm and gds of the pass device
+  alter lo_main = 1e-15
+  alter co_main = 1e-18
+  alter lo_miller = 1e-15
+  alter co_miller = 1e-18
   alter vsup ac = 0
+  alter iout ac = 0
   destroy all
   op
-  write psrr_{$setting}_op.raw v(vout)
+  let pass_gm = @n.xdut.xpass.xp.nsg13_lv_pmos[gm]
+  let pass_gds = @n.xdut.xpass.xp.nsg13_lv_pmos[gds]
+  write psrr_{$setting}_op.raw v(vout) pass_gm pass_gds
 
   * closed loop, ripple on vdd
   alter vsup ac = 1
@@ -70,37 +85,57 @@ foreach setting 04 05 06
   let vout = v(vout)
   write psrr_{$setting}_closed.raw vout vdd
 
-  * main loop open for AC; vg is the pass gate, read as vg_track_1mhz
-  alter lo = 1e6
-  alter co = 1
+  * main loop open, A_s
+  alter lo_main = 1e6
+  alter co_main = 1
   destroy all
   ac dec 20 1k 1g
   let vdd = v(vdd)
   let vout = v(vout)
+  write psrr_{$setting}_open.raw vout vdd
+
+  * main and Miller loops open, the buffer's own supply gain t_b
+  alter lo_miller = 1e6
+  alter co_miller = 1
+  destroy all
+  ac dec 20 100k 10meg
+  let vdd = v(vdd)
   let vg = v(vg)
-  write psrr_{$setting}_open.raw vout vdd vg
+  write psrr_{$setting}_buffer.raw vg vdd
+
+  * main loop open, supply quiet, current into vout
+  alter lo_miller = 1e-15
+  alter co_miller = 1e-18
+  alter vsup ac = 0
+  alter iout ac = 1
+  destroy all
+  ac dec 20 100k 10meg
+  let vdd = v(vdd)
+  let vout = v(vout)
+  let vg = v(vg)
+  write psrr_{$setting}_miller.raw vg vout vdd
 
   * loop gain, double injection with the supply quiet
-  alter lo = 1e-15
-  alter co = 1e-18
-  alter vsup ac = 0
-  alter vpr ac = 1
+  alter lo_main = 1e-15
+  alter co_main = 1e-18
+  alter iout ac = 0
+  alter vpr_main ac = 1
   destroy all
   ac dec 20 1k 10g
-  let pa = v(mid)
-  let pb = v(pb)
-  let ipr = i(vpr)
+  let pa = v(mid_main)
+  let pb = v(pb_main)
+  let ipr = i(vpr_main)
   write psrr_{$setting}_v.raw pa pb ipr
 
-  alter vpr ac = 0
-  alter ipr ac = 1
+  alter vpr_main ac = 0
+  alter ipr_main ac = 1
   destroy all
   ac dec 20 1k 10g
-  let pa = v(mid)
-  let pb = v(pb)
-  let ipr = i(vpr)
+  let pa = v(mid_main)
+  let pb = v(pb_main)
+  let ipr = i(vpr_main)
   write psrr_{$setting}_i.raw pa pb ipr
-  alter ipr ac = 0
+  alter ipr_main ac = 0
 end
 .endc
 .end

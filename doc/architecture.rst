@@ -352,12 +352,20 @@ ways:
 * gn follows gp by about a third at 1 MHz (section 4.3), which splits the
   ripple between xpo and xno and pulls gp's tracking below 1.
 
-The psrr testbench prints vg/vdd with the main loop open at 1 MHz. It reads
-0.999 to 1.015 at tt, ss_cold, ff_cold and ff_hot, and 0.991 to 1.008 at
-ss_hot, short of the 1.06 that would cancel the ripple. A_s is therefore
--2.6 to +1.2 dB, and PSRR rests mostly on the loop gain at 1 MHz (18.5 to
-24.7 dB). The figures are given in this table (psrr testbench, extracted
-core, 10 mA).
+The vg/vdd column of the table below was read with the main loop open and
+the Miller loop closed. The Miller loop then lets vout follow vdd and vg
+follows with it, so that column says little about the buffer. The psrr
+testbench now prints the buffer's own supply gain t_b instead, which is vg/vdd
+at 1 MHz with the main and Miller loops both open for AC, so n1 is held. It
+also prints the Miller loop's output conductance G_M over gm, and 1 + gds/gm
+of the pass device from its operating point. The pass device injects
+gm (1 + gds/gm - t_b) vdd into vout, the Miller loop answers with G_M, and the
+main loop divides the rest by 1 + T, so PSRR is about the magnitude of
+(1 + T) (G_M + gds) / (gm (1 + gds/gm - t_b)). At 0.4 V, t_b is 0.45 at 93
+degrees at ss_hot and 0.95 at 123 degrees at ff_cold, both leading vdd (psrr
+testbench, extracted core, 10 mA). A_s is -2.6 to +1.2 dB, and PSRR rests
+mostly on the loop gain at 1 MHz (18.5 to 24.7 dB). The figures are given in
+this table (psrr testbench, extracted core, 10 mA).
 
 .. list-table::
    :header-rows: 1

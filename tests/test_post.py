@@ -304,6 +304,16 @@ PSRR_SETTINGS = {
 }
 
 SUPPLY_VARIABLES = [("frequency", "frequency"), ("v(vout)", "voltage"), ("v(vdd)", "voltage")]
+BUFFER_VARIABLES = [("frequency", "frequency"), ("v(vg)", "voltage"), ("v(vdd)", "voltage")]
+MILLER_VARIABLES = BUFFER_VARIABLES + [("v(vout)", "voltage")]
+PASS_VARIABLES   = OP_VARIABLES + [("pass_gm", "notype"), ("pass_gds", "notype")]
+
+# t_b and G_M / gm at 1 MHz as (magnitude, degrees), and the pass device's
+# gm and gds in S, unequal at each setting. The 0.6 V t_b crosses 180 degrees
+# between the start of its sweep and 1 MHz, so it reads wrapped.
+TB          = {"04": (0.45, 93.0), "05": (0.95, 123.0), "06": (1.3, -175.0)}
+GMILLER     = {"04": (2.4, -8.0), "05": (1.7, 12.0), "06": (0.9, 3.0)}
+PASS_GM_GDS = {"04": (0.21, 0.0123), "05": (0.18, 0.0094), "06": (0.15, 0.0071)}
 
 
 def closed_gain(freq, scale):
@@ -315,18 +325,36 @@ def open_gain(freq, scale):
     return scale / (1 + 1j * np.asarray(freq) / 3e6)
 
 
-OPEN_VARIABLES = SUPPLY_VARIABLES + [("v(vg)", "voltage")]
-# vg over vdd: a gain and a pole, unequal at each setting
-GATE = {"04": (1.04, 30e6), "05": (0.9, 5e6), "06": (1.1, 100e6)}
+def at_one_mhz(freq, magnitude, degrees, slope_db=-6.0, slope_deg=10.0):
+    """A response of the given value at 1 MHz whose dB and phase are linear in log f."""
+    decades = np.log10(np.asarray(freq) / 1e6)
+    return (magnitude * 10 ** (slope_db * decades / 20)
+            * np.exp(1j * np.radians(degrees + slope_deg * decades)))
 
 
-def gate_gain(freq, setting):
-    gain, pole = GATE[setting]
-    return gain / (1 + 1j * np.asarray(freq) / pole)
+def write_pass_op(path, vout, gm, gds):
+    return write_raw(path, "Operating Point", PASS_VARIABLES,
+                     np.array([[0.0], [vout], [gm], [gds]]))
+
+
+def write_buffer_run(path, freq, setting, vdd=0.5):
+    tb = at_one_mhz(freq, *TB[setting])
+    write_raw(path, "AC Analysis", BUFFER_VARIABLES,
+              np.array([freq + 0j, tb * vdd, vdd + 0 * freq + 0j]))
+
+
+def write_miller_run(path, freq, setting, vdd=0.0):
+    # vout of an injected current, with no bearing on the ratio
+    vout = at_one_mhz(freq, 0.037, 20.0, slope_db=-20.0, slope_deg=-30.0)
+    vg = at_one_mhz(freq, *GMILLER[setting], slope_db=3.0, slope_deg=-5.0) * vout
+    write_raw(path, "AC Analysis", MILLER_VARIABLES,
+              np.array([freq + 0j, vg, vdd + 0 * freq + 0j, vout]))
 
 
 def psrr_folder(folder):
     freq = sweep(10, 1e10)
+    # 130 kHz to 9.1 MHz, so 1 MHz falls between two points
+    near = sweep(1.3e5, 9.1e6, per_decade=20)
     vdd = 0.5 + 0 * freq
     two_pole_args = (1e3, 2 * np.pi * 1e3, 2 * np.pi * 1.9e6)
     target = two_pole(2 * np.pi * freq, *two_pole_args)
@@ -336,36 +364,45 @@ def psrr_folder(folder):
     for setting, (closed, opened) in PSRR_SETTINGS.items():
         write_raw(folder / f"psrr_{setting}_closed.raw", "AC Analysis", SUPPLY_VARIABLES,
                   np.array([freq + 0j, closed_gain(freq, closed) * vdd, vdd + 0j]))
-        write_raw(folder / f"psrr_{setting}_open.raw", "AC Analysis", OPEN_VARIABLES,
-                  np.array([freq + 0j, open_gain(freq, opened) * vdd, vdd + 0j,
-                            gate_gain(freq, setting) * vdd]))
-        write_op(folder / f"psrr_{setting}_op.raw", OP_VOUT[setting, "10ma"])
+        write_raw(folder / f"psrr_{setting}_open.raw", "AC Analysis", SUPPLY_VARIABLES,
+                  np.array([freq + 0j, open_gain(freq, opened) * vdd, vdd + 0j]))
+        write_buffer_run(folder / f"psrr_{setting}_buffer.raw", near, setting)
+        write_miller_run(folder / f"psrr_{setting}_miller.raw", near, setting)
+        write_pass_op(folder / f"psrr_{setting}_op.raw", OP_VOUT[setting, "10ma"],
+                      *PASS_GM_GDS[setting])
         write_loop(folder, f"psrr_{setting}", freq, runs)
     return two_pole_args
+
+
+PSRR_NAMES = ["vout_op_pct", "psrr_1mhz_db", "t_1mhz_db", "as_1mhz_db", "tb_1mhz",
+              "tb_1mhz_deg", "gmiller_over_gm_1mhz", "gmiller_over_gm_1mhz_deg",
+              "pass_one_plus_gds_over_gm"]
 
 
 def test_psrr_figures(root_dir, tmp_path):
     two_pole_args = psrr_folder(tmp_path)
     result = post(root_dir, "psrr", tmp_path)
-    found = figures(result)
-    assert [line for line in result.stdout.splitlines() if line.startswith("case")] == \
-        ["case s04", "case s05", "case s06"]
-    names = ["vout_op_pct", "psrr_1mhz_db", "t_1mhz_db", "as_1mhz_db", "vg_track_1mhz",
-             "vg_track_1mhz_deg"]
-    assert [name for name, _ in found] == names * 3
+    figures(result)
+    cases = case_figures(result)
+    assert list(cases) == ["case s04", "case s05", "case s06"]
 
     loop_db = 20 * np.log10(abs(two_pole(2 * np.pi * 1e6, *two_pole_args)))
-    for n, (setting, (closed, opened)) in enumerate(PSRR_SETTINGS.items()):
-        values = dict(found[6 * n:6 * n + 6])
-        gate = gate_gain(1e6, setting)
+    for setting, (closed, opened) in PSRR_SETTINGS.items():
+        found = cases[f"case s{setting}"]
+        assert [name for name, _ in found] == PSRR_NAMES
+        values = dict(found)
         assert values["vout_op_pct"] == pytest.approx(op_pct(setting, "10ma"), abs=1e-4)
-        assert values["vg_track_1mhz"] == pytest.approx(abs(gate), rel=1e-3)
-        assert values["vg_track_1mhz_deg"] == pytest.approx(np.degrees(np.angle(gate)), abs=0.05)
         assert values["psrr_1mhz_db"] == pytest.approx(
             -20 * np.log10(abs(closed_gain(1e6, closed))), abs=0.05)
         assert values["t_1mhz_db"] == pytest.approx(loop_db, abs=0.05)
         assert values["as_1mhz_db"] == pytest.approx(
             20 * np.log10(abs(open_gain(1e6, opened))), abs=0.05)
+        assert values["tb_1mhz"] == pytest.approx(TB[setting][0], rel=1e-4)
+        assert values["tb_1mhz_deg"] == pytest.approx(TB[setting][1], abs=0.01)
+        assert values["gmiller_over_gm_1mhz"] == pytest.approx(GMILLER[setting][0], rel=1e-4)
+        assert values["gmiller_over_gm_1mhz_deg"] == pytest.approx(GMILLER[setting][1], abs=0.01)
+        gm, gds = PASS_GM_GDS[setting]
+        assert values["pass_one_plus_gds_over_gm"] == pytest.approx(1 + gds / gm, abs=1e-5)
 
 
 def test_psrr_truncated(root_dir, tmp_path):
@@ -374,10 +411,19 @@ def test_psrr_truncated(root_dir, tmp_path):
     failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_06_closed\.raw: truncated")
 
 
-def test_psrr_missing_run(root_dir, tmp_path):
+@pytest.mark.parametrize("name", ["psrr_04_open", "psrr_05_buffer", "psrr_06_miller"])
+def test_psrr_missing_run(root_dir, tmp_path, name):
     psrr_folder(tmp_path)
-    (tmp_path / "psrr_04_open.raw").unlink()
-    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_04_open\.raw is missing")
+    (tmp_path / f"{name}.raw").unlink()
+    failed(post(root_dir, "psrr", tmp_path), "psrr", rf"{name}\.raw is missing")
+
+
+@pytest.mark.parametrize("name", ["psrr_04_buffer", "psrr_05_miller", "psrr_06_op"])
+def test_psrr_garbled(root_dir, tmp_path, name):
+    psrr_folder(tmp_path)
+    path = tmp_path / f"{name}.raw"
+    path.write_bytes(path.read_bytes().replace(b"Flags: ", b"Flags: x", 1))
+    failed(post(root_dir, "psrr", tmp_path), "psrr", rf"{name}\.raw: unknown flags")
 
 
 def test_psrr_missing_setting(root_dir, tmp_path):
@@ -394,9 +440,56 @@ def test_psrr_missing_operating_point(root_dir, tmp_path):
     failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_05_op\.raw is missing")
 
 
-def test_psrr_open_run_without_vg(root_dir, tmp_path):
+def test_psrr_swapped_buffer_and_miller(root_dir, tmp_path):
     psrr_folder(tmp_path)
-    freq = sweep(10, 1e10)
-    write_raw(tmp_path / "psrr_04_open.raw", "AC Analysis", SUPPLY_VARIABLES,
-              np.array([freq + 0j, open_gain(freq, 0.8) * 0.5, 0.5 + 0j * freq]))
-    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_04_open\.raw: .*has no vector 'vg'")
+    buffer, miller = tmp_path / "psrr_05_buffer.raw", tmp_path / "psrr_05_miller.raw"
+    held = buffer.read_bytes()
+    buffer.write_bytes(miller.read_bytes())
+    miller.write_bytes(held)
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_05_buffer\.raw: vdd is zero")
+
+
+def test_psrr_miller_run_with_ripple(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    write_miller_run(tmp_path / "psrr_04_miller.raw", sweep(1e5, 1e7), "04", vdd=1.0)
+    failed(post(root_dir, "psrr", tmp_path), "psrr",
+           r"psrr_04_miller\.raw: vdd moves, so this is not the quiet-supply run")
+
+
+def test_psrr_buffer_run_without_vg(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    freq = sweep(1e5, 1e7)
+    write_raw(tmp_path / "psrr_06_buffer.raw", "AC Analysis", SUPPLY_VARIABLES,
+              np.array([freq + 0j, 0.2 + 0j * freq, 0.5 + 0j * freq]))
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_06_buffer\.raw: .*has no vector 'vg'")
+
+
+def test_psrr_buffer_run_short(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    freq = sweep(1e5, 8e5)
+    write_raw(tmp_path / "psrr_04_buffer.raw", "AC Analysis", BUFFER_VARIABLES,
+              np.array([freq + 0j, 0.2 + 0j * freq, 0.5 + 0j * freq]))
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_04_buffer\.raw: 1e\+06 Hz is outside")
+
+
+def test_psrr_operating_point_without_pass_terms(root_dir, tmp_path):
+    # an op whose @n...[gm] read failed writes vout alone
+    psrr_folder(tmp_path)
+    write_op(tmp_path / "psrr_06_op.raw", OP_VOUT["06", "10ma"])
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_06_op\.raw: .*has no vector 'pass_gm'")
+
+
+def test_psrr_pass_terms_not_positive(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    write_pass_op(tmp_path / "psrr_05_op.raw", OP_VOUT["05", "10ma"], -0.18, 0.0094)
+    failed(post(root_dir, "psrr", tmp_path), "psrr",
+           r"psrr_05_op\.raw: pass device gm \(-0\.18 S\) and gds \(0\.0094 S\) are not both")
+
+
+def test_psrr_operating_point_is_a_sweep(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    write_raw(tmp_path / "psrr_04_op.raw", "Transient Analysis",
+              [("time", "time"), ("v(vout)", "voltage"), ("pass_gm", "notype"),
+               ("pass_gds", "notype")],
+              np.array([[0.0, 1e-9], [0.4, 0.4], [0.21, 0.21], [0.0123, 0.0123]]))
+    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_04_op\.raw: expected one operating point")

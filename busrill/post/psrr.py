@@ -1,44 +1,101 @@
 # =============================================================================
-# psrr.py : supply rejection, loop gain and gate tracking at 1 MHz
+# psrr.py : supply rejection and its terms at 1 MHz
 # =============================================================================
 
-from busrill.loopgain import probe_return_ratio, response_at
-from busrill.post import collect, figure, run, vout_op_pct
+import numpy as np
+
+from busrill.loopgain import LoopGainError, probe_return_ratio, response_at
+from busrill.post import PostError, check_operating_point, collect, figure, run, vout_op_pct
 from busrill.rawfile import read_plot
 
 SETTINGS = ("04", "05", "06")
-RUNS     = ("op", "closed", "open", "v", "i")
+RUNS     = ("op", "closed", "open", "buffer", "miller", "v", "i")
 NOMINAL  = {"04": 0.4, "05": 0.5, "06": 0.6}
 AT_FREQ  = 1e6
 
 
+# -----------------------------------------------------------------------------
+# Files
+# -----------------------------------------------------------------------------
 def _settings(folder):
     files = collect(folder, "psrr_{}_{}.raw", (SETTINGS, RUNS))
     return [(setting, {name: files[setting, name] for name in RUNS}) for setting in SETTINGS]
 
 
-def _supply_gain(path, node):
-    """Gain in dB and phase in degrees from vdd to node at 1 MHz."""
+def _ac_plot(path):
     plot = read_plot(path)
-    return response_at(plot.scale.real, plot[node] / plot["vdd"], AT_FREQ)
+    if not plot.is_complex:
+        raise PostError(f"{path}: expected an AC sweep, found plot '{plot.plotname}'")
+    return plot
 
 
+# -----------------------------------------------------------------------------
+# Ratios at 1 MHz
+# -----------------------------------------------------------------------------
+def _ratio(path, plot, node, reference):
+    """Gain in dB and phase in degrees (-180 to 180) of node over reference."""
+    denominator = plot[reference]
+    if np.any(denominator == 0):
+        raise PostError(f"{path}: {reference} is zero at some frequency")
+    try:
+        gain_db, phase = response_at(plot.scale.real, plot[node] / denominator, AT_FREQ)
+    except LoopGainError as error:
+        raise PostError(f"{path}: {error}") from None
+    return gain_db, (phase + 180) % 360 - 180
+
+
+def _supply_gain_db(path, node):
+    return _ratio(path, _ac_plot(path), node, "vdd")[0]
+
+
+def _buffer_supply_gain(path):
+    return _ratio(path, _ac_plot(path), "vg", "vdd")
+
+
+def _miller_conductance(path):
+    # With the supply quiet the pass device draws gm v(vg) out of vout, so
+    # G_M / gm = v(vg) / v(vout). At 0 degrees G_M is a plain conductance
+    # that loads vout, and at 180 degrees it would be a negative one.
+    plot = _ac_plot(path)
+    if np.any(plot["vdd"] != 0):
+        raise PostError(f"{path}: vdd moves, so this is not the quiet-supply run")
+    return _ratio(path, plot, "vg", "vout")
+
+
+def _pass_gds_over_gm(path):
+    plot = read_plot(path)
+    check_operating_point(path, plot)
+    gm = float(plot["pass_gm"][0].real)
+    gds = float(plot["pass_gds"][0].real)
+    if not (np.isfinite(gm) and np.isfinite(gds) and gm > 0 and gds > 0):
+        raise PostError(f"{path}: pass device gm ({gm:.4g} S) and gds ({gds:.4g} S)"
+                        " are not both positive")
+    return gds / gm
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
 def measure(folder):
     lines = []
     for setting, runs in _settings(folder):
         freq, ratio = probe_return_ratio(read_plot(runs["v"]), read_plot(runs["i"]))
         loop_db, _ = response_at(freq, ratio, AT_FREQ)
-        track_db, track_deg = _supply_gain(runs["open"], "vg")
+        buffer_db, buffer_deg = _buffer_supply_gain(runs["buffer"])
+        miller_db, miller_deg = _miller_conductance(runs["miller"])
 
         lines.append(f"case s{setting}")
         lines.append(figure("vout_op_pct", vout_op_pct(runs["op"], NOMINAL[setting])))
-        lines.append(figure("psrr_1mhz_db", -_supply_gain(runs["closed"], "vout")[0]))
+        lines.append(figure("psrr_1mhz_db", -_supply_gain_db(runs["closed"], "vout")))
         lines.append(figure("t_1mhz_db", loop_db))
-        lines.append(figure("as_1mhz_db", _supply_gain(runs["open"], "vout")[0]))
-        # vg over vdd with the main loop open: 1 at 0 degrees is a gate that
-        # follows the supply exactly, so the pass device sees no ripple
-        lines.append(figure("vg_track_1mhz", 10 ** (track_db / 20)))
-        lines.append(figure("vg_track_1mhz_deg", track_deg))
+        lines.append(figure("as_1mhz_db", _supply_gain_db(runs["open"], "vout")))
+        # vg over vdd with n1 held; the ripple cancels where it equals
+        # 1 + gds/gm at 0 degrees
+        lines.append(figure("tb_1mhz", 10 ** (buffer_db / 20)))
+        lines.append(figure("tb_1mhz_deg", buffer_deg))
+        lines.append(figure("gmiller_over_gm_1mhz", 10 ** (miller_db / 20)))
+        lines.append(figure("gmiller_over_gm_1mhz_deg", miller_deg))
+        lines.append(figure("pass_one_plus_gds_over_gm", 1 + _pass_gds_over_gm(runs["op"])))
     return lines
 
 
