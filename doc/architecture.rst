@@ -31,7 +31,11 @@ this arrangement:
   vdd at ss_cold;
 * the gain of the feedback network above 1 MHz falls as vg falls, that is as
   the load rises, which tracks the pass device's transconductance and keeps
-  the Miller loop's crossover within a narrow band.
+  the Miller loop's crossover within a narrow band;
+* the supply current that the input coupling (tg to n1) and the output
+  coupling (gn to gp) would inject is removed by a replica of the pull-up
+  and by a higher coupling corner, so vg follows vdd closely enough for the
+  pass device to reject the ripple (sections 4.2 and 6).
 
 2. Ports
 ========
@@ -140,97 +144,177 @@ stage's mirror (6u/3u at 10 uA), so n1 tracks the mirror's Vgs over the
 corners. When n1 rises on a falling load edge, xgm's current grows
 exponentially and pulls gp down hard.
 
-gp is pulled up by a PMOS (xtop, 2u/1u, 2 uA from vbp) and by a 300 kOhm
-rhigh resistor from vdd (xrx). xtop's gate tg is held at vbp by 1 MOhm of
-rhigh and coupled to n1 by 0.8 pF, so above about 0.2 MHz a falling n1
-raises xtop's current several times while xgm lets go, and the input stage
-is push-pull as well.
+gp is pulled up by a PMOS (xtop, 2u/1u, 2 uA from vbp) whose gate tg is held
+at vbp by 1 MOhm of rhigh and coupled to n1 by 0.8 pF of cap_cmim. Above
+about 0.2 MHz a falling n1 raises xtop's current several times while xgm
+lets go, so the input stage is push-pull as well. At 1 MHz this coupling
+carries about half of the buffer's gain from n1 to gp, and it must stay.
 
-xgm does not carry the 2 uA of xtop alone. gp sits a Vsg of xpo below vdd and
-vg lower still, so Rf carries 1 to 3 uA from gp to vg at DC and xgm runs at
-0.7 to 4 uA over corner and load (0.68 uA at ff_hot with vg held at 0.5 V in
-an earlier form of the buffer_dc testbench, schematic; the other figures are
-hand estimates). Its gm, and with it the buffer's DC gain,
-is therefore lower than gm Rf at 2 uA would suggest (section 4.4).
+xgm's bias comes from xpb (PMOS 2u/1u, gate vbp) and from xrx (300 kOhm of
+rhigh from vdd), less the 1 to 3 uA that Rf carries from gp down to vg. xtop
+adds nothing at DC, because the canceller of section 4.2 takes its current
+out of gp again. xpb's Vsg is that of the bias diode, which follows vdd, so
+its current carries no supply ripple.
 
-4.2 Feedback network
+4.2 Supply cancellers
+---------------------
+
+Two couplings put a node of one rail on the gate of a device whose source
+sits on the other. tg follows n1, which the loop holds still against supply
+ripple, so xtop's Vsg carries most of the ripple and its current flows into
+gp. gn follows gp through Cab, and gp must follow vdd for xpo to carry a
+steady current, so xno's Vgs carries part of the ripple and its current
+flows into vg. Each coupling is kept for its signal, and the supply current
+that it makes is removed.
+
+xtop's canceller is a replica. xtr is a copy of xtop (2u/1u) on the same
+diffusion, and its gate tgr sits on a copy of tg's network, 1 MOhm of rhigh
+from vbp and 0.8 pF of cap_cmim, with the capacitor's other plate on vss
+instead of n1. With n1 still, tg and tgr are the same node at every
+frequency, so xtr carries xtop's current in DC and ripple alike. An NMOS
+mirror (xmd and xms, 2u/4u each, 1:1) takes that current out of gp. What is
+left of xtop at gp is the current that n1 puts on tg through Ctg, which is
+the signal. The match of the two currents is set by the PMOS pair (2.2 mV
+of Vt difference at a gm/I near 12 per V, 2.6 % sigma) and the NMOS mirror
+(2.0 mV at a gm/I near 22 per V, 4.3 % sigma), so the cancellation holds to
+about 10 % at 2 sigma.
+
+gn's share of the ripple is reduced rather than cancelled. Cab falls from
+1.0 pF to 0.2 pF and Rb from 50 kOhm to 25 kOhm. With the replica diode's
+own 1/gm (about 25 kOhm) in series with Rb, the corner where gn starts to
+follow gp moves from about 2 MHz to about 15 MHz, so gn carries about a
+tenth of gp's ripple at 1 MHz instead of 0.54 of it. Above the corner gn
+still follows gp, because Cab is ten times xno's gate, so the output pair is
+push-pull at the local loop's crossover (100 to 200 MHz) and through the
+fast part of a load edge. This form adds no device and no headroom. An
+active canceller of the same current (a capacitor from vdd into an NMOS
+diode mirrored onto gn) was considered and not taken, because its DC sink
+must return through Rb and would shift xno's bias by its mismatch, while a
+diagnostic run with gn held to vss at 1 MHz gained only 0.2 dB over the
+reduced coupling (schematic, ss_hot, 0.6 V).
+
+A floating class-AB control between gp and gn does not fit. Its PMOS
+reference leg needs 2 Vsg + Vdsat, 1.2 to 1.36 V at ss_cold, against 1.08 V.
+
+With both couplings' supply currents removed, what is left of the buffer's
+supply gain t_b comes from the output devices' own conductances. xno's gds
+at vg (about 60 uS) and the gate capacitance draw a ripple current from vg
+that xpo must supply through a small Vsg error, so gp follows vdd by about
+0.87 and vg by 0.89 to 1.06 over the corners (section 6).
+
+4.3 Feedback network
 --------------------
 
 The shunt feedback from vg to gp is Rf (150 kOhm rppd) in parallel with a lag
-branch: Rf2 (14.3 kOhm rppd) in series with a triode NMOS (xmr, 0.5u/0.5u,
-gate at vdd) shunted by 22.8 kOhm of rppd, then Cl (2 pF cap_cmim). Cs
-(about 20 fF) across Rf cancels the gp pole. The drawn buffer carries about
-55 fF of wiring on gp and 35 fF on nlf, which Cl joins to gp at the loop's
-frequencies. Rf2 and its shunt are sized with that wiring in place, at 0.76
-of the values that the schematic alone would take, so the extracted buffer
-sets the loop figures of section 5.
+branch: Rf2 (rppd) in series with a triode NMOS (xmr, 0.5u/0.5u, gate at
+vdd) shunted by Rq (rppd), then Cl (2 pF cap_cmim). Cs (about 20 fF) across
+Rf cancels the gp pole.
 
 Above the lag corner (about 1 MHz) Rf2 and the triode branch set the gain.
 xmr's source and drain sit at vg's DC level, so its Vgs is the pass
 device's Vsg. Its resistance falls as the load raises that Vsg, so the
-buffer's high-frequency gain falls where the pass device's gm rises. It
-does not track supply, because its Vgs equals the pass device's Vsg at any
-vdd, and its body effect raises its resistance slightly at 1.32 V. Across
-process its overdrive moves with the difference of the two thresholds only.
-The load tracking alone narrows the Miller crossover's spread within a
-corner from about 2.9 (constant gain) to 2.1 to 2.3 (table in section 5).
+buffer's high-frequency gain falls where the pass device's transconductance
+rises. It does not track supply, because its Vgs equals the pass device's
+Vsg at any vdd. Across process its overdrive moves with the difference of
+the two thresholds only. The load tracking narrows the Miller crossover's
+spread within a corner from about 2.9 (constant gain) to 2.1 to 2.3.
 
-4.3 Output pair
+The schematic values of Rf2 and Rq are 14.3 and 22.8 kOhm (36 and 57.6 um
+of 0.5 um rppd). The cell as first drawn put about 54 fF of wiring on gp and
+36 fF on nlf, which slowed the local loop, and Rf2 and Rq were cut to 0.76
+of their values to win the Miller margin back. The cell is redrawn with Cab,
+Cl and Cs beside the gp devices and gp wired locally, so that gp and nlf
+carry 20 fF or less each, and Rf2 and Rq return toward their schematic
+values. The extracted cell sets their final length.
+
+4.4 Output pair
 ---------------
 
 The output pair is xpo (PMOS 10u/0.13u, 10 fingers, gate gp) and xno (NMOS
-12.5u/0.13u, 25 fingers, gate gn). gn is coupled to gp by Cab (1.0 pF of
-cap_cmim) and held at the level of a replica (xrn, one 0.5u/0.13u finger
-fed 2 uA from vbp) through Rb. xno has 25 times the replica's width, and its
-current is set by DIBL as much as by the ratio, because its drain sits at vg
-while the replica's sits at its own Vgs. The pair draws 53 to 63 uA at tt
-(the buffer's 64 to 76 uA in the iq testbench, less 13 uA of fixed branches)
-and ten times that at peak in either direction. Rb is 50 kOhm of rhigh, so
-the Cab and Rb corner sits near 3 MHz. Above it gn follows gp and the pair
-is push-pull for the load edges. By hand, gn still follows gp by about a
-third at 1 MHz, which lowers gp's supply tracking (section 6).
+12.5u/0.13u, 25 fingers, gate gn). gn is held at the level of a replica
+(xrn, one 0.5u/0.13u finger fed 2 uA from vbp) through Rb and coupled to gp
+by Cab (section 4.2). xno has 25 times the replica's width, and its current
+is set by DIBL as much as by the ratio, because its drain sits at vg while
+the replica's sits at its own Vgs. The replica is placed in the middle of
+xno's diffusion with dummies on the same diffusion. The pair draws 53 to
+63 uA at tt and ten times that at peak in either direction.
 
-4.4 Budgets
------------
+4.5 Headroom
+------------
 
-The buffer's budgets are given in this table, each with the testbench that
-measures it and its worst figure with the core drawn and extracted.
+Every device of the buffer must stay saturated at 1.08 V and ss_cold with vg
+anywhere from about 0.25 V to within 0.12 V of vdd. The cancellers add the
+cases in this table, by hand at ss_cold, where Vsg of a 2u/1u PMOS at 2 uA
+is about 0.62 V and Vgs of a 2u/4u NMOS at 2 uA about 0.50 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+
+   * - Device
+     - Needs
+     - Has at ss_cold, 1.08 V
+   * - xtr
+     - Vsd of 0.15 V
+     - 1.08 V less xmd's Vgs, 0.58 V
+   * - xmd
+     - its own Vgs (diode)
+     - 0.50 V
+   * - xms
+     - Vds of 0.10 V
+     - gp, 0.46 V or more at rest (1.08 V less xpo's Vsg)
+   * - xpb
+     - Vsd of 0.15 V
+     - xpo's Vsg, 0.55 V or more
+
+gp falls toward vss during a falling load edge. xms then leaves saturation
+and sinks less, which only weakens the pull-down that xgm already provides,
+so the cancellers cannot latch the buffer.
+
+4.6 Budgets
+-----------
+
+The buffer's budgets are given in this table, each with the testbench that
+measures it. The figures as built are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 28 38
 
    * - Quantity
      - Budget
-     - Testbench, worst figure (extracted core)
+     - Testbench
    * - input stage saturation margin
      - 0.1 V or more
-     - static, 0.19 V at ff_hot
+     - static, ss_cold and ff_hot
    * - vg at 10 mA
      - 0.15 V or more
-     - static, 0.30 V at ss_cold (1.08 V, 0.4 V setting); not printed at
-       0.6 V
+     - static, ss_cold (1.08 V, 0.4 V setting)
    * - DC gain n1 to vg, large signal between the pass device's 2 and
        10 mA points at 0.4 V
-     - 2.0 or more, so n1 moves under 0.11 V between the loads
-     - buffer_dc (own configuration), 2.54 at ss_hot
+     - 2.0 or more
+     - buffer_dc (own configuration)
    * - closed-loop bandwidth f_b
      - 2 times f_M or more
-     - loop, f_M / f_b of 0.49 at ff_cold (0.4 V, 10 mA)
+     - loop, f_M / f_b
    * - local loop margin
      - 60 degrees or more
-     - loop, 74.6 degrees at ss_cold
+     - loop
    * - capacitance at vg at 100 MHz
      - 1.0 pF or less
-     - cvg, 0.70 pF at ff_cold
+     - cvg
+   * - capacitance the cancellers add at gp
+     - 5 fF or less
+     - extracted gp capacitance, printed by the buffer's configuration
+   * - wiring on gp and on nlf
+     - 20 fF or less each
+     - extracted, printed by the buffer's configuration
    * - supply current at tt
-     - 80 uA or less
-     - iq, 76.0 uA at 0.4 V, 2 mA
+     - 85 uA or less
+     - iq
 
 The large-signal DC gain is 2.5 to 4.1 over the corners, not the 8 that
-gm Rf at 2 uA would give (section 4.1). It is enough for the static error
-(section 7), because the first stage has 29 dB or more and the whole
-regulator's static error is measured directly.
+gm Rf at 2 uA would give, because Rf's DC current leaves xgm at 0.7 to
+4 uA. It is enough for the static error (section 7).
 
 5. Loops
 ========
@@ -250,7 +334,8 @@ p2 = f_M = A_hf gm_pass Cc / (2 pi CL (Cc + C1)), with A_hf the buffer's
 gain above the lag corner and C1 the rest of the capacitance at n1. The main
 margin binds where p2 is lowest (0.6 V, 2 mA), and the Miller margin where
 f_M is highest (0.4 V, 10 mA, ff_cold). The budgets and the measured figures
-are given in this table (loop testbench, extracted core, every setting and
+of the core as first drawn, before the supply cancellers of section 4.2, are
+given in this table (loop testbench, extracted core, every setting and
 load).
 
 .. list-table::
@@ -331,81 +416,120 @@ because the loop gains speed during the ramp (f_M doubles between 2 and
 10 mA). The step testbench, both edge orders at every corner and setting,
 is the measure of the droop, and f_c f_M is only its guide.
 
+The supply cancellers add no signal path, and the capacitance that they add
+at gp is budgeted at 5 fF, so they leave the three loops and the droop as
+they were. The smaller Cab takes the output pair's push-pull action away
+below about 15 MHz only, well under the local loop's crossover. A diagnostic
+run of the schematic buffer with the cancellers and with Rf2 and Rq at their
+schematic values read 57.6 degrees main (ff_hot), 51.6 degrees Miller
+(ff_cold) and 86 degrees buffer margin, and 60.8 mV undershoot and 65.9 mV
+overshoot at ss_hot (loop and step testbenches, schematic with estimated
+wire loads). The redrawn cell is held to the same budgets.
+
+Resistors and capacitors move apart from the MOS corners on silicon. The
+buffer's high-frequency gain is a resistance (Rf2 and its triode branch)
+times a transconductance, and Cc, C1 and CL are absolute capacitors, so f_M
+moves as R/C. With resistors slow and capacitors fast at ff and -40 C the
+Miller margin of the core as first drawn fell to 34.8 degrees. A gain set by
+a ratio of like parts would remove the R term but not the 1/C term of
+gm_pass/CL, and would need a new feedback network and a new drawn cell, so
+this revision keeps the network and holds the crossings to the same
+budgets, each recorded by ``make crossings`` with its misses.
+
 6. Supply rejection
 ===================
 
-PSRR at 1 MHz is |1 + T| over the open-loop supply gain A_s. The driver draws
-a nearly constant current, so the psrr testbench loads vout with a 10 mA
-current source, and vout sees only the pass device's gds (about 4 mS), the
-output capacitor (0.63 mS at 1 MHz) and the divider. The ripple current of
-the pass device is gm (vdd - vg) + gds (vdd - vout), so the ripple cancels
-only where vg tracks vdd by 1 + gds/gm (about 1.06 at 10 mA, tt).
+6.1 Mechanism
+-------------
 
-Three elements of the buffer set vg's tracking, and they pull different
-ways:
+The driver draws a nearly constant current, so the psrr testbench loads vout
+with a 10 mA sink, and vout sees only the pass device's gds (about 4 mS),
+the output capacitor (0.63 mS at 1 MHz) and the divider. Ripple on vdd
+reaches vout through the pass device, which injects a current
+gm (1 + gds/gm - t_b) vdd. t_b is the buffer's own supply gain, vg/vdd at
+1 MHz with n1 held. The Miller loop answers the injected current with an
+output conductance G_M = gm A_b Cc / (Cc + C1), with A_b the buffer's gain
+at 1 MHz, and the main loop divides what is left by the magnitude of 1 + T.
+PSRR is therefore about the magnitude of
 
-* xtop's source is at vdd and its gate tg is held at vbp, which follows vdd
-  through the bias diode, so xtop's current follows the ripple only as far
-  as vbp does not;
-* xrx carries (vdd - gp) / 300 kOhm, so its ripple current depends on how
-  far gp falls behind vdd;
-* gn follows gp by about a third at 1 MHz (section 4.3), which splits the
-  ripple between xpo and xno and pulls gp's tracking below 1.
+   (1 + T) (G_M + gds) / (gm (1 + gds/gm - t_b))
 
-The vg/vdd column of the table below was read with the main loop open and
-the Miller loop closed. The Miller loop then lets vout follow vdd and vg
-follows with it, so that column says little about the buffer. The psrr
-testbench now prints the buffer's own supply gain t_b instead, which is vg/vdd
-at 1 MHz with the main and Miller loops both open for AC, so n1 is held. It
-also prints the Miller loop's output conductance G_M over gm, and 1 + gds/gm
-of the pass device from its operating point. The pass device injects
-gm (1 + gds/gm - t_b) vdd into vout, the Miller loop answers with G_M, and the
-main loop divides the rest by 1 + T, so PSRR is about the magnitude of
-(1 + T) (G_M + gds) / (gm (1 + gds/gm - t_b)). At 0.4 V, t_b is 0.45 at 93
-degrees at ss_hot and 0.95 at 123 degrees at ff_cold, both leading vdd (psrr
-testbench, extracted core, 10 mA). A_s is -2.6 to +1.2 dB, and PSRR rests
-mostly on the loop gain at 1 MHz (18.5 to 24.7 dB). The figures are given in
-this table (psrr testbench, extracted core, 10 mA).
+and the ripple cancels where t_b equals 1 + gds/gm (1.06 to 1.10 at 10 mA).
+
+The psrr testbench prints, at every setting and corner, the loop gain T at
+1 MHz, the open-loop supply gain A_s (vout/vdd with the main loop open and
+the Miller loop closed), t_b in magnitude and phase (main and Miller loops
+both open for AC, operating point kept), G_M/gm (vg/vout with the main loop
+open, vdd quiet and a current driven into vout) and 1 + gds/gm of the pass
+device. vg/vdd read with only the main loop open says nothing about the
+buffer, because the Miller loop pulls it near 1 by letting vout follow vdd.
+
+6.2 Budget
+----------
+
+PSRR is the loop gain in dB less A_s in dB. The budget is A_s itself: 22 dB
+less the loop gain at 1 MHz, or lower, at every corner, setting and
+crossing, which keeps 2 dB above the specification's 20 dB. t_b and G_M/gm
+are printed beside it as guides, because neither alone sets PSRR. With tg
+held to vdd in a diagnostic run, t_b rose from 0.45 to 0.73 at ss_hot, but
+PSRR stayed at 18.2 dB because G_M fell with the buffer's gain. The loop
+gain is not the lever either, because a higher main crossover would take
+the margins at ff_cold (section 5).
+
+The budget at each corner is given in this table, at 0.6 V, 10 mA, where
+the loop gain is lowest. The columns before the change are from the psrr
+testbench on the extracted core as first drawn. The columns with the
+cancellers are from a diagnostic run of the schematic buffer with the
+values of section 4 (supply-path deck with the same breaks as the psrr
+testbench, schematic, Rf2 and Rq at their schematic values), made to size
+the change, and are replaced by the psrr testbench's figures once the cell
+is redrawn.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - PSRR (dB), 0.4, 0.5, 0.6 V
-     - loop gain at 1 MHz (dB)
-     - A_s (dB)
-     - vg/vdd
+     - loop gain (dB)
+     - A_s budget (dB)
+     - A_s, t_b before
+     - A_s, t_b with the cancellers
+     - PSRR with the cancellers (dB)
    * - tt
-     - 23.7, 22.8, 21.9
-     - 21.8 to 22.0
-     - -1.7 to -0.1
-     - 1.003 to 1.013
+     - 21.8
+     - -0.2
+     - -0.1, 0.69 at +110 deg
+     - -14.0, 0.96 at -5 deg
+     - 34.2
    * - ss_cold
-     - 23.6, 22.7, 21.8
-     - 21.8 to 22.0
-     - -1.5 to +0.1
-     - 1.001 to 1.013
+     - 21.8
+     - -0.2
+     - +0.1, not read
+     - -15.8, 0.91 at -4 deg
+     - 35.9
    * - ss_hot
-     - 19.3, 18.4, 17.3
-     - 18.5 to 19.0
-     - -0.3 to +1.2
-     - 0.991 to 1.008
+     - 18.5
+     - -3.5
+     - +1.2, 0.45 at +94 deg
+     - -11.1, 0.88 at -3 deg
+     - 28.3
    * - ff_cold
-     - 27.4, 26.5, 25.7
-     - 24.6 to 24.7
-     - -2.6 to -1.0
-     - 1.007 to 1.015
+     - 24.6
+     - +2.6
+     - -1.0, 0.95 at +123 deg
+     - -13.7, 1.06 at -7 deg
+     - 36.3
    * - ff_hot
-     - 23.0, 22.1, 21.1
-     - 21.3 to 21.6
-     - -1.4 to +0.2
-     - 0.999 to 1.010
+     - 21.3
+     - -0.7
+     - +0.2, not read
+     - -10.7, 0.97 at -4 deg
+     - 30.6
 
-20 dB at ss_hot, 0.6 V needs either A_s of -1.5 dB or less there or 2.6 dB
-more loop gain (f_c of 10.4 MHz at ss_hot, which the Miller and main margins
-at ff_cold do not allow with f_c spreading 2.2 times). The row stays open
-(specification row psrr_1mhz, 17.3 dB at ss_hot, 0.6 V, extracted core,
-and 16.2 dB on the schematic).
+With the cancellers, what is left of 1 + gds/gm - t_b at ss_hot is about
+0.22 in magnitude, set by xno's gds at vg and by gn's remaining tenth of
+gp's ripple (section 4.2). The passive crossings move G_M and the loop gain
+with R/C (section 5) and are budgeted with the same bound, from
+``make crossings``.
 
 7. Static error
 ===============
@@ -452,7 +576,9 @@ setting and load, within 1.5 mV.
 
 The whole circuit must draw 160 uA or less at tt, 1.2 V and 27 C, at 2 and
 10 mA and every setting. The tally at 0.6 V, 2 mA, the highest case, is given
-in this table with the iq testbench's branches.
+in this table. The measured column is the iq testbench on the extracted core
+as first drawn, and the canceller branches are from the iq testbench on the
+schematic buffer with the values of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -469,21 +595,30 @@ in this table with the iq testbench's branches.
    * - pair (20 uA tail and cascode bias)
      - 25 uA
      - 24.5 uA
-   * - buffer (xtop, xrx, replica, output pair)
-     - 80 uA
+   * - buffer (xtop, xpb, xrx, replicas, output pair)
+     - 75 uA
      - 75.4 uA
+   * - supply cancellers (xtr and its mirror)
+     - 5 uA
+     - 4.8 uA added to the buffer (schematic)
    * - divider at 0.6 V
      - 30 uA
      - 30.0 uA
    * - total
      - 156 uA
-     - 150.7 uA
+     - 150.7 uA before the cancellers, about 155.5 uA with them
 
-The buffer no longer needs its first circuit's 8 uA input pair tail and 1 uA
-input replica. The 20 kOhm divider is kept, because its taps' poles sit above
-170 MHz without a feed-forward capacitor. While disabled the bias is off, but
-Rf and xrx still carry vdd/150 kOhm and vdd/300 kOhm (about 12 uA at 1.2 V
-by hand, not simulated), because vg is pulled to vdd and gp to vss.
+The cancellers take their current from the margin that the tally had left,
+so the divider stays at 20 kOhm, whose taps' poles sit above 170 MHz with no
+feed-forward capacitor. Should the drawn cell pass 157 uA, xtr is halved in
+width with twice Rtgr and half Ctgr, which keeps tgr's network equal to tg's,
+and the mirror becomes 1:2, which frees 1 uA. A 40 kOhm divider with a
+feed-forward capacitor across its upper part would free about 15 uA at
+0.6 V, and is held in reserve because it changes the drawn divider and the
+tap poles. While disabled the bias is off, but Rf and xrx still carry
+vdd/150 kOhm and vdd/300 kOhm (about 12 uA at 1.2 V by hand), because vg is
+pulled to vdd and gp to vss. xtr and its mirror are off, because vbp is
+pulled to vdd.
 
 9. Modes
 ========
