@@ -174,19 +174,31 @@ instead of n1. With n1 still, tg and tgr are the same node at every
 frequency, so xtr carries xtop's current in DC and ripple alike. An NMOS
 mirror (xmd and xms, 2u/4u each, 1:1) takes that current out of gp. What is
 left of xtop at gp is the current that n1 puts on tg through Ctg, which is
-the signal. The match of the two currents is set by the PMOS pair (2.2 mV
-of Vt difference at a gm/I near 12 per V, 2.6 % sigma) and the NMOS mirror
-(2.0 mV at a gm/I near 22 per V, 4.3 % sigma), so the cancellation holds to
-about 10 % at 2 sigma.
+the signal. By the kit's mismatch coefficients of section 7, the match of
+the two currents is set by the PMOS pair (2.2 mV of Vt difference at a gm/I
+near 12 per V, 2.6 % sigma) and the NMOS mirror (2.0 mV at a gm/I near
+22 per V, 4.3 % sigma), so the cancellation holds to about 10 % at 2 sigma.
+The mirror also over-cancels by a systematic 8 %, because xms's drain sits
+at gp (0.65 V at tt) while xmd's sits at its own Vgs. At tt, 0.6 V, 2 mA
+xtop carries 2.37 uA, xtr 2.41 uA and xms 2.57 uA, so xgm runs at 3.85 uA
+instead of 4.05 uA (operating point of the schematic buffer, a diagnostic
+deck not kept). That 0.2 uA, and a 3 sigma mismatch of 0.3 uA, fall on
+xgm's bias, whose lowest value is 0.7 uA at ff_hot, and move n1 and the
+buffer's DC gain. The static testbench's mismatch run and the buffer_dc
+testbench measure both.
 
 gn's share of the ripple is reduced rather than cancelled. Cab falls from
 1.0 pF to 0.2 pF and Rb from 50 kOhm to 25 kOhm. With the replica diode's
-own 1/gm (about 25 kOhm) in series with Rb, the corner where gn starts to
-follow gp moves from about 2 MHz to about 15 MHz, so gn carries about a
-tenth of gp's ripple at 1 MHz instead of 0.54 of it. Above the corner gn
-still follows gp, because Cab is ten times xno's gate, so the output pair is
-push-pull at the local loop's crossover (100 to 200 MHz) and through the
-fast part of a load edge. This form adds no device and no headroom. An
+own 1/gm (25 to 50 kOhm over the corners) in series with Rb, the corner
+where gn starts to follow gp moves from about 2 MHz to 9 to 15 MHz, so gn
+carries about a tenth of gp's ripple at 1 MHz instead of 0.54 of it
+(0.06 to 0.09 of vdd against 0.39, diagnostic runs of section 6.2). Above
+the corner gn still follows gp, because Cab is ten times xno's gate, so the
+output pair is push-pull at the local loop's crossover (100 to 200 MHz).
+Near the main loop's second pole p2 (15 to 20 MHz at ss_hot and ff_hot) gn
+follows gp by about two thirds instead of fully, which lowers the output
+pair's transconductance there. The loop testbench measures what that costs
+(section 5). This form adds no device and no headroom. An
 active canceller of the same current (a capacitor from vdd into an NMOS
 diode mirrored onto gn) was considered and not taken, because its DC sink
 must return through Rb and would shift xno's bias by its mismatch, while a
@@ -198,9 +210,9 @@ reference leg needs 2 Vsg + Vdsat, 1.2 to 1.36 V at ss_cold, against 1.08 V.
 
 With both couplings' supply currents removed, what is left of the buffer's
 supply gain t_b comes from the output devices' own conductances. xno's gds
-at vg (about 60 uS) and the gate capacitance draw a ripple current from vg
-that xpo must supply through a small Vsg error, so gp follows vdd by about
-0.87 and vg by 0.89 to 1.06 over the corners (section 6).
+at vg and the gate capacitance draw a ripple current from vg that xpo must
+supply through a small Vsg error, so gp follows vdd by 0.86 to 0.90 and vg
+by 0.87 to 1.06 over the corners (diagnostic runs of section 6.2).
 
 4.3 Feedback network
 --------------------
@@ -256,6 +268,9 @@ is about 0.62 V and Vgs of a 2u/4u NMOS at 2 uA about 0.50 V.
    * - xtr
      - Vsd of 0.15 V
      - 1.08 V less xmd's Vgs, 0.58 V
+   * - xno
+     - Vds of 0.10 V
+     - vg, 0.15 V at the lowest budgeted vg
    * - xmd
      - its own Vgs (diode)
      - 0.50 V
@@ -288,7 +303,8 @@ measures it. The figures as built are in the README's results table.
      - static, ss_cold and ff_hot
    * - vg at 10 mA
      - 0.15 V or more
-     - static, ss_cold (1.08 V, 0.4 V setting)
+     - static, ss_cold (1.08 V, 0.4 V setting); at 0.6 V vg sits 12 to
+       20 mV lower by hand, which the static testbench does not print
    * - DC gain n1 to vg, large signal between the pass device's 2 and
        10 mA points at 0.4 V
      - 2.0 or more
@@ -417,24 +433,29 @@ because the loop gains speed during the ramp (f_M doubles between 2 and
 is the measure of the droop, and f_c f_M is only its guide.
 
 The supply cancellers add no signal path, and the capacitance that they add
-at gp is budgeted at 5 fF, so they leave the three loops and the droop as
-they were. The smaller Cab takes the output pair's push-pull action away
-below about 15 MHz only, well under the local loop's crossover. A diagnostic
-run of the schematic buffer with the cancellers and with Rf2 and Rq at their
-schematic values read 57.6 degrees main (ff_hot), 51.6 degrees Miller
-(ff_cold) and 86 degrees buffer margin, and 60.8 mV undershoot and 65.9 mV
-overshoot at ss_hot (loop and step testbenches, schematic with estimated
-wire loads). The redrawn cell is held to the same budgets.
+at gp is budgeted at 5 fF. The smaller Cab lowers the output pair's
+push-pull action below 9 to 15 MHz, which reaches p2 at the hot corners,
+and Rf2 and Rq return toward their schematic values with the redraw, so the
+loops and the droop are measured again on the redrawn cell and not assumed.
+A diagnostic run of the schematic buffer with the cancellers and with Rf2
+and Rq at their schematic values read 57.6 degrees main (ff_hot),
+51.6 degrees Miller (ff_cold) and 86 degrees buffer margin, and 60.8 mV
+undershoot and 65.9 mV overshoot at ss_hot (loop and step testbenches,
+schematic with estimated wire loads). With 20 fF added at gp and at nlf and
+Rf2 and Rq at 0.88 of their schematic values, the same runs read
+55.9 degrees main (ff_hot) and 51.9 degrees Miller (ff_cold).
 
 Resistors and capacitors move apart from the MOS corners on silicon. The
 buffer's high-frequency gain is a resistance (Rf2 and its triode branch)
 times a transconductance, and Cc, C1 and CL are absolute capacitors, so f_M
-moves as R/C. With resistors slow and capacitors fast at ff and -40 C the
-Miller margin of the core as first drawn fell to 34.8 degrees. A gain set by
-a ratio of like parts would remove the R term but not the 1/C term of
-gm_pass/CL, and would need a new feedback network and a new drawn cell, so
-this revision keeps the network and holds the crossings to the same
-budgets, each recorded by ``make crossings`` with its misses.
+moves as R/C, f_c and the loop gain at 1 MHz as 1/C, and p2 / f_c as R.
+The Miller margin is therefore least where resistors are slow and
+capacitors fast at ff and -40 C (34.8 degrees on the core as first drawn),
+and the main margin where resistors are fast. A gain set by a ratio of like
+parts, for example xgm and xtop biased from a current set by rppd, would
+remove the R term. It needs a new bias branch and a new drawn cell, so this
+revision keeps the network, and ``make crossings`` records every crossing
+with its misses, which stay on the open-items list.
 
 6. Supply rejection
 ===================
@@ -467,9 +488,12 @@ buffer, because the Miller loop pulls it near 1 by letting vout follow vdd.
 6.2 Budget
 ----------
 
-PSRR is the loop gain in dB less A_s in dB. The budget is A_s itself: 22 dB
-less the loop gain at 1 MHz, or lower, at every corner, setting and
-crossing, which keeps 2 dB above the specification's 20 dB. t_b and G_M/gm
+The main loop divides A_s by 1 + T, so PSRR in dB is the magnitude of
+1 + T in dB less A_s in dB, with both from the same run. The budget is A_s
+itself: the magnitude of 1 + T at 1 MHz less 22 dB, or lower, at every
+corner, setting and crossing, which keeps 2 dB above the specification's
+20 dB. The psrr testbench prints the magnitude of 1 + T and the margin to
+this budget (as_margin_db), which a project row holds at 0 dB or more. t_b and G_M/gm
 are printed beside it as guides, because neither alone sets PSRR. With tg
 held to vdd in a diagnostic run, t_b rose from 0.45 to 0.73 at ss_hot, but
 PSRR stayed at 18.2 dB because G_M fell with the buffer's gain. The loop
@@ -477,13 +501,14 @@ gain is not the lever either, because a higher main crossover would take
 the margins at ff_cold (section 5).
 
 The budget at each corner is given in this table, at 0.6 V, 10 mA, where
-the loop gain is lowest. The columns before the change are from the psrr
-testbench on the extracted core as first drawn. The columns with the
-cancellers are from a diagnostic run of the schematic buffer with the
-values of section 4 (supply-path deck with the same breaks as the psrr
-testbench, schematic, Rf2 and Rq at their schematic values), made to size
-the change, and are replaced by the psrr testbench's figures once the cell
-is redrawn.
+the loop gain is lowest. The loop gain and the figures before the change
+are from the psrr testbench on the extracted core as first drawn, so the
+budget column is approximate (the loop gain stands in for the magnitude of
+1 + T). The columns with the cancellers are from a diagnostic run of the
+schematic buffer with the values of section 4 (supply-path deck with the
+same breaks as the psrr testbench, schematic, Rf2 and Rq at their schematic
+values), made to size the change. Both are replaced by the psrr
+testbench's figures on the redrawn cell.
 
 .. list-table::
    :header-rows: 1
@@ -525,9 +550,15 @@ is redrawn.
      - -10.7, 0.97 at -4 deg
      - 30.6
 
-With the cancellers, what is left of 1 + gds/gm - t_b at ss_hot is about
-0.22 in magnitude, set by xno's gds at vg and by gn's remaining tenth of
-gp's ripple (section 4.2). The passive crossings move G_M and the loop gain
+The formula of section 6.1 holds only with t_b and G_M/gm taken as complex
+numbers. G_M/gm lags by 20 to 36 degrees at 1 MHz, because the buffer's
+gain is past its lag corner there, and it hardly moves with the change
+(0.95 at -32 degrees before and 0.96 after at ss_hot, 0.6 V, schematic), as
+expected of cancellers that add no signal path. The psrr testbench prints
+A_s as the formula gives it (as_estimate_db) beside the measured A_s. With
+the cancellers, what is left of 1 + gds/gm - t_b at ss_hot is about 0.22 in
+magnitude, set by xno's gds at vg and by gn's remaining tenth of gp's
+ripple (section 4.2). The passive crossings move G_M and the loop gain
 with R/C (section 5) and are budgeted with the same bound, from
 ``make crossings``.
 
@@ -598,9 +629,10 @@ schematic buffer with the values of section 4.
    * - buffer (xtop, xpb, xrx, replicas, output pair)
      - 75 uA
      - 75.4 uA
-   * - supply cancellers (xtr and its mirror)
+   * - xtr (replica, into the mirror) and xpb (xgm's bias)
      - 5 uA
-     - 4.8 uA added to the buffer (schematic)
+     - 2.4 and 2.4 uA (operating point of the schematic at tt, 0.6 V,
+       2 mA), 4.8 uA added in the iq testbench (schematic)
    * - divider at 0.6 V
      - 30 uA
      - 30.0 uA
@@ -608,7 +640,8 @@ schematic buffer with the values of section 4.
      - 156 uA
      - 150.7 uA before the cancellers, about 155.5 uA with them
 
-The cancellers take their current from the margin that the tally had left,
+xms sinks xtop's own current, which is why xgm needs xpb. The cancellers
+take their current from the margin that the tally had left,
 so the divider stays at 20 kOhm, whose taps' poles sit above 170 MHz with no
 feed-forward capacitor. Should the drawn cell pass 157 uA, xtr is halved in
 width with twice Rtgr and half Ctgr, which keeps tgr's network equal to tg's,
@@ -628,11 +661,15 @@ are held at vss, n1 is clamped to vdd, and rfilt holds the reference gate at
 vss. When en rises, the reference ramps with a 0.7 us time constant and the
 loop follows it. tg settles to vbp in about 0.8 us, as fast as the ramp,
 and Cab's kick onto gn when gp is released decays through Rb in about
-50 ns, while vout is still far below its setting. sel is decoded while
-disabled too, so the Miller segment in use is the one that the n1 clamp
-charges. The unused code 11 selects 0.4 V. The function testbench measures
-start-up from enable at every code, load and corner against the
-specification's 10 us and 80 mV: 5.3 us and 0.04 mV at the worst corner.
+10 ns, while vout is still far below its setting. tgr starts at vdd, so xtr
+and with it xms reach their current only after about 4 us (five time
+constants of 1 MOhm and 0.8 pF). Until then xtop's current is not fully
+taken out of gp, which raises xgm's bias and pulls n1 down by a few tens
+of mV, about 0.3 mV at vout by hand. sel is decoded while disabled too, so
+the Miller segment in use is the one that the n1 clamp charges. The unused
+code 11 selects 0.4 V. The function testbench measures start-up from enable
+at every code, load and corner against the locked start-up rows (10 us to
+settle within 2 %, 80 mV of overshoot).
 
 10. Layout
 ==========

@@ -181,10 +181,12 @@ psrr_1mhz misses at ss_hot, and four attempts are recorded (psrr, ss_hot,
    (section 17) the figures are 19.3, 18.4 and 17.3 dB at ss_hot
    (extracted core), and 16.2 dB at 0.6 V on the schematic alone.
 
-The row stays pending with its best figure, 17.4 dB at ss_hot, 0.6 V
-(17.3 dB on the extracted core as built). The
-ripple would cancel at a tracking near 1.06, which none of the attempts
-reached without losing the loops' speed.
+These four attempts chased the wrong figure. The tracking that they read,
+vg/vdd with only the main loop open, is pulled near 1 by the Miller loop,
+which lets vout and with it n1 follow vdd, so it says nothing about the
+buffer. The buffer's own supply gain t_b, read with the Miller loop open as
+well, was 0.45 at +93 degrees at ss_hot (section 20), and none of the four
+attempts touched its cause.
 
 15. Buffer DC gain
 ==================
@@ -259,3 +261,32 @@ regulator's own wiring and the outputs drive switch gates beside it. The flow
 now places no port buffers, the routed netlist is the four decoder cells, and
 cvg, psrr and static at ss_cold give 0.629 pF, 21.8 dB and 2.19 mV (signoff
 sim at ss_cold).
+
+20. Supply gain of the buffer
+=============================
+
+With n1 held, the first drawn buffer's own supply gain t_b was 0.45 at
++93 degrees at ss_hot and 0.95 at +123 degrees at ff_cold (psrr, 0.4 V,
+10 mA, extracted core). tg follows n1 and not vdd, so xtop turned the ripple
+into current at gp, and gn followed gp through Cab by 0.54 at 1 MHz, so xno
+did the same at vg. The variants below were tried on the schematic buffer at
+ss_hot, 10 mA, each with PSRR at 0.4 and 0.6 V (supply-path diagnostic deck
+with the psrr testbench's breaks, schematic, Rf2 and Rq at 0.76 of their
+values unless stated):
+
+1. As first drawn: 18.1 and 16.2 dB, t_b 0.44 at +95 degrees.
+2. Cab at 0.2 pF alone: 19.0 and 17.1 dB, t_b 0.57 at +74 degrees, because
+   xtop's ripple current still reached gp.
+3. A replica of xtop with a quiet gate, mirrored out of gp, with xgm's bias
+   from a PMOS at vbp: 25.3 and 22.9 dB, t_b 0.73 at -18 degrees, with gn
+   still taking 0.54 of gp's ripple.
+4. The replica with Cab at 0.3 pF: 28.9 and 26.1 dB, t_b 0.86 at -9 degrees.
+5. Without xrx as well: 27.3 and 24.3 dB. xgm lost xrx's share of its bias,
+   n1 fell to 0.30 V and G_M/gm with it, so xrx stays.
+6. The replica with Cab at 0.2 pF and Rb at 25 kOhm: 31.2 and 28.2 dB,
+   t_b 0.89 at -3 degrees. Holding gn to vss instead (diagnosis only) gave
+   28.4 dB at 0.6 V, so the reduced coupling leaves 0.2 dB.
+
+Variant 6 with Rf2 and Rq at their schematic values is the buffer as built
+(Busrill architecture, section 4.2).
+

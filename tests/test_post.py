@@ -374,7 +374,8 @@ def psrr_folder(folder):
     return two_pole_args
 
 
-PSRR_NAMES = ["vout_op_pct", "psrr_1mhz_db", "t_1mhz_db", "as_1mhz_db", "tb_1mhz",
+PSRR_NAMES = ["vout_op_pct", "psrr_1mhz_db", "t_1mhz_db", "one_plus_t_1mhz_db", "as_1mhz_db",
+              "as_margin_db", "as_estimate_db", "tb_1mhz",
               "tb_1mhz_deg", "gmiller_over_gm_1mhz", "gmiller_over_gm_1mhz_deg",
               "pass_one_plus_gds_over_gm"]
 
@@ -395,8 +396,17 @@ def test_psrr_figures(root_dir, tmp_path):
         assert values["psrr_1mhz_db"] == pytest.approx(
             -20 * np.log10(abs(closed_gain(1e6, closed))), abs=0.05)
         assert values["t_1mhz_db"] == pytest.approx(loop_db, abs=0.05)
-        assert values["as_1mhz_db"] == pytest.approx(
-            20 * np.log10(abs(open_gain(1e6, opened))), abs=0.05)
+        supply_db = 20 * np.log10(abs(open_gain(1e6, opened)))
+        return_db = 20 * np.log10(abs(1 + two_pole(2 * np.pi * 1e6, *two_pole_args)))
+        assert values["as_1mhz_db"] == pytest.approx(supply_db, abs=0.05)
+        assert values["one_plus_t_1mhz_db"] == pytest.approx(return_db, abs=0.05)
+        assert values["as_margin_db"] == pytest.approx(return_db - 22 - supply_db, abs=0.1)
+
+        gm, gds = PASS_GM_GDS[setting]
+        tb = TB[setting][0] * np.exp(1j * np.radians(TB[setting][1]))
+        miller = GMILLER[setting][0] * np.exp(1j * np.radians(GMILLER[setting][1]))
+        estimate = abs((1 + gds / gm - tb) / (miller + gds / gm))
+        assert values["as_estimate_db"] == pytest.approx(20 * np.log10(estimate), abs=0.01)
         assert values["tb_1mhz"] == pytest.approx(TB[setting][0], rel=1e-4)
         assert values["tb_1mhz_deg"] == pytest.approx(TB[setting][1], abs=0.01)
         assert values["gmiller_over_gm_1mhz"] == pytest.approx(GMILLER[setting][0], rel=1e-4)

@@ -12,6 +12,7 @@ SETTINGS = ("04", "05", "06")
 RUNS     = ("op", "closed", "open", "buffer", "miller", "v", "i")
 NOMINAL  = {"04": 0.4, "05": 0.5, "06": 0.6}
 AT_FREQ  = 1e6
+BUDGET_DB = 22.0
 
 
 # -----------------------------------------------------------------------------
@@ -73,6 +74,20 @@ def _pass_gds_over_gm(path):
     return gds / gm
 
 
+def _phasor(gain_db, degrees):
+    return 10 ** (gain_db / 20) * np.exp(1j * np.radians(degrees))
+
+
+def _as_estimate_db(track, buffer, miller, gds_over_gm):
+    """A_s from the pass device's ripple current and what loads vout.
+
+    The pass device injects gm (1 + gds/gm - t_b) vdd, and the Miller loop
+    and the device's own gds take it, so A_s is about
+    (1 + gds/gm - t_b) / (G_M/gm + gds/gm), with t_b and G_M/gm complex.
+    """
+    return 20 * np.log10(abs((track - buffer) / (miller + gds_over_gm)))
+
+
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
@@ -81,21 +96,30 @@ def measure(folder):
     for setting, runs in _settings(folder):
         freq, ratio = probe_return_ratio(read_plot(runs["v"]), read_plot(runs["i"]))
         loop_db, _ = response_at(freq, ratio, AT_FREQ)
+        return_db, _ = response_at(freq, 1 + ratio, AT_FREQ)
+        supply_db = _supply_gain_db(runs["open"], "vout")
         buffer_db, buffer_deg = _buffer_supply_gain(runs["buffer"])
         miller_db, miller_deg = _miller_conductance(runs["miller"])
+        gds_over_gm = _pass_gds_over_gm(runs["op"])
 
         lines.append(f"case s{setting}")
         lines.append(figure("vout_op_pct", vout_op_pct(runs["op"], NOMINAL[setting])))
         lines.append(figure("psrr_1mhz_db", -_supply_gain_db(runs["closed"], "vout")))
         lines.append(figure("t_1mhz_db", loop_db))
-        lines.append(figure("as_1mhz_db", _supply_gain_db(runs["open"], "vout")))
+        lines.append(figure("one_plus_t_1mhz_db", return_db))
+        lines.append(figure("as_1mhz_db", supply_db))
+        # A_s budget: the magnitude of 1 + T less 22 dB, or lower
+        lines.append(figure("as_margin_db", return_db - BUDGET_DB - supply_db))
+        lines.append(figure("as_estimate_db", _as_estimate_db(
+            1 + gds_over_gm, _phasor(buffer_db, buffer_deg), _phasor(miller_db, miller_deg),
+            gds_over_gm)))
         # vg over vdd with n1 held; the ripple cancels where it equals
         # 1 + gds/gm at 0 degrees
         lines.append(figure("tb_1mhz", 10 ** (buffer_db / 20)))
         lines.append(figure("tb_1mhz_deg", buffer_deg))
         lines.append(figure("gmiller_over_gm_1mhz", 10 ** (miller_db / 20)))
         lines.append(figure("gmiller_over_gm_1mhz_deg", miller_deg))
-        lines.append(figure("pass_one_plus_gds_over_gm", 1 + _pass_gds_over_gm(runs["op"])))
+        lines.append(figure("pass_one_plus_gds_over_gm", 1 + gds_over_gm))
     return lines
 
 
