@@ -13,20 +13,33 @@ xinvn en  enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * input transconductor
 * Gated by n1 with its source at vss, so its headroom never stacks on n1.
 * The first-stage mirror's density (6u/3u at 10 uA), so n1 sits near the
-* mirror's Vgs over the corners. Rf takes part of the pull-up's current, so
-* xgm runs at 0.7 to 4 uA rather than the 2 uA its density would give.
+* mirror's Vgs over the corners.
 xgm   gp  in  vss vss sg13_lv_nmos w=1.2u l=3u
 
 * gp pull-up
-* xtop, 2 uA, is a fifth of the bias PMOS diode. Its gate follows n1 through
-* Ctg above about 0.2 MHz, so a falling n1 pushes gp up with several times its
-* bias while xgm lets go. Rtg, about 1 MOhm, holds it at vbp at DC.
+* xtop's gate follows n1 through Ctg above about 0.2 MHz, so a falling n1
+* pushes gp up with several times its bias while xgm lets go. Rtg, about
+* 1 MOhm, holds it at vbp at DC.
 xtop  gp  tg  vdd vdd sg13_lv_pmos w=2u  l=1u
 xrtg  tg  vbp vss rhigh w=0.5u l=368u
 xctg  in  tg  cap_cmim w=23u l=23u
-* About 300 kOhm from vdd. Its current grows with vdd - gp, which raises the
-* supply tracking of out. out follows vdd by 0.99 to 1.015 at 1 MHz (psrr),
-* short of the 1 + gds/gm of the pass device that would cancel the ripple.
+
+* xtop canceller
+* xtr and its gate network copy xtop and tg's, with Ctgr on vss instead of
+* n1, so with n1 still xtr carries xtop's current, ripple included, and the
+* mirror takes it back out of gp. Only n1's signal through Ctg is left.
+xtr   nmc tgr vdd vdd sg13_lv_pmos w=2u  l=1u
+xrtgr tgr vbp vss rhigh w=0.5u l=368u
+xctgr tgr vss cap_cmim w=23u l=23u
+* 8 um2 each keeps the mirror's mismatch near 4 % sigma; L 4 um keeps gds
+* and the drain capacitance at gp small
+xmd   nmc nmc vss vss sg13_lv_nmos w=2u l=4u
+xms   gp  nmc vss vss sg13_lv_nmos w=2u l=4u
+
+* xgm bias
+* Gate at vbp, so its Vsg is the bias diode's and its current has no ripple
+xpb   gp  vbp vdd vdd sg13_lv_pmos w=2u  l=1u
+* about 300 kOhm from vdd
 xrx   vdd gp  vss rhigh w=0.5u l=110u
 
 * shunt feedback
@@ -36,23 +49,18 @@ xrf   fbk gp  vss rppd w=0.5u l=288u
 * Lag branch. Above about 1 MHz Rf2 and the triode xmr set the gain. xmr sits
 * at the DC level of out, so its resistance falls as the load pulls out down,
 * and the gain falls where the pass device's gm rises. Rq caps its resistance
-* where xmr is nearly off (ff, 125 C, 2 mA). Rf2 and Rq are 0.76 of their
-* schematic-only values because the drawn gp and nlf carry about
-* 90 fF of wiring, which slows the local loop, and the Miller loop then needs
-* a lower gain at its crossover.
-xrf2  fbk nm  vss rppd w=0.5u l=27.36u
-* W/L of 1, so by hand its triode resistance lies in the range of Rf2 and Rq
-* and its gate adds little to nm
+* where xmr is nearly off (ff, 125 C, 2 mA).
+xrf2  fbk nm  vss rppd w=0.5u l=36u
+* W/L of 1, so its triode resistance lies in the range of Rf2 and Rq
 xmr   nm  vdd nlf vss sg13_lv_nmos w=0.5u l=0.5u
-xrq   nm  nlf vss rppd w=0.5u l=43.78u
+xrq   nm  nlf vss rppd w=0.5u l=57.6u
 * 2 pF; a larger Cl slows recovery from a load edge (n1 then runs to a rail).
 * Its bottom plate is on nlf.
 xclf  gp  nlf cap_cmim w=36.5u l=36.5u
 * Cs cancels the gp pole in the local loop
 xcf   fbk gp  cap_cmim w=3.5u l=3.5u
 
-* output pair, about 50 to 65 uA at tt (the buffer's 64 to 76 uA less its
-* bias branches)
+* output pair
 * 10 um at minimum length, so its gate adds little to gp
 xpo   out gp  vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10
 * 25 times the replica's width. Its drain sits at vg while the replica's sits
@@ -60,11 +68,12 @@ xpo   out gp  vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10
 xno   out gn  vss vss sg13_lv_nmos w=12.5u l=0.13u ng=25
 
 * push-pull coupling
-* Cab is 50 times the gate of xno. Rb, about 50 kOhm, puts the Cab corner near
-* 3 MHz, so the 100 ns load edges see push-pull drive. By hand gn still
-* follows gp by about a third at 1 MHz, which pulls gp's supply tracking down.
-xcab  gp  gn  cap_cmim w=26u l=26u
-xrb   gn  vbno vss rhigh w=0.5u l=18u
+* Cab, 0.2 pF, is ten times xno's gate. With Rb and the replica's 1/gm it puts
+* the corner near 15 MHz, so gn takes about a tenth of gp's supply ripple at
+* 1 MHz while the local loop and the fast part of a load edge still see
+* push-pull drive.
+xcab  gp  gn  cap_cmim w=11.6u l=11.6u
+xrb   gn  vbno vss rhigh w=0.5u l=9u
 * 2 uA, a fifth of the bias PMOS diode, into a minimum-length replica of xno
 xrp   vbno vbp vdd vdd sg13_lv_pmos w=2u l=1u
 xrn   vbno vbno vss vss sg13_lv_nmos w=0.5u l=0.13u
