@@ -63,16 +63,20 @@ class Canvas:
     # Each segment is one PCell: its diffusion strips take the M2 tracks below
     # the row and its gates the tracks above, one track per net. A segment may
     # carry its own finger width and length after the nets. The ties take
-    # tie_length, or the row's finger width.
-    def mos_row(self, device, length, finger, segments, y, ties, pitch, gap=1.0, tie_length=None):
+    # tie_length, or the row's finger width. Nets listed in near take the
+    # tracks next to the row, in that order. The row starts at origin.
+    def mos_row(self, device, length, finger, segments, y, ties, pitch, gap=1.0, tie_length=None, near=(), origin=0.0):
         segments = [tuple(s) + (finger, length)[len(s) - 2:] for s in segments]
         strip_nets = list(dict.fromkeys([ties] + [n for s in segments for n in s[0]]))
         gate_nets = list(dict.fromkeys(n for s in segments for n in s[1]))
+        rank = {net: index for index, net in enumerate(near)}
+        strip_nets.sort(key=lambda net: rank.get(net, len(near)))
+        gate_nets.sort(key=lambda net: rank.get(net, len(near)))
         tallest = max(s[2] for s in segments)
         below = {net: y - 0.8 - index * pitch for index, net in enumerate(strip_nets)}
         above = {net: y + tallest + 1.1 + index * pitch for index, net in enumerate(gate_nets)}
 
-        x = 2.0
+        x = origin + 2.0
         for strips, gates, width, size in segments:
             cell = self.place(device, x, y, w=f"{width * len(gates):.3f}u", l=f"{size}u", ng=len(gates))
             metal = [b for b in self.shapes_of(cell, "Metal1") if b.height() > width / 2]
@@ -90,30 +94,32 @@ class Canvas:
             x += cell.dbbox().width() + gap
 
         tie = "ntap1" if device == "pmos" else "ptap1"
-        for x_tie in (0.0, x + 1.0 - gap):
+        for x_tie in (origin, x + 1.0 - gap):
             self.place(tie, x_tie, y, w="1u", l=f"{tie_length or finger}u")
             self.drop(x_tie + 0.5, y + 0.5, below[ties], ties)
         if device == "pmos":
-            self.rect("NWell", -0.3, y - 0.4, x + 2.3 - gap, y + tallest + 0.4)
+            self.rect("NWell", origin - 0.3, y - 0.4, x + 2.3 - gap, y + tallest + 0.4)
         return x + 2.0
 
     # -------------------------------------------------------------------------
     # Spines, labels and output
     # -------------------------------------------------------------------------
-    # Each net's M2 tracks run right to its M3 spine, which also takes the M4
-    # jumps listed for it
+    # Each net's M2 tracks run across its terminals to its M3 spine, which
+    # may stand on either side of them and also takes the M4 jumps listed
+    # for it
     def spines(self, spine_x, jumps):
         for net, x in spine_x.items():
-            lefts = {}
-            for name, y, x_left in self.tracks:
+            spans = {}
+            for name, y, x_end in self.tracks:
                 if name == net:
-                    lefts[y] = min(lefts.get(y, x_left), x_left)
-            for y, x_left in lefts.items():
-                self.rect("Metal2", x_left - 0.2, y - 0.15, x + 0.25, y + 0.15)
+                    left, right = spans.get(y, (x_end, x_end))
+                    spans[y] = (min(left, x_end), max(right, x_end))
+            for y, (left, right) in spans.items():
+                self.rect("Metal2", min(left - 0.2, x - 0.25), y - 0.15, max(right + 0.2, x + 0.25), y + 0.15)
                 self.cut("Via2", x, y)
             for y in jumps.get(net, []):
                 self.cut("Via3", x, y)
-            ends = list(lefts) + jumps.get(net, []) or [0.0]
+            ends = list(spans) + jumps.get(net, []) or [0.0]
             self.rect("Metal3", x - 0.25, min(ends) - 0.3, x + 0.25, max(ends) + 0.3)
 
     # A port is labelled on its spine at its lowest track, or at 0 without one
