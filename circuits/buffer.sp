@@ -49,11 +49,14 @@ xrf   fbk gp  vss rppd w=0.5u l=288u
 * Lag branch. Above about 1 MHz Rf2 and the triode xmr set the gain. xmr sits
 * at the DC level of out, so its resistance falls as the load pulls out down,
 * and the gain falls where the pass device's gm rises. Rq caps its resistance
-* where xmr is nearly off (ff, 125 C, 2 mA).
-xrf2  fbk nm  vss rppd w=0.5u l=36u
+* where xmr is nearly off (ff, 125 C, 2 mA). Rf2 and Rq are 0.85 of their
+* schematic-only values, because the drawn gp and nlf carry about 28 and
+* 20 fF of wiring, which slows the local loop, and the Miller loop then
+* needs a lower gain at its crossover.
+xrf2  fbk nm  vss rppd w=0.5u l=30.6u
 * W/L of 1, so its triode resistance lies in the range of Rf2 and Rq
 xmr   nm  vdd nlf vss sg13_lv_nmos w=0.5u l=0.5u
-xrq   nm  nlf vss rppd w=0.5u l=57.6u
+xrq   nm  nlf vss rppd w=0.5u l=48.96u
 * 2 pF; a larger Cl slows recovery from a load edge (n1 then runs to a rail).
 * Its bottom plate is on nlf.
 xclf  gp  nlf cap_cmim w=36.5u l=36.5u

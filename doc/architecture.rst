@@ -211,8 +211,9 @@ reference leg needs 2 Vsg + Vdsat, 1.2 to 1.36 V at ss_cold, against 1.08 V.
 With both couplings' supply currents removed, what is left of the buffer's
 supply gain t_b comes from the output devices' own conductances. xno's gds
 at vg and the gate capacitance draw a ripple current from vg that xpo must
-supply through a small Vsg error, so gp follows vdd by 0.86 to 0.90 and vg
-by 0.87 to 1.06 over the corners (diagnostic runs of section 6.2).
+supply through a small Vsg error, so gp follows vdd by 0.86 to 0.90
+(diagnostic runs of the schematic) and vg by 0.87 to 1.03 over the corners
+(t_b, psrr testbench, extracted core, section 6.2).
 
 4.3 Feedback network
 --------------------
@@ -235,9 +236,10 @@ The schematic values of Rf2 and Rq are 14.3 and 22.8 kOhm (36 and 57.6 um
 of 0.5 um rppd). The cell as first drawn put about 54 fF of wiring on gp and
 36 fF on nlf, which slowed the local loop, and Rf2 and Rq were cut to 0.76
 of their values to win the Miller margin back. The cell is redrawn with Cab,
-Cl and Cs beside the gp devices and gp wired locally, so that gp and nlf
-carry 20 fF or less each, and Rf2 and Rq return toward their schematic
-values. The extracted cell sets their final length.
+Cl and Cs beside the gp devices and gp wired locally. It carries 27.6 fF on
+gp and 20.0 fF on nlf (wiring testbench of the buffer's own configuration),
+against a budget of 20 fF each, and Rf2 and Rq are 0.85 of their schematic
+values (30.6 and 49.0 um), chosen on the extracted core (section 5).
 
 4.4 Output pair
 ---------------
@@ -248,7 +250,10 @@ The output pair is xpo (PMOS 10u/0.13u, 10 fingers, gate gp) and xno (NMOS
 by Cab (section 4.2). xno has 25 times the replica's width, and its current
 is set by DIBL as much as by the ratio, because its drain sits at vg while
 the replica's sits at its own Vgs. The replica is placed in the middle of
-xno's diffusion with dummies on the same diffusion. The pair draws 53 to
+xno's 25 fingers, sharing its source strip with them. Its drain ends the
+first diffusion, because no other device has a vbno strip, so it has xno's
+fingers on one side and the diffusion's edge on the other, and the dummies
+stand at the row's two outer ends. The pair draws 53 to
 63 uA at tt and ten times that at peak in either direction.
 
 4.5 Headroom
@@ -323,7 +328,8 @@ measures it. The figures as built are in the README's results table.
      - extracted gp capacitance, printed by the buffer's configuration
    * - wiring on gp and on nlf
      - 20 fF or less each
-     - extracted, printed by the buffer's configuration
+     - wiring (buffer configuration, extracted): 27.6 and 20.0 fF, gp
+       open
    * - supply current at tt
      - 85 uA or less
      - iq
@@ -350,9 +356,9 @@ p2 = f_M = A_hf gm_pass Cc / (2 pi CL (Cc + C1)), with A_hf the buffer's
 gain above the lag corner and C1 the rest of the capacitance at n1. The main
 margin binds where p2 is lowest (0.6 V, 2 mA), and the Miller margin where
 f_M is highest (0.4 V, 10 mA, ff_cold). The budgets and the measured figures
-of the core as first drawn, before the supply cancellers of section 4.2, are
-given in this table (loop testbench, extracted core, every setting and
-load).
+are given in this table (loop testbench, extracted core with the buffer as
+redrawn, every setting and load, from ``signoff run
+signoff/busrill.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -365,40 +371,40 @@ load).
      - f_M / f_b, most
      - main, buffer, Miller (deg)
    * - tt
-     - 11.5 to 12.5
-     - 22.7 to 48.6
-     - 124 to 128
-     - 1.90
-     - 0.39
-     - 49.4, 76.3, 55.5
+     - 11.4 to 12.4
+     - 23.0 to 48.3
+     - 126 to 132
+     - 1.94
+     - 0.38
+     - 50.0, 85.3, 56.0
    * - ss_cold
-     - 11.3 to 12.6
-     - 24.6 to 51.3
-     - 116 to 123
-     - 2.05
+     - 11.2 to 12.6
+     - 25.2 to 52.0
+     - 117 to 127
+     - 2.11
      - 0.44
-     - 51.7, 74.6, 52.5
+     - 52.6, 83.2, 52.1
    * - ss_hot
-     - 7.6 to 8.8
-     - 14.9 to 31.1
-     - 99 to 107
-     - 1.79
+     - 7.5 to 8.8
+     - 15.2 to 31.2
+     - 99 to 110
+     - 1.84
      - 0.31
-     - 50.6, 78.2, 63.3
+     - 51.4, 86.8, 63.8
    * - ff_cold
-     - 16.1 to 17.2
-     - 33.5 to 73.0
-     - 147 to 150
-     - 2.03
-     - 0.49
-     - 47.8, 75.5, 47.2
+     - 16.0 to 17.1
+     - 33.6 to 71.2
+     - 151 to 153
+     - 2.05
+     - 0.47
+     - 48.2, 84.7, 48.3
    * - ff_hot
-     - 10.9 to 11.7
-     - 19.8 to 45.6
-     - 129 to 130
-     - 1.78
-     - 0.35
-     - 46.8, 79.7, 57.5
+     - 10.7 to 11.6
+     - 20.1 to 44.9
+     - 130 to 133
+     - 1.81
+     - 0.34
+     - 47.3, 88.3, 58.3
    * - budget
      - 7 to 18
      - 
@@ -408,10 +414,16 @@ load).
      - 45 or more
 
 The reviewed plan also budgeted p2 / f_c at 2.5 or more. The drawn core does
-not meet it: p2 / f_c falls to 1.78 at ff_hot (0.6 V, 2 mA), where the main
-margin is 46.8 degrees, because the buffer's wiring forced a lower
-high-frequency gain (design notes, section 17). The margins themselves are
-the binding budget, and the ratios are printed beside them as guides.
+not meet it: p2 / f_c falls to 1.81 at ff_hot (0.6 V, 2 mA), where the main
+margin is 47.3 degrees, because the buffer's wiring forces a lower
+high-frequency gain (design notes, sections 17 and 21). The margins
+themselves are the binding budget, and the ratios are printed beside them
+as guides. The drawn pair costs the main loop about 5 degrees as well. With
+the pair alone drawn, f_c is 10.7 MHz and the main margin 49.6 degrees at
+ff_hot, against 9.2 MHz and 54.9 degrees with the divider alone drawn, and
+f_c at ff_cold is 15.9 MHz against 13.1 MHz (loop at ff_hot and ff_cold,
+one cell drawn at a time, the others schematic). Its cause is not traced
+yet.
 
 f_M spreads 2.1 to 2.3 times within a corner (0.6 V, 2 mA to 0.4 V, 10 mA)
 and 4.9 times over the whole grid. A_hf is not measured apart from f_M,
@@ -424,10 +436,10 @@ margin at ff_cold below 46 degrees.
 
 The droop follows from f_c and f_M. During a load ramp the output looks like
 an inductance L = 1 / (4 pi^2 CL f_c f_M). f_c f_M at 0.4 V, 2 mA, where L is
-largest and where both edges end, is 1.62e14 Hz^2 at ss_hot and 2.8e14 to
-7.1e14 Hz^2 elsewhere (loop, extracted core). The estimate L dI/dt is
-124 mV at ss_hot, while the step testbench measures 69.4 mV undershoot and
-59.3 mV overshoot there,
+largest and where both edges end, is 1.64e14 Hz^2 at ss_hot (8.8 and
+18.7 MHz, loop, extracted core). The estimate L dI/dt is 123 mV at ss_hot,
+while the step testbench measures 67.8 mV undershoot and 60.4 mV overshoot
+there,
 because the loop gains speed during the ramp (f_M doubles between 2 and
 10 mA). The step testbench, both edge orders at every corner and setting,
 is the measure of the droop, and f_c f_M is only its guide.
@@ -436,7 +448,13 @@ The supply cancellers add no signal path, and the capacitance that they add
 at gp is budgeted at 5 fF. The smaller Cab lowers the output pair's
 push-pull action below 9 to 15 MHz, which reaches p2 at the hot corners,
 and Rf2 and Rq return toward their schematic values with the redraw, so the
-loops and the droop are measured again on the redrawn cell and not assumed.
+loops and the droop were measured again on the redrawn cell. Rf2 and Rq set
+the trade between the main margin at ff_hot, the Miller margin at ff_cold
+and the droop at ss_hot, which the redrawn cell gave as follows (loop and
+step, extracted core): 46.3, 50.8 degrees and 70.3 mV at 0.80 of their
+schematic values, 47.3, 48.3 degrees and 67.8 mV at 0.85, 48.2,
+45.7 degrees and 65.5 mV at 0.90, and 49.8, 40.8 degrees and 61.6 mV at
+1.0. The buffer is built at 0.85.
 A diagnostic run of the schematic buffer with the cancellers and with Rf2
 and Rq at their schematic values read 57.6 degrees main (ff_hot),
 51.6 degrees Miller (ff_cold) and 86 degrees buffer margin, and 60.8 mV
@@ -501,64 +519,71 @@ gain is not the lever either, because a higher main crossover would take
 the margins at ff_cold (section 5).
 
 The budget at each corner is given in this table, at 0.6 V, 10 mA, where
-the loop gain is lowest. The loop gain and the figures before the change
-are from the psrr testbench on the extracted core as first drawn, so the
-budget column is approximate (the loop gain stands in for the magnitude of
-1 + T). The columns with the cancellers are from a diagnostic run of the
-schematic buffer with the values of section 4 (supply-path deck with the
-same breaks as the psrr testbench, schematic, Rf2 and Rq at their schematic
-values), made to size the change. Both are replaced by the psrr
-testbench's figures on the redrawn cell.
+the loop gain is lowest. The columns as built are from the psrr testbench
+on the extracted core with the redrawn buffer (``signoff run
+signoff/busrill.toml``). The columns before are from the same testbench on
+the extracted core as first drawn, where t_b was read at three corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - loop gain (dB)
+     - 1 + T (dB)
      - A_s budget (dB)
      - A_s, t_b before
-     - A_s, t_b with the cancellers
-     - PSRR with the cancellers (dB)
+     - A_s, t_b as built
+     - PSRR as built (dB)
    * - tt
      - 21.8
      - -0.2
      - -0.1, 0.69 at +110 deg
-     - -14.0, 0.96 at -5 deg
-     - 34.2
+     - -13.1, 0.94 at -6 deg
+     - 34.9
    * - ss_cold
      - 21.8
      - -0.2
      - +0.1, not read
-     - -15.8, 0.91 at -4 deg
-     - 35.9
+     - -15.0, 0.90 at -5 deg
+     - 36.8
    * - ss_hot
      - 18.5
      - -3.5
      - +1.2, 0.45 at +94 deg
-     - -11.1, 0.88 at -3 deg
-     - 28.3
+     - -10.2, 0.87 at -5 deg
+     - 28.8
    * - ff_cold
      - 24.6
      - +2.6
      - -1.0, 0.95 at +123 deg
-     - -13.7, 1.06 at -7 deg
-     - 36.3
+     - -13.2, 1.03 at -8 deg
+     - 37.6
    * - ff_hot
      - 21.3
      - -0.7
      - +0.2, not read
-     - -10.7, 0.97 at -4 deg
-     - 30.6
+     - -9.9, 0.95 at -6 deg
+     - 31.1
+
+PSRR at 0.4 V is 2.9 to 3.0 dB higher at every corner. The margin to the
+A_s budget is 6.7 dB at its least (ss_hot, 0.6 V).
 
 The formula of section 6.1 holds only with t_b and G_M/gm taken as complex
-numbers. G_M/gm lags by 20 to 36 degrees at 1 MHz, because the buffer's
+numbers. G_M/gm lags by 12 to 39 degrees at 1 MHz, because the buffer's
 gain is past its lag corner there, and it hardly moves with the change
-(0.95 at -32 degrees before and 0.96 after at ss_hot, 0.6 V, schematic), as
-expected of cancellers that add no signal path. The psrr testbench prints
-A_s as the formula gives it (as_estimate_db) beside the measured A_s. With
-the cancellers, what is left of 1 + gds/gm - t_b at ss_hot is about 0.22 in
+(0.95 at -32 degrees before and 0.94 at -33 degrees as built at ss_hot,
+0.6 V), as expected of cancellers that add no signal path. With the
+cancellers, what is left of 1 + gds/gm - t_b at ss_hot is about 0.24 in
 magnitude, set by xno's gds at vg and by gn's remaining tenth of gp's
-ripple (section 4.2). The passive crossings move G_M and the loop gain
+ripple (section 4.2). The psrr testbench prints A_s as the formula gives it
+(as_estimate_db) beside the measured A_s. On the core as first drawn the
+two agreed within 0.5 dB (a comparison of its psrr runs at ss_hot, tt and
+ff_cold, not kept). As built, the formula reads 2.1 to 6.8 dB below the
+measured A_s. The gap is not traced. The formula leaves out, among other
+paths, the ripple that reaches n1 through the first stage itself, which a
+run with n1 held cannot show, and which is no longer small beside the
+buffer's residue.
+
+The passive crossings move G_M and the loop gain
 with R/C (section 5) and are budgeted with the same bound, from
 ``make crossings``.
 
@@ -607,9 +632,8 @@ setting and load, within 1.5 mV.
 
 The whole circuit must draw 160 uA or less at tt, 1.2 V and 27 C, at 2 and
 10 mA and every setting. The tally at 0.6 V, 2 mA, the highest case, is given
-in this table. The measured column is the iq testbench on the extracted core
-as first drawn, and the canceller branches are from the iq testbench on the
-schematic buffer with the values of section 4.
+in this table with the iq testbench's branches on the extracted core as
+built (``signoff run signoff/busrill.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -626,24 +650,23 @@ schematic buffer with the values of section 4.
    * - pair (20 uA tail and cascode bias)
      - 25 uA
      - 24.5 uA
-   * - buffer (xtop, xpb, xrx, replicas, output pair)
-     - 75 uA
-     - 75.4 uA
+   * - buffer (xtop, xrx, replicas, output pair)
+     - 76 uA
+     - 80.4 uA with the two rows below
    * - xtr (replica, into the mirror) and xpb (xgm's bias)
      - 5 uA
-     - 2.4 and 2.4 uA (operating point of the schematic at tt, 0.6 V,
-       2 mA), 4.8 uA added in the iq testbench (schematic)
+     - 2.4 and 2.4 uA (operating point of the schematic, tt, 0.6 V, 2 mA)
    * - divider at 0.6 V
      - 30 uA
      - 30.0 uA
    * - total
-     - 156 uA
-     - 150.7 uA before the cancellers, about 155.5 uA with them
+     - 157 uA
+     - 155.8 uA, against 150.7 uA before the cancellers
 
 xms sinks xtop's own current, which is why xgm needs xpb. The cancellers
-take their current from the margin that the tally had left,
-so the divider stays at 20 kOhm, whose taps' poles sit above 170 MHz with no
-feed-forward capacitor. Should the drawn cell pass 157 uA, xtr is halved in
+take their current from the margin that the tally had left, so the divider
+stays at 20 kOhm, whose taps' poles sit above 170 MHz by hand with no
+feed-forward capacitor. Should the total pass 157 uA, xtr is halved in
 width with twice Rtgr and half Ctgr, which keeps tgr's network equal to tg's,
 and the mirror becomes 1:2, which frees 1 uA. A 40 kOhm divider with a
 feed-forward capacitor across its upper part would free about 15 uA at

@@ -40,78 +40,88 @@ The blocks are covered by these testbenches:
 ==============================
 
 ``make crossings JOBS=4`` was run on the circuit as built, with the pair,
-the buffer and the divider drawn and extracted and the other blocks as
-schematics. The table gives the worst figure of each row at each crossing.
+the buffer (with its supply cancellers) and the divider drawn and extracted
+and the other blocks as schematics. The table gives the worst figure of
+each row at each crossing.
 
 ================  ======  ===================  =========  ======
 Crossing          Bench   Row                  Worst      Result
 ================  ======  ===================  =========  ======
-ss_cold           loop    phase_margin_main    51.71 deg  met
-ss_cold           loop    phase_margin_buffer  74.62 deg  met
-ss_cold           loop    phase_margin_miller  52.48 deg  met
-ss_cold           step    undershoot           33.37 mV   met
-ss_cold           step    overshoot            21.36 mV   met
-ss_cold           psrr    psrr_1mhz            21.77 dB   met
-ss_cold           static  output_error         0.816 mV   met
-x_ff_hot_lowv     loop    phase_margin_main    45.22 deg  met
-x_ff_hot_lowv     loop    phase_margin_buffer  78.55 deg  met
-x_ff_hot_lowv     loop    phase_margin_miller  62.13 deg  met
-x_ff_hot_lowv     step    undershoot           61.67 mV   met
-x_ff_hot_lowv     step    overshoot            48.01 mV   met
-x_ff_hot_lowv     psrr    psrr_1mhz            20.04 dB   met
-x_ff_hot_lowv     static  output_error         3.082 mV   met
-x_cold_rwcs_cbcs  loop    phase_margin_main    49.71 deg  met
-x_cold_rwcs_cbcs  loop    phase_margin_buffer  76.42 deg  met
-x_cold_rwcs_cbcs  loop    phase_margin_miller  34.77 deg  missed
-x_cold_rwcs_cbcs  step    undershoot           22.16 mV   met
-x_cold_rwcs_cbcs  step    overshoot            13.31 mV   met
-x_cold_rwcs_cbcs  psrr    psrr_1mhz            25.09 dB   met
-x_cold_rwcs_cbcs  static  output_error         0.7161 mV  met
-x_cold_rbcs_cwcs  loop    phase_margin_main    51.6 deg   met
-x_cold_rbcs_cwcs  loop    phase_margin_buffer  77.35 deg  met
-x_cold_rbcs_cwcs  loop    phase_margin_miller  53 deg     met
-x_cold_rbcs_cwcs  step    undershoot           27.28 mV   met
-x_cold_rbcs_cwcs  step    overshoot            17.54 mV   met
-x_cold_rbcs_cwcs  psrr    psrr_1mhz            24 dB      met
-x_cold_rbcs_cwcs  static  output_error         1.086 mV   met
-x_ss_passive_bcs  loop    phase_margin_main    45.28 deg  met
-x_ss_passive_bcs  loop    phase_margin_buffer  76.89 deg  met
-x_ss_passive_bcs  loop    phase_margin_miller  66.42 deg  met
-x_ss_passive_bcs  step    undershoot           70.08 mV   met
-x_ss_passive_bcs  step    overshoot            54.15 mV   met
-x_ss_passive_bcs  psrr    psrr_1mhz            19.67 dB   missed
-x_ss_passive_bcs  static  output_error         3.575 mV   met
-x_ff_passive_wcs  loop    phase_margin_main    53.64 deg  met
-x_ff_passive_wcs  loop    phase_margin_buffer  78.43 deg  met
-x_ff_passive_wcs  loop    phase_margin_miller  42.16 deg  missed
-x_ff_passive_wcs  step    undershoot           24.38 mV   met
-x_ff_passive_wcs  step    overshoot            16.38 mV   met
-x_ff_passive_wcs  psrr    psrr_1mhz            23.37 dB   met
-x_ff_passive_wcs  static  output_error         0.7161 mV  met
+ss_cold           loop    phase_margin_main    52.64 deg  met
+ss_cold           loop    phase_margin_buffer  83.22 deg  met
+ss_cold           loop    phase_margin_miller  52.05 deg  met
+ss_cold           step    undershoot           32.3 mV    met
+ss_cold           step    overshoot            21.72 mV   met
+ss_cold           psrr    psrr_1mhz            36.79 dB   met
+ss_cold           static  output_error         0.8062 mV  met
+x_ff_hot_lowv     loop    phase_margin_main    45.83 deg  met
+x_ff_hot_lowv     loop    phase_margin_buffer  87.07 deg  met
+x_ff_hot_lowv     loop    phase_margin_miller  63.08 deg  met
+x_ff_hot_lowv     step    undershoot           60.33 mV   met
+x_ff_hot_lowv     step    overshoot            48.1 mV    met
+x_ff_hot_lowv     psrr    psrr_1mhz            30.56 dB   met
+x_ff_hot_lowv     static  output_error         2.738 mV   met
+x_cold_rwcs_cbcs  loop    phase_margin_main    50.04 deg  met
+x_cold_rwcs_cbcs  loop    phase_margin_buffer  85.93 deg  met
+x_cold_rwcs_cbcs  loop    phase_margin_miller  36.9 deg   missed
+x_cold_rwcs_cbcs  step    undershoot           22.07 mV   met
+x_cold_rwcs_cbcs  step    overshoot            13.82 mV   met
+x_cold_rwcs_cbcs  psrr    psrr_1mhz            39.03 dB   met
+x_cold_rwcs_cbcs  static  output_error         0.5511 mV  met
+x_cold_rbcs_cwcs  loop    phase_margin_main    52.2 deg   met
+x_cold_rbcs_cwcs  loop    phase_margin_buffer  85.97 deg  met
+x_cold_rbcs_cwcs  loop    phase_margin_miller  53.1 deg   met
+x_cold_rbcs_cwcs  step    undershoot           26.77 mV   met
+x_cold_rbcs_cwcs  step    overshoot            18.04 mV   met
+x_cold_rbcs_cwcs  psrr    psrr_1mhz            36.06 dB   met
+x_cold_rbcs_cwcs  static  output_error         0.9293 mV  met
+x_ss_passive_bcs  loop    phase_margin_main    45.8 deg   met
+x_ss_passive_bcs  loop    phase_margin_buffer  85.32 deg  met
+x_ss_passive_bcs  loop    phase_margin_miller  67.45 deg  met
+x_ss_passive_bcs  step    undershoot           68.94 mV   met
+x_ss_passive_bcs  step    overshoot            54.08 mV   met
+x_ss_passive_bcs  psrr    psrr_1mhz            29.78 dB   met
+x_ss_passive_bcs  static  output_error         3.422 mV   met
+x_ff_passive_wcs  loop    phase_margin_main    54.15 deg  met
+x_ff_passive_wcs  loop    phase_margin_buffer  87.01 deg  met
+x_ff_passive_wcs  loop    phase_margin_miller  42.73 deg  missed
+x_ff_passive_wcs  step    undershoot           24.02 mV   met
+x_ff_passive_wcs  step    overshoot            17.01 mV   met
+x_ff_passive_wcs  psrr    psrr_1mhz            37.14 dB   met
+x_ff_passive_wcs  static  output_error         0.5511 mV  met
 ================  ======  ===================  =========  ======
 
-The project rows vout_operating_point_loop and vout_operating_point_psrr are
-met at every crossing, within 0.93 % (x_ss_passive_bcs). The stretch row
-psrr_1mhz_stretch is missed at every crossing, and undershoot_stretch at
-x_ff_hot_lowv and x_ss_passive_bcs.
+The project rows vout_operating_point_loop, vout_operating_point_psrr and
+psrr_as_budget are met at every crossing, the last with 7.7 dB or more
+(x_ss_passive_bcs). The stretch row psrr_1mhz_stretch is missed at
+x_ss_passive_bcs (29.8 dB) and met elsewhere, and undershoot_stretch is
+missed at x_ff_hot_lowv and x_ss_passive_bcs.
 
-Three figures are missed, and they stand in the pending list:
+Two figures are missed, and they stand in the pending list. The Miller loop
+keeps 48.3 deg at the ff_cold sign-off corner (loop), but 36.9 deg with the
+resistors slow and the capacitors fast (x_cold_rwcs_cbcs) and 42.7 deg with
+every passive slow (x_ff_passive_wcs). Slow rppd raises Rf2 and its shunt,
+and with them the buffer's high-frequency gain and f_M, while fast
+capacitors lower Cc and the capacitance at n1. The buffer's gain is still a
+resistance times a transconductance, which this revision did not change
+(Busrill architecture, section 5).
 
-- The Miller loop keeps 47.2 deg at the ff_cold sign-off corner (loop), but
-  34.8 deg with the resistors slow and the capacitors fast
-  (x_cold_rwcs_cbcs) and 42.2 deg with every passive slow
-  (x_ff_passive_wcs). Slow rppd raises Rf2 and its shunt, and with them the
-  buffer's high-frequency gain and f_M, while fast capacitors lower Cc and
-  the capacitance at n1.
-- PSRR at 1 MHz is 19.7 dB with slow transistors and fast passives at 125 C
-  (x_ss_passive_bcs), against 17.3 dB at the ss_hot sign-off corner.
+PSRR at 1 MHz is now met at every crossing, 29.8 dB at the least
+(x_ss_passive_bcs), where the buffer as first drawn read 19.7 dB. The main
+loop keeps 45.8 deg at x_ff_hot_lowv and at x_ss_passive_bcs, the closest
+of the met rows. The static testbench also prints the buffer's input
+headroom (buffer_headroom_mv, no row): 186 mV or more at every crossing,
+the least at x_ff_hot_lowv.
 
-The main loop keeps 45.2 deg at x_ff_hot_lowv and 45.3 deg at
-x_ss_passive_bcs, the closest of the met rows. The static testbench also
-prints the buffer's input headroom (buffer_headroom_mv, no row): 186 mV or
-more at every crossing, the least at x_ff_hot_lowv.
+3. Run on the buffer as first drawn
+===================================
 
-3. Run on the first circuit
+The same run on the core as first drawn, before the supply cancellers, read
+a Miller margin of 34.8 deg at x_cold_rwcs_cbcs and 42.2 deg at
+x_ff_passive_wcs, and PSRR of 19.7 dB at x_ss_passive_bcs, with every other
+row met (loop, psrr, extracted core).
+
+4. Run on the first circuit
 ===========================
 
 The first circuit (before the buffer's input stage was redesigned) was run

@@ -200,18 +200,18 @@ gate nothing.
      - View
    * - Output error after start-up, typical (function_typical)
      - each select code, 2 and 10 mA
-     - 0.087 (tt)
-     - 0.087 to 0.373
-     - 0.373 (tt)
+     - 0.052 (tt)
+     - 0.052 to 0.344
+     - 0.344 (tt)
      - %
      - within 2.5
      - function, tt
      - extracted core
    * - Output error after start-up (function)
      - each select code, 2 and 10 mA
-     - 0.033 (ss_cold)
-     - 0.087 to 0.373
-     - 0.905 (ff_hot)
+     - 0.031 (ss_hot)
+     - 0.052 to 0.344
+     - 0.771 (ff_hot)
      - %
      - within 2.5
      - function, all five
@@ -219,99 +219,99 @@ gate nothing.
    * - Start-up time (startup_time)
      - enable edge to within 2 % of the final value, each setting, 2 and
        10 mA
-     - 1.93 (ff_hot)
-     - 3.44 to 3.45
-     - 5.31 (ss_cold)
+     - 1.89 (ff_hot)
+     - 3.42 to 3.43
+     - 5.28 (ss_cold)
      - us
      - 10 max
      - function, all five
      - extracted core
    * - Start-up overshoot (startup_overshoot)
      - peak above the final value
-     - 1.0e-5 (ff_hot)
-     - 0.0004 to 0.0020
-     - 0.038 (ss_cold)
+     - 1.2e-04 (ff_cold)
+     - 6.0e-04 to 2.3e-03
+     - 0.885 (ff_hot)
      - mV
      - 80 max
      - function, all five
      - extracted core
    * - Phase margin, main loop (phase_margin_main)
      - each setting, 2 and 10 mA
-     - 46.8 (ff_hot)
-     - 49.4 to 66.5
-     - 67.8 (ss_cold)
+     - 47.3 (ff_hot)
+     - 50.0 to 66.7
+     - 68.3 (ss_cold)
      - deg
      - 45 min
      - loop, all five
      - extracted core
    * - Phase margin, buffer loop (phase_margin_buffer)
      - each setting, 2 and 10 mA
-     - 74.6 (ss_cold)
-     - 76.3 to 78.1
-     - 80.4 (ss_hot)
+     - 83.2 (ss_cold)
+     - 85.2 to 86.8
+     - 88.9 (ss_hot)
      - deg
      - 45 min
      - loop, all five
      - extracted core
    * - Phase margin, Miller loop (phase_margin_miller)
      - each setting, 2 and 10 mA
-     - 47.2 (ff_cold)
-     - 55.5 to 73.5
-     - 77.9 (ss_hot)
+     - 48.3 (ff_cold)
+     - 56.0 to 73.4
+     - 78.5 (ss_hot)
      - deg
      - 45 min
      - loop, all five
      - extracted core
    * - Undershoot (undershoot)
      - 2 to 10 mA, 100 ns edge, 0.4 V
-     - 24.7 (ff_cold)
-     - 40.4
-     - 69.4 (ss_hot)
+     - 24.4 (ff_cold)
+     - 39.7
+     - 67.8 (ss_hot)
      - mV
      - 80 max
      - step, all five
      - extracted core
    * - Overshoot (overshoot)
      - 10 to 2 mA, 100 ns edge, 0.4 V
-     - 14.3 (ff_cold)
-     - 27.1
-     - 59.3 (ss_hot)
+     - 14.7 (ff_cold)
+     - 27.8
+     - 60.4 (ss_hot)
      - mV
      - 80 max
      - step, all five
      - extracted core
    * - Undershoot, stretch (undershoot_stretch)
      - as undershoot
-     - 24.7 (ff_cold)
-     - 40.4
-     - 69.4 (ss_hot)
+     - 24.4 (ff_cold)
+     - 39.7
+     - 67.8 (ss_hot)
      - mV
      - 40 max, missed
      - step, all five
      - extracted core
    * - PSRR at 1 MHz (psrr_1mhz)
      - vdd to vout, 10 mA, each setting
-     - 17.3 (ss_hot, 0.6 V)
-     - 21.9 to 23.7
-     - 27.4 (ff_cold)
+     - 28.8 (ss_hot, 0.6 V)
+     - 34.9 to 37.6
+     - 40.5 (ff_cold)
      - dB
      - 20 min, missed
      - psrr, all five
      - extracted core
    * - PSRR at 1 MHz, stretch (psrr_1mhz_stretch)
      - as psrr_1mhz
-     - 17.3 (ss_hot, 0.6 V)
-     - 21.9 to 23.7
-     - 27.4 (ff_cold)
+     - 28.8 (ss_hot, 0.6 V)
+     - 34.9 to 37.6
+     - 40.5 (ff_cold)
      - dB
      - 30 min, missed
      - psrr, all five
      - extracted core
    * - Output error (output_error)
      - vout less 0.4 V, 2 and 10 mA, vdd 1.08 to 1.32 V, -40 to 125 C
-     - 0.075 (ss_cold, -40 C, 1.32 V)
-     - 0.26 to 2.61
-     - 3.47 (ff_hot, 125 C, 1.32 V)
+     - 0.036 (ff_hot, 125 C, 1.08 V)
+     - 0.072 to 2.26
+     - 2.91 (ff_hot, 125 C, 1.32 V)
      - mV
      - within 10
      - static, tt, ss_cold, ff_hot
@@ -319,9 +319,9 @@ gate nothing.
    * - Output error under mismatch (output_error_mismatch)
      - mean less and plus 3 sigma of the larger error of 2 and 10 mA, 30
        fixed seeds
-     - -3.60 (tt)
+     - -3.35 (tt)
      -
-     - 6.68 (tt)
+     - 6.10 (tt)
      - mV
      - within 10
      - static, tt
@@ -329,36 +329,36 @@ gate nothing.
    * - Quiescent current (quiescent_current)
      - vdd and ibias current less the load, each setting, 2 and 10 mA,
        1.2 V, 27 C
-     - 130.2 (tt)
-     - 130.2 to 150.7
-     - 150.7 (tt, 0.6 V, 2 mA)
+     - 135.3 (tt)
+     - 135.3 to 155.8
+     - 155.8 (tt, 0.6 V, 2 mA)
      - uA
      - 160 max
      - iq, tt
      - extracted core
    * - Quiescent current at every corner, stretch (quiescent_current_corners)
      - as quiescent_current
-     - 106.2 (ss_cold)
-     - 130.2 to 150.7
-     - 184.2 (ff_hot)
+     - 110.9 (ss_cold)
+     - 135.3 to 155.8
+     - 189.6 (ff_hot)
      - uA
      - 160 max, printed only
      - iq, all five
      - extracted core
    * - Model agreement (model_agreement)
      - model static output less the transistors, 2 and 10 mA, each setting
-     - 0.0004 (ff_cold)
-     - 0.0006 to 0.0009
-     - 0.295 (ss_cold, 0.6 V, 10 mA)
+     - 6.5e-04 (ff_cold)
+     - 8.5e-04 to 1.3e-03
+     - 0.527 (ss_cold, 0.6 V, 10 mA)
      - mV
      - within 1.5
      - model, all five
      - model against extracted core
    * - Model static error at 0.4 V (model_output_error)
      - model static output less 0.4 V, 2 and 10 mA
-     - 0.21 (ss_cold, 10 mA)
-     - 0.35 to 1.23
-     - 3.58 (ff_hot, 2 mA)
+     - 0.129 (ss_hot)
+     - 0.212 to 1.12
+     - 3.03 (ff_hot)
      - mV
      - within 10
      - model, all five
@@ -410,8 +410,8 @@ gate nothing.
      - schematic, .noise (model 139.1)
    * - vout before enable (vout_before_enable)
      - just before each enable edge, every code and load
-     - 1.3e-5 (ss_cold)
-     - 0.0006 to 0.0045
+     - 1.3e-05 (ss_cold)
+     - 6.2e-04 to 4.5e-03
      - 1.33 (ff_hot)
      - mV
      - within 20
@@ -419,9 +419,9 @@ gate nothing.
      - extracted core
    * - vout at the loop operating points (vout_operating_point_loop)
      - error of each setting and load
-     - 0.051 (ss_cold)
-     - 0.087 to 0.376
-     - 0.912 (ff_hot)
+     - 0.031 (ss_hot)
+     - 0.053 to 0.347
+     - 0.778 (ff_hot)
      - %
      - within 2.5
      - loop, all five
@@ -429,27 +429,27 @@ gate nothing.
    * - vout at the supply rejection operating points
        (vout_operating_point_psrr)
      - error of each setting at 10 mA
-     - 0.051 (ss_cold)
-     - 0.087 to 0.150
-     - 0.268 (ff_hot)
+     - 0.031 (ss_hot)
+     - 0.053 to 0.115
+     - 0.144 (ff_cold)
      - %
      - within 2.5
      - psrr, all five
      - extracted core
    * - Split wiring against the top cell (iq_split_sum)
      - sum of the block branches less the quiescent current
-     - -3.4e-7 (ff_cold)
-     - -1.1e-7 to -1.0e-8
-     - 1.4e-7 (ff_hot)
+     - -1.8e-07 (ff_cold)
+     - 4.6e-09 to 4.1e-08
+     - 1.7e-07 (ff_hot)
      - uA
      - within 0.1
      - iq, all five
      - extracted core
    * - Pass gate capacitance (vg_capacitance)
      - at 100 MHz, every loop open for AC, each setting and load
-     - 0.557 (ss_hot)
-     - 0.602 to 0.643
-     - 0.696 (ff_cold)
+     - 0.558 (ss_hot)
+     - 0.600 to 0.638
+     - 0.686 (ff_cold)
      - pF
      - 1.0 max
      - cvg, all five

@@ -287,6 +287,33 @@ values unless stated):
    t_b 0.89 at -3 degrees. Holding gn to vss instead (diagnosis only) gave
    28.4 dB at 0.6 V, so the reduced coupling leaves 0.2 dB.
 
-Variant 6 with Rf2 and Rq at their schematic values is the buffer as built
-(Busrill architecture, section 4.2).
+Variant 6, with a 2u/4u mirror in place of the 1u/2u one of these runs, is
+the buffer as built (Busrill architecture, section 4.2). With Rf2 and Rq at
+their schematic values it read 27.5 dB at 0.6 V on the schematic, and the
+redrawn cell reads 28.8 dB at ss_hot, 0.6 V (psrr, extracted core).
+
+21. Lag branch of the redrawn buffer
+====================================
+
+The redrawn buffer carries 27.6 fF of wiring on gp and 20.0 fF on nlf
+(wiring, buffer configuration), against 53.9 and 36.2 fF in the first drawn
+cell and a budget of 20 fF each. With Rf2 and Rq at their schematic values
+the Miller margin at ff_cold fell to 40.8 degrees (loop, extracted core).
+The lengths were swept on the extracted core (loop at ff_cold and ff_hot,
+step at ss_hot):
+
+1. 1.0 of the schematic values: main 49.8, Miller 40.8 degrees, undershoot
+   61.6 mV.
+2. 0.90: main 48.2, Miller 45.7 degrees, undershoot 65.5 mV.
+3. 0.85: main 47.3, Miller 48.3 degrees, undershoot 67.8 mV.
+4. 0.80: main 46.3, Miller 50.8 degrees, undershoot 70.3 mV.
+
+The buffer is built at 0.85. Neither margin reaches 50 degrees at this
+setting. A schematic run with 28, 20 and 10 fF lumped on gp (Rf2 and Rq at
+0.85, 20 fF on nlf) gave 52.5, 53.2 and 54.1 degrees of Miller margin at
+ff_cold, so a tighter gp route buys about a degree. The larger loss is in
+the drawn pair: with it alone drawn, the main margin at ff_hot is
+49.6 degrees against 54.9 with the divider alone drawn, because the main
+crossover rises from 9.2 to 10.7 MHz (loop at ff_hot, one cell drawn at a
+time). Its cause is not traced yet.
 

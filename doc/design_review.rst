@@ -11,7 +11,11 @@ the worst corner, with real loads and parasitics). A second review of the plan
 raised three more cases, entered here as R2-1 to R2-3. The first circuit's
 waveforms and loop budgets gave DR-9 to DR-21, and a reviewer with no part in
 the revised design read its description against the specification, which
-gave R3-1 to R3-14. Every result below comes from the circuit as built, with
+gave R3-1 to R3-14. The review of the drawn core, the model and the logic
+gave DR-22 to DR-32, of which DR-22 to DR-24 and DR-29 to DR-31 bear on the
+supply path and stand here. The revised buffer's description was read
+against the specification by a reviewer with no part in it, which gave
+R4-1 to R4-9. Every result below comes from the circuit as built, with
 the pair, the buffer and the divider drawn and extracted, from the testbench
 and corner named, as ``signoff run signoff/busrill.toml`` printed it, unless
 the entry names the schematic or says that a check is not written yet. Open
@@ -335,3 +339,142 @@ taken and the test or run that covers it.
      - Each budget row now names its testbench; the AC-only break and the
        10 mA current-source load are described.
      - The tables in sections 4.4, 5 and 6 of the architecture description.
+   * - DR-22
+     - The psrr testbench read vg/vdd with only the main loop open, which the
+       Miller loop pulls near 1. The buffer's own supply gain t_b was 0.45 at
+       +93 degrees at ss_hot, because tg follows n1 (xtop's current carries
+       the ripple into gp) and gn follows gp by 0.54 (xno's current carries
+       it into vg).
+     - high
+     - The psrr testbench prints t_b with the main and Miller loops open,
+       G_M/gm and 1 + gds/gm beside A_s and T. A replica of xtop with a
+       copy of tg's network on vss, mirrored out of gp, cancels xtop's supply
+       current, and Cab and Rb move gn's coupling corner to 9 to 15 MHz
+       (architecture, section 4.2). Design note 14 is marked as having
+       chased the wrong figure.
+     - psrr at every corner and setting: t_b 0.87 to 1.03 at -5 to
+       -8 degrees, psrr_1mhz 28.8 dB worst (ss_hot, 0.6 V), 31.1 dB or more
+       elsewhere. Crossings in the crossings report.
+   * - DR-23
+     - The Miller margin fell to 34.8 degrees with resistors slow and
+       capacitors fast at ff, -40 C, because f_M moves as R/C.
+     - high
+     - Not fixed in this revision. A gain set by a ratio of like parts needs
+       a new bias branch and a new drawn cell (architecture, section 5).
+       Every crossing is recorded with its misses, which stay open.
+     - make crossings, recorded in the crossings report; the misses stand in
+       the open-items list.
+   * - DR-24
+     - The drawn gp ran 79 um of Metal3 with 54 fF, and Rf2 and Rq were cut
+       to 0.76 to absorb it. xrn sat at the end of xno's diffusion, and the
+       capacitor plates hung on single vias.
+     - medium
+     - Buffer redrawn: Cl, Cab and Cs beside the gp devices, gp wired
+       locally, xrn among xno's fingers (one side on the diffusion's edge,
+       because no other device shares its drain net), xtop and xtr, xmd and
+       xms on shared diffusions with dummies, two vias on every plate, Rf2
+       and Rq at 0.85. The buffer's configuration prints the extracted gp
+       and nlf wiring.
+     - wiring (buffer configuration): gp 27.6 fF against 20 fF (open, down
+       from 53.9 fF), nlf 20.0 fF (met, from 36.2 fF). loop: 47.3 degrees
+       main (ff_hot), 48.3 degrees Miller (ff_cold). iq at tt: 155.8 uA.
+   * - DR-29
+     - A budget on t_b alone is neither sufficient nor necessary.
+     - high
+     - A_s itself is the budget, the magnitude of 1 + T less 22 dB or lower
+       at every corner, setting and crossing, with t_b and G_M/gm printed
+       as guides. The project row psrr_as_budget holds its margin at 0 dB
+       or more.
+     - psrr: psrr_as_budget 6.7 dB worst (ss_hot, 0.6 V).
+   * - DR-30
+     - Holding tg to vdd would take out half of the buffer's gain at 1 MHz.
+     - high
+     - tg stays on n1, and xtop's supply current is cancelled by the replica
+       instead (architecture, section 4.2).
+     - psrr: G_M/gm 0.94 at -33 degrees at ss_hot, 0.6 V, against 0.95 at
+       -32 degrees before. loop at ff_hot and step at ss_hot: 47.3 degrees
+       main, 67.8 mV undershoot and 60.4 mV overshoot.
+   * - DR-31
+     - A floating class-AB control needs 1.2 to 1.36 V at ss_cold.
+     - high
+     - Struck. gn's coupling corner is raised instead, which needs no
+       headroom.
+     - static at ss_cold and ff_hot over their supply and temperature
+       sweeps: buffer input headroom 242 mV or more at ss_cold and 186 mV or
+       more at ff_hot, vg 0.30 V at ss_cold, 10 mA, 0.4 V setting.
+   * - R4-1
+     - The canceller current in the tally did not follow from the circuit:
+       xms sinks xtop's own current, so the added supply current is xtr's
+       and xpb's.
+     - medium
+     - Tally restated with xtr and xpb (2.4 uA each) and the measured
+       branches; the mirror's systematic 8 % over-cancellation is stated
+       (architecture, sections 4.2 and 8).
+     - iq at tt: 155.8 uA worst, buffer 80.4 uA, against 150.7 and 75.4 uA
+       before. The device currents come from an operating point of the
+       schematic at tt that was not kept; the iq testbench prints branches,
+       not devices.
+   * - R4-2
+     - The A_s budget was written with its sign reversed, and the table mixed
+       the loop gain of one run with A_s of another.
+     - medium
+     - Budget restated as the magnitude of 1 + T less 22 dB, both from the
+       same psrr run, and printed as as_margin_db under a project row.
+     - psrr: as_margin_db 6.7 dB worst (ss_hot, 0.6 V).
+   * - R4-3
+     - The PSRR formula with real t_b and G_M/gm did not reproduce the
+       diagnostic figures.
+     - medium
+     - The text states that t_b and G_M/gm are complex, and the testbench
+       prints the formula's A_s beside the measured one.
+     - psrr: as_estimate_db reads 2.1 to 6.8 dB below the measured A_s as
+       built; the gap is not traced (architecture, section 6.2).
+   * - R4-4
+     - The claim that the loops and the droop are unchanged had no run, and
+       the new Cab corner sits near p2 at the hot corners.
+     - medium
+     - Claim removed. Loops and droop were measured on the redrawn,
+       extracted cell at four values of Rf2 and Rq, and the buffer is built
+       at 0.85 of their schematic values.
+     - loop and step, extracted core: 47.3 degrees main (ff_hot),
+       48.3 degrees Miller (ff_cold), 83.2 degrees buffer (ss_cold),
+       67.8 mV and 60.4 mV at ss_hot, against 46.8, 47.2, 74.6 degrees,
+       69.4 and 59.3 mV before.
+   * - R4-5
+     - The passive crossings were stated wrongly (the loop gain scales as
+       1/C and p2 / f_c as R), and no crossing with fast resistors was
+       named for the main margin.
+     - medium
+     - Scaling corrected in the text; the crossings with slow and with fast
+       resistors are both run. The suggested mend (xgm and xtop biased from
+       an rppd-set current) is named and not built in this revision.
+     - make crossings, recorded in the crossings report.
+   * - R4-6
+     - The vg range was given as 0.15 V in one place and 0.25 V in another,
+       and the 0.6 V setting, where vg sits lower, is not tested.
+     - low
+     - xno at vg of 0.15 V added to the headroom table; the 0.6 V case is
+       stated as not printed.
+     - static: vg 0.30 V at ss_cold, 10 mA, 0.4 V setting. vg at the 0.6 V
+       setting is not printed.
+   * - R4-7
+     - The canceller's mismatch falls on xgm's bias, which is 0.7 uA at its
+       least.
+     - low
+     - Stated in the text; the buffer's DC gain and the static error with
+       mismatch are measured.
+     - buffer_dc (buffer configuration): 2.42 worst (ff_hot) without
+       mismatch. static with 30 seeds at tt: 6.10 mV. The buffer_dc
+       testbench is not run with mismatch.
+   * - R4-8
+     - The modes section was stale (Cab's kick, tgr's start) and named the
+       start-up limits as the specification's.
+     - low
+     - Modes rewritten with tgr's 4 us start and the locked start-up rows.
+     - function at every code, load and corner: 5.28 us and 0.89 mV worst.
+   * - R4-9
+     - Several figures named no run.
+     - low
+     - Runs named, or the figure marked as a hand estimate, in sections 4.2,
+       6 and 8.
+     - The architecture description as revised.

@@ -12,20 +12,22 @@ takes 30 fixed seeds. ``make mismatch`` runs it over 300 seeds
 and ``make mismatch SAMPLES=N`` over N.
 
 The runs on the circuit as built (pair, buffer and divider drawn and
-extracted) gave the following results (static, tt).
+extracted, the buffer with its supply cancellers) gave the following results
+(static, tt).
 
 =====  ===================  =======================  ============
 Seeds  verr_worst_mv range  Mean less, plus 3 sigma  Limit
 =====  ===================  =======================  ============
-300    -3.62 to 7.23 mV     -4.73 and 6.52 mV        within 10 mV
-30     -2.17 to 4.57 mV     -3.60 and 6.68 mV        within 10 mV
+300    -3.74 to 7.30 mV     -4.94 and 6.43 mV        within 10 mV
+30     -1.81 to 4.36 mV     -3.35 and 6.10 mV        within 10 mV
 =====  ===================  =======================  ============
 
-The 30-seed line is the sign-off run. The 300-seed line is
-``make mismatch JOBS=3``. Its largest single sample, 7.23 mV, lies above
-mean plus 3 sigma, which one run in three of 300 normal samples shows, and
-every sample is within the limit. On the schematic alone the 30-seed run reads
-7.77 mV. The first circuit gave 7.02 mV over 30 seeds and 7.31 mV over 20.
+The 30-seed line is the sign-off run (``signoff run
+signoff/busrill.toml``). The 300-seed line is ``make mismatch JOBS=3``. Its
+largest single sample, 7.30 mV, lies above mean plus 3 sigma, which one run
+in three of 300 normal samples shows, and every sample is within the limit.
+The buffer as first drawn, before the cancellers, read 6.52 mV over 300
+seeds and 6.68 mV over 30, and the first circuit 7.02 mV over 30 seeds.
 
 2. Input pair alone
 ===================
@@ -48,9 +50,9 @@ input pair, sg13_lv_pmos   20u/1.25u  2.2 mV um  0.622 mV
 mirror, sg13_lv_nmos       6u/3u      3.9 mV um  1.300 mV
 =========================  =========  =========  ====================
 
-The following table gives the run (pair_offset, tt, schematic, 30 seeds).
-The pair is the same as in the first circuit, and the run gave the same
-figures.
+The following table gives the run (pair_offset, tt, schematic, 30 seeds,
+from the same ``make mismatch``). The pair is the same as in the first
+circuit, and the run gave the same figures.
 
 ======================  ========
 Quantity                Value

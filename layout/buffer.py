@@ -136,8 +136,8 @@ spine_x["gp"] = right + 1.0
 row_tracks = {name: y for name, y, x in tracks if y < 6.0}
 lag = {"nm": row_tracks["nm"], "nlf": row_tracks["nlf"], "fbk": min(row_tracks.values()) - TRACK_PITCH}
 lag_end = resistor_block([
-    ("rppd", 2, 18, ("fbk", "nm")),             # xrf2, 36 um
-    ("rppd", 2, 28.8, ("nm", "nlf")),           # xrq, 57.6 um
+    ("rppd", 2, 15.3, ("fbk", "nm")),           # xrf2, 30.6 um
+    ("rppd", 2, 24.48, ("nm", "nlf")),          # xrq, 48.96 um
 ], 6.0, x=spine_x["gp"] + 1.5, below=lag)
 
 for index, net in enumerate(["nlf", "gn_stub", "fbk_stub"]):

@@ -10,7 +10,10 @@ The loop is a Miller-compensated two-stage amplifier around a common-source
 sg13_lv PMOS pass device. A class-AB buffer drives the pass gate. Its input is
 an NMOS transconductor gated by the first stage's output, so no headroom
 stacks on that node, and its output is a common-source push-pull pair under
-local shunt feedback whose high-frequency gain falls as the load rises. The reference reaches the PMOS-input pair through an on-chip filter
+local shunt feedback whose high-frequency gain falls as the load rises. A
+replica of its pull-up takes that device's supply current back out of the
+summing node, and the output pair's coupling corner sits above 1 MHz, so the
+pass gate follows the supply and the pass device rejects its ripple. The reference reaches the PMOS-input pair through an on-chip filter
 that also ramps it at enable, and the selected rppd divider tap reaches the
 pair through an NMOS switch that carries no current.
 
@@ -38,56 +41,70 @@ pair through an NMOS switch that carries no current.
 The table gives the worst figure of each row of the specification over its
 corners, settings and loads, from `signoff run signoff/busrill.toml` with the
 input pair, the buffer and the divider drawn and extracted (the other blocks
-are schematics), and from the same benches run on the schematic alone
-(`signoff sim ... --schematic`). The extracted figures are the sign-off.
-The schematic column comes from runs made before ctrl became the flow's
-routed netlist, which holds the same four cells less a 5 fF wiring
-estimate.
-Rows that are missed stand in `signoff/pending` with their reasons.
+are schematics). The buffer is the revised one, with the supply cancellers
+of the architecture description (section 4.2). Rows that are missed stand in
+`signoff/pending` with their reasons. Runs of the schematic buffer are given
+in the design notes and the architecture description where they were used.
 
-| Row | Limit | Extracted core | Schematic | Bench | Status |
-|---|---|---|---|---|---|
-| function_typical (output error after start-up) | within 2.5 % | 0.37 % (tt) | 0.36 % (tt) | function | met |
-| function (output error after start-up) | within 2.5 % | 0.90 % (ff_hot) | 1.09 % (ff_hot) | function | met |
-| startup_time | 10 us max | 5.31 us (ss_cold) | 5.32 us (ss_cold) | function | met |
-| startup_overshoot | 80 mV max | 0.04 mV (ss_cold) | 0.04 mV (ss_cold) | function | met |
-| phase_margin_main | 45 deg min | 46.8 deg (ff_hot) | 54.9 deg (ff_hot) | loop | met |
-| phase_margin_buffer | 45 deg min | 74.6 deg (ss_cold) | 79.8 deg (ff_cold) | loop | met |
-| phase_margin_miller | 45 deg min | 47.2 deg (ff_cold) | 58.5 deg (ff_cold) | loop | met |
-| undershoot | 80 mV max | 69.4 mV (ss_hot) | 68.1 mV (ss_hot) | step | met |
-| overshoot | 80 mV max | 59.3 mV (ss_hot) | 65.0 mV (ss_hot) | step | met |
-| psrr_1mhz | 20 dB min | 17.3 dB (ss_hot, 0.6 V) | 16.2 dB (ss_hot, 0.6 V) | psrr | missed, pending |
-| output_error (supply and temperature swept) | within 10 mV | 3.47 mV (ff_hot, 1.32 V, 125 C) | 4.38 mV (ff_hot, 1.32 V, 125 C) | static | met |
-| output_error_mismatch (mean and 3 sigma, 30 seeds) | within 10 mV | 6.68 mV (tt) | 7.77 mV (tt) | static | met |
-| quiescent_current | 160 uA max | 150.7 uA (tt, 0.6 V, 2 mA) | 145.8 uA (tt) | iq | met |
-| model_agreement (model less transistors, every setting, 2 and 10 mA) | within 1.5 mV | 0.295 mV (ss_cold, 0.6 V, 10 mA) | | model | met |
-| model_output_error (project row, the model's static error at 0.4 V) | within 10 mV | 3.58 mV (ff_hot, 2 mA) | | model | met |
-| logic_bench, logic_reset (Icarus, RTL and netlist) | 0 max | 0 failures, 0 unknown outputs | | logic | met |
-| logic_slack, logic_route (routed ctrl) | 0 ns min, 0 max | 4.098 ns (fast, hold), 0 violations | | flow | met |
+| Row | Limit | Extracted core | Bench | Status |
+|---|---|---|---|---|
+| function_typical (output error after start-up) | within 2.5 % | 0.34 % (tt) | function | met |
+| function (output error after start-up) | within 2.5 % | 0.77 % (ff_hot) | function | met |
+| startup_time | 10 us max | 5.28 us (ss_cold) | function | met |
+| startup_overshoot | 80 mV max | 0.89 mV (ff_hot) | function | met |
+| phase_margin_main | 45 deg min | 47.3 deg (ff_hot) | loop | met |
+| phase_margin_buffer | 45 deg min | 83.2 deg (ss_cold) | loop | met |
+| phase_margin_miller | 45 deg min | 48.3 deg (ff_cold) | loop | met |
+| undershoot | 80 mV max | 67.8 mV (ss_hot) | step | met |
+| overshoot | 80 mV max | 60.4 mV (ss_hot) | step | met |
+| psrr_1mhz | 20 dB min | 28.8 dB (ss_hot, 0.6 V) | psrr | met |
+| output_error (supply and temperature swept) | within 10 mV | 2.91 mV (ff_hot, 1.32 V, 125 C) | static | met |
+| output_error_mismatch (mean and 3 sigma, 30 seeds) | within 10 mV | 6.10 mV (tt) | static | met |
+| quiescent_current | 160 uA max | 155.8 uA (tt, 0.6 V, 2 mA) | iq | met |
+| model_agreement (model less transistors, every setting, 2 and 10 mA) | within 1.5 mV | 0.527 mV (ss_cold, 0.6 V, 10 mA) | model | met |
+| model_output_error (project row, the model's static error at 0.4 V) | within 10 mV | 3.03 mV (ff_hot) | model | met |
+| logic_bench, logic_reset (Icarus, RTL and netlist) | 0 max | 0 failures, 0 unknown outputs | logic | met |
+| logic_slack, logic_route (routed ctrl) | 0 ns min, 0 max | 4.098 ns (fast, hold), 0 violations | flow | met |
 
-The stretch rows are printed only: undershoot_stretch (40 mV) reads 69.4 mV,
-psrr_1mhz_stretch (30 dB) 17.3 dB, both at ss_hot, and the typical quiescent
-bound carried to every corner reads 184.2 uA at ff_hot (extracted core).
+The stretch rows are printed only: undershoot_stretch (40 mV) reads 67.8 mV
+and psrr_1mhz_stretch (30 dB) 28.8 dB, both at ss_hot, and the typical
+quiescent bound carried to every corner reads 189.6 uA at ff_hot.
 
-The project's own rows are met on the extracted core: vout at each loop and
-supply-rejection operating point within 0.92 % and 0.27 % of its setting,
-vout before enable within 1.33 mV, the generated iq wiring within 3.4e-7 uA
-of the top cell, the pass-gate capacitance 0.70 pF against 1.0 pF (cvg,
-ff_cold) and the ringing above 50 MHz at 1.9e-8 of the step's peak (ring,
-ff_cold). The loop testbench prints each loop's crossover and the ratios
+The supply-rejection testbench prints the terms that set PSRR beside it. At
+1 MHz and 10 mA the buffer's own supply gain t_b (vg/vdd with n1 held) is
+0.87 at -5 degrees at ss_hot and 1.03 at -8 degrees at ff_cold, against
+0.45 at +93 degrees and 0.95 at +123 degrees before the cancellers, and the
+open-loop supply gain A_s is -17.4 to -9.9 dB. The project row
+psrr_as_budget holds A_s 22 dB or more under the magnitude of 1 + T, and is
+met with 6.7 dB to spare (ss_hot, 0.6 V).
+
+The other project rows are met on the extracted core: vout at each loop and
+supply-rejection operating point within 0.78 % and 0.14 % of its setting,
+vout before enable within 1.33 mV, the generated iq wiring within 1.8e-7 uA
+of the top cell, the pass-gate capacitance 0.69 pF against 1.0 pF (cvg,
+ff_cold) and the ringing above 50 MHz at 3.0e-8 of the step's peak (ring,
+tt). The loop testbench prints each loop's crossover and the ratios
 p2 / f_c and f_M / f_b beside its margin. At ff_cold the main loop crosses
-over at 16.1 to 17.2 MHz, the buffer at 147 to 150 MHz and the Miller loop
-at 33.5 to 73.0 MHz (loop, extracted core).
+over at 16.0 to 17.1 MHz, the buffer at 151 to 153 MHz and the Miller loop
+at 33.6 to 71.2 MHz (loop, extracted core).
 
 The drawn cells pass their own configurations: the pair's offset
 (`signoff/pair.toml`), the divider's tap ratios (`signoff/divider.toml`) and
-the buffer's large-signal DC gain (`signoff/buffer.toml`, 2.54 at ss_hot
+the buffer's large-signal DC gain (`signoff/buffer.toml`, 2.42 at ff_hot
 against 2.0), each with the kit's DRC and netgen LVS at zero errors. The
-planted faults are the enable tied low (caught by vout_before_enable), the
-0.4 V switch moved to tap 14 (caught by the model's static error,
-model_output_error), a shorted divider unit (caught by the divider's LVS), code 11 of the control
-logic decoded to no tap (caught by logic_bench) and the n1 clamp tied to
-vss, which is not caught and stays pending with its reason.
+buffer's configuration also prints the extracted wiring on gp and nlf:
+20.0 fF on nlf meets its 20 fF budget, and 27.6 fF on gp (53.9 fF in the
+first drawn cell) misses it and stands in the pending list. The planted
+faults are the enable tied low (caught by vout_before_enable), the 0.4 V
+switch moved to tap 14 (caught by the model's static error,
+model_output_error), a shorted divider unit (caught by the divider's LVS),
+code 11 of the control logic decoded to no tap (caught by logic_bench) and
+the n1 clamp tied to vss, which is not caught and stays pending with its
+reason.
+
+`make crossings` runs the shortest testbenches at the crossings of the
+specification's ranges that no sign-off corner holds. Its results and
+misses are recorded in the crossings report.
 
 ## 3. Ports
 
