@@ -184,15 +184,17 @@ xtop carries 2.37 uA, xtr 2.41 uA and xms 2.57 uA, so xgm runs at 3.85 uA
 instead of 4.05 uA (operating point of the schematic buffer, a diagnostic
 deck not kept). That 0.2 uA, and a 3 sigma mismatch of 0.3 uA, fall on
 xgm's bias, whose lowest value is 0.7 uA at ff_hot, and move n1 and the
-buffer's DC gain. The static testbench's mismatch run and the buffer_dc
-testbench measure both.
+buffer's DC gain. The static testbench's mismatch run measures their effect
+on the output error. The buffer_dc testbench reads the DC gain without
+mismatch.
 
 gn's share of the ripple is reduced rather than cancelled. Cab falls from
 1.0 pF to 0.2 pF and Rb from 50 kOhm to 25 kOhm. With the replica diode's
 own 1/gm (25 to 50 kOhm over the corners) in series with Rb, the corner
 where gn starts to follow gp moves from about 2 MHz to 9 to 15 MHz, so gn
 carries about a tenth of gp's ripple at 1 MHz instead of 0.54 of it
-(0.06 to 0.09 of vdd against 0.39, diagnostic runs of section 6.2). Above
+(0.06 to 0.09 of vdd against 0.39, supply-path diagnostic runs of the
+schematic, design notes, section 20). Above
 the corner gn still follows gp, because Cab is ten times xno's gate, so the
 output pair is push-pull at the local loop's crossover (100 to 200 MHz).
 Near the main loop's second pole p2 (15 to 20 MHz at ss_hot and ff_hot) gn
@@ -511,10 +513,12 @@ The main loop divides A_s by 1 + T, so PSRR in dB is the magnitude of
 itself: the magnitude of 1 + T at 1 MHz less 22 dB, or lower, at every
 corner, setting and crossing, which keeps 2 dB above the specification's
 20 dB. The psrr testbench prints the magnitude of 1 + T and the margin to
-this budget (as_margin_db), which a project row holds at 0 dB or more. t_b and G_M/gm
-are printed beside it as guides, because neither alone sets PSRR. With tg
-held to vdd in a diagnostic run, t_b rose from 0.45 to 0.73 at ss_hot, but
-PSRR stayed at 18.2 dB because G_M fell with the buffer's gain. The loop
+this budget (as_margin_db), which a project row holds at 0 dB or more.
+t_b and G_M/gm are printed beside it as guides, because neither alone sets
+PSRR. With tg held to vdd in a diagnostic run of the schematic made in the
+review of the drawn core, t_b rose from 0.45 to 0.73 at ss_hot, but PSRR
+stayed at 18.2 dB because G_M fell with the buffer's gain (Busrill design
+review, DR-30). The loop
 gain is not the lever either, because a higher main crossover would take
 the margins at ff_cold (section 5).
 

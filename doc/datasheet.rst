@@ -21,13 +21,14 @@ carries no current.
 
 * Three output settings (0.4, 0.5 and 0.6 V) from two static select pins.
 * No external capacitor: 100 pF of cap_cmim on chip.
-* Start-up from enable in 5.31 us at the worst corner, with 0.04 mV of
+* Start-up from enable in 5.28 us at the worst corner, with 0.89 mV of
   overshoot.
-* 69.4 mV undershoot and 59.3 mV overshoot at worst for a 2 to 10 mA load
+* 67.8 mV undershoot and 60.4 mV overshoot at worst for a 2 to 10 mA load
   step with 100 ns edges.
-* 150.7 uA quiescent current at most at typical conditions.
-* Static output error within 3.47 mV over supply, temperature and load, and
-  6.68 mV for mean and 3 sigma of mismatch at typical.
+* PSRR of 28.8 dB or more at 1 MHz and 10 mA over every corner and setting.
+* 155.8 uA quiescent current at most at typical conditions.
+* Static output error within 2.91 mV over supply, temperature and load, and
+  6.10 mV for mean and 3 sigma of mismatch at typical.
 
 Every figure in this datasheet is from the sign-off run
 ``signoff run signoff/busrill.toml`` of the circuit as built (verdict OPEN),
@@ -295,7 +296,7 @@ gate nothing.
      - 34.9 to 37.6
      - 40.5 (ff_cold)
      - dB
-     - 20 min, missed
+     - 20 min
      - psrr, all five
      - extracted core
    * - PSRR at 1 MHz, stretch (psrr_1mhz_stretch)
@@ -400,14 +401,14 @@ gate nothing.
      - flow
      - routed
    * - Output noise, 10 Hz to 10 MHz
-     - 0.4 V, 10 mA (2 mA: 138.9)
+     - 0.4 V, 10 mA (2 mA: 171.2)
      - 
-     - 139.2
+     - 182.4
      - 
      - uV rms
      - none set
      - make noise, tt
-     - schematic, .noise (model 139.1)
+     - schematic, .noise (model 182.7)
    * - vout before enable (vout_before_enable)
      - just before each enable edge, every code and load
      - 1.3e-05 (ss_cold)
@@ -457,19 +458,20 @@ gate nothing.
    * - Ringing after a fast step (step_ringing)
      - output above 50 MHz 400 to 500 ns after a 1 ns step of a fifth, over
        its first peak, 2 and 10 mA
-     - 1.5e-9 (ss_hot)
-     - 2.8e-9 to 1.6e-8
-     - 1.9e-8 (ff_cold)
+     - 4.5e-9 (ff_cold)
+     - 1.0e-8 to 3.0e-8
+     - 3.0e-8 (tt)
      - ratio
      - 0.1 max
      - ring, all five
      - extracted core
 
-The same testbenches run on the schematic alone read 54.9 deg for the main
-margin and 16.2 dB for PSRR at 1 MHz at their worst corners (results table
-of the project overview). The 300-sample mismatch run (``make mismatch``,
-static, tt, extracted core) reads -4.73 and 6.52 mV for mean less and plus
-3 sigma, with every sample between -3.62 and 7.23 mV (Busrill mismatch runs,
+The loop, step and psrr testbenches run on the schematic alone at ss_hot,
+ff_cold and ss_cold read 58.0 deg for the main margin, 57.1 deg for the
+Miller margin and 27.5 dB for PSRR at 1 MHz at their worst (Busrill design
+notes, section 21). The 300-sample mismatch run (``make mismatch``, static,
+tt, extracted core) reads -4.94 and 6.43 mV for mean less and plus 3 sigma,
+with every sample between -3.74 and 7.30 mV (Busrill mismatch runs,
 section 1).
 
 5. Typical curves
@@ -557,7 +559,7 @@ en high enables the regulator. While en is low the pass gate is pulled to
 vdd, the bias is off and vout falls to within 1.33 mV of vss before the next
 enable (vout_before_enable, ff_hot). When en rises, the reference ramps with
 a 0.7 us time constant and the loop follows it, so vout rises with under
-0.04 mV of overshoot and settles within 5.31 us at the worst corner. Rf and xrx of the
+0.9 mV of overshoot and settles within 5.28 us at the worst corner. Rf and xrx of the
 buffer still carry about 12 uA at 1.2 V while disabled (hand estimate, not
 simulated; Busrill architecture, section 8).
 
@@ -584,18 +586,13 @@ capacitance on vout is not characterised.
 The following items are open in this edition and stand in the project's
 pending list.
 
-* PSRR at 1 MHz is 17.3 dB at ss_hot and 0.6 V against the specification's
-  20 dB (psrr, extracted core; 16.2 dB on the schematic). The loop gain at
-  1 MHz is 18.5 dB there and the open-loop supply gain +1.2 dB, because vg
-  tracks vdd by 0.99 where about 1.06 would cancel the ripple. Every other
-  corner reads 21.1 dB or more.
-* The stretch rows are missed: undershoot 69.4 mV against 40 mV and PSRR
-  17.3 dB against 30 dB, both at ss_hot. The typical quiescent bound carried
-  to every corner reads 184.2 uA at ff_hot against 160 uA.
+* The stretch rows are missed: undershoot 67.8 mV against 40 mV and PSRR
+  28.8 dB against 30 dB, both at ss_hot. The typical quiescent bound carried
+  to every corner reads 189.6 uA at ff_hot against 160 uA.
 * The planted fault that clamps n1 to vss while disabled is not caught,
-  because startup_overshoot stays at 0.04 mV with it.
-* Outside the sign-off corners the crossings run misses three figures: the
-  Miller margin is 34.8 deg at ff, 1.32 V, -40 C with slow resistors and
-  fast capacitors, and 42.2 deg with every passive slow, and PSRR is
-  19.7 dB at ss, 1.08 V, 125 C with fast passives (Busrill crossings run,
-  section 2).
+  because startup_overshoot reads 0.034 mV at most with it.
+* Outside the sign-off corners the crossings run misses two figures: the
+  Miller margin is 36.9 deg at ff, 1.32 V, -40 C with slow resistors and
+  fast capacitors, and 42.7 deg with every passive slow (Busrill crossings
+  run, section 2). PSRR is met at every crossing.
+* The buffer's extracted wiring on gp is 27.6 fF against its 20 fF budget.

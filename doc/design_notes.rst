@@ -317,3 +317,36 @@ the drawn pair: with it alone drawn, the main margin at ff_hot is
 crossover rises from 9.2 to 10.7 MHz (loop at ff_hot, one cell drawn at a
 time). Its cause is not traced yet.
 
+The buffer as built, run as a schematic with estimated wire loads at
+ss_hot, ff_cold and ss_cold (loop, step and psrr, signoff sim
+--schematic), reads main margins of 58.0 degrees or more, Miller margins of
+57.1 degrees or more (ff_cold) and buffer margins of 84.1 degrees or more,
+67.0 mV undershoot and 67.3 mV overshoot at ss_hot, and PSRR of 27.5 dB at
+ss_hot, 0.6 V.
+
+
+22. Rebound after the falling load edge
+=======================================
+
+At ss_hot the falling edge's overshoot is followed within 40 ns by a dip
+below the settled level that is nearly as large, so the loop rings more in
+large signal than its 51 to 64 degrees of small-signal margin there
+suggests. A diagnostic deck that repeats the step testbench's load and
+saves n1, gp, gn and vg read the edge before and after the cancellers
+(ss_hot, 0.4 V, extracted core):
+
+============  ===========  ==========  ==============  ==============
+Buffer        Above level  Dip after   n1 (V)          gn (V)
+============  ===========  ==========  ==============  ==============
+first drawn   57.7 mV      52.9 mV     0.431 to 0.618  0.494 to 0.509
+as built      58.8 mV      53.1 mV     0.425 to 0.615  0.505 to 0.509
+============  ===========  ==========  ==============  ==============
+
+The peak falls 2 ns after the ramp ends and the dip 41 ns after it in both,
+and gp moves by only 41 mV while vg moves by 0.23 V. The cancellers add no
+signal path, and the smaller Cab leaves gn nearly still through the edge,
+so the recovery is the same. n1 runs 0.19 V above its settled level, where
+xgm's current grows several times, which is the large-signal part of the
+loop that the AC margins do not see. The step testbench's overshoot row
+reads the first excursion of each edge only, so this dip is not yet held
+to a limit.

@@ -15,11 +15,14 @@ gave R3-1 to R3-14. The review of the drawn core, the model and the logic
 gave DR-22 to DR-32, of which DR-22 to DR-24 and DR-29 to DR-31 bear on the
 supply path and stand here. The revised buffer's description was read
 against the specification by a reviewer with no part in it, which gave
-R4-1 to R4-9. Every result below comes from the circuit as built, with
-the pair, the buffer and the divider drawn and extracted, from the testbench
-and corner named, as ``signoff run signoff/busrill.toml`` printed it, unless
-the entry names the schematic or says that a check is not written yet. Open
-items stand in ``signoff/pending``.
+R4-1 to R4-9. Every result below comes from ``signoff run
+signoff/busrill.toml`` with the pair, the buffer and the divider drawn and
+extracted, from the testbench and corner named, unless the entry names the
+schematic or says that a check is not written yet. The rows up to R3-14
+give the run on the buffer as first drawn, before its supply cancellers,
+and the rows from DR-22 on give the circuit as built. The figures of the
+circuit as built for every row of the specification are in the project
+overview's results table. Open items stand in ``signoff/pending``.
 
 2. Findings
 ===========

@@ -109,15 +109,15 @@ sigma of an input device Vgs   0.453 mV
 sigma of a mirror device Vgs   0.908 mV
 sigma of a divider unit        0.432 %
 gm_n / gm_p                    0.786
-larger error, mean             0.96 mV              0.89 mV
-larger error, sigma            1.94 mV              1.88 mV
-mean plus 3 sigma              6.78 mV              6.52 mV
-mean less 3 sigma              -4.86 mV             -4.73 mV
+larger error, mean             0.81 mV              0.75 mV
+larger error, sigma            1.96 mV              1.90 mV
+mean plus 3 sigma              6.70 mV              6.43 mV
+mean less 3 sigma              -5.07 mV             -4.94 mV
 within 10 mV                   100 % (no draw out)  100 % (no sample out)
 =============================  ===================  =====================
 
-The model's sigma is 3 % above that of the 300 samples, whose own sigma is
-known to about 4 %. No draw of 200,000 leaves 10 mV, so the accuracy yield
+The model's sigma is 3.5 % above that of the 300 samples, whose own sigma
+is known to about 4 %. No draw of 200,000 leaves 10 mV, so the accuracy yield
 is above 99.999 %. The histogram is a plot of the datasheet.
 
 4. Supply rejection
@@ -135,16 +135,17 @@ The following table gives the last run (psrr, extracted core, 10 mA).
 Corner     Model less testbench at      Largest difference, 1 kHz
            1 MHz, every setting         to 100 MHz
 =========  ===========================  ==============================
-tt         -0.05 to -0.08 dB            0.09 dB
-ss_cold    -0.07 to -0.11 dB            0.11 dB
-ss_hot     -0.04 to -0.06 dB            0.07 dB
-ff_cold    -0.07 to -0.11 dB            0.14 dB
-ff_hot     -0.04 to -0.07 dB            0.07 dB
+tt         +0.01 dB                     0.11 dB
+ss_cold    -0.04 to -0.07 dB            0.17 dB
+ss_hot     -0.05 to -0.09 dB            0.14 dB
+ff_cold    +0.12 to +0.17 dB            0.63 dB
+ff_hot     0.00 dB                      0.09 dB
 =========  ===========================  ==============================
 
-The model reproduces the missed row: 17.28 dB against the testbench's
-17.34 dB at ss_hot, 0.6 V. It shows where the miss comes from, an open-loop
-supply gain of +1.2 dB against 18.5 dB of loop gain.
+The model gives 28.71 dB against the testbench's 28.79 dB at ss_hot, 0.6 V,
+the worst case, from an open-loop supply gain of -10.2 dB against 18.5 dB
+of the magnitude of 1 + T. On the buffer as first drawn it reproduced the
+missed row, 17.28 dB against 17.34 dB there.
 
 5. Noise
 ========

@@ -20,7 +20,8 @@ sources are as follows:
 * the buffer, which enters behind the pair and is suppressed by the loop
   gain, so it appears near the main crossover (10 MHz) and above;
 * the bias block, which reaches vout through the pair's tail and the
-  buffer's bias branches and stays small at every frequency.
+  buffer's bias branches, above all xpb, whose gate sits on vbp unfiltered,
+  so it rises near the main crossover.
 
 The pass device, the compensation network, the output capacitor's strap
 resistors and the control cells add little. The kit's rppd and rsil
@@ -140,11 +141,11 @@ output density of the whole circuit and of the model is given in this table
 =======  ==============  =========  ==============  =========
 f        whole, 2 mA     model      whole, 10 mA    model
 =======  ==============  =========  ==============  =========
-10 Hz    3417.2          3417.2     3414.4          3414.4
-1 kHz    352.0           352.0      351.7           351.7
-100 kHz  83.9            84.1       84.0            84.1
-1 MHz    38.5            38.5       38.6            38.6
-10 MHz   48.9            48.9       47.8            47.8
+10 Hz    3418.8          3418.8     3416.4          3416.4
+1 kHz    352.1           352.2      351.9           351.9
+100 kHz  84.0            84.2       84.1            84.2
+1 MHz    38.8            38.8       39.0            39.0
+10 MHz   69.2            69.4       73.1            73.3
 =======  ==============  =========  ==============  =========
 
 The integrated noise is given in this table.
@@ -152,16 +153,25 @@ The integrated noise is given in this table.
 ====================  ===========  ===========
 Band 10 Hz to 10 MHz  2 mA         10 mA
 ====================  ===========  ===========
-whole circuit         138.85 uV    139.15 uV
-model                 138.82 uV    139.12 uV
-difference            -0.02 %      -0.03 %
+whole circuit         171.21 uV    182.37 uV
+model                 171.56 uV    182.70 uV
+difference            +0.20 %      +0.18 %
 ====================  ===========  ===========
 
 The density rises above 1 MHz, where the loop gain falls, to about
-58 nV/rtHz at 18 MHz (2 mA) and 32 MHz (10 mA), above the main crossover
-near 10 MHz, and falls beyond. The noise up to 100 MHz is therefore much
-larger than in the band: 359 uV at 2 mA and 498 uV at 10 mA from 10 Hz to
-100 MHz (whole circuit).
+83 nV/rtHz at 18 MHz (2 mA) and 85 nV/rtHz at 22 MHz (10 mA), above the
+main crossover near 10 MHz, and falls beyond. The noise up to 100 MHz is
+therefore much larger than in the band: 499 uV at 2 mA and 696 uV at 10 mA
+from 10 Hz to 100 MHz (whole circuit, trapezoid sum over the sweep).
+
+The buffer as first drawn, before its supply cancellers, gave 138.9 and
+139.2 uV in the band. The cancellers add the noise currents of xtr, xmd,
+xms and xpb at gp, and xpb's gate sits on vbp with no filter, so the
+bias block's noise reaches gp through it as well. The buffer's share at
+10 mA rose from 75.4 to 132.4 uV and the bias block's from 6.0 to 45.5 uV.
+No limit of the specification applies to the output noise. A filter on
+xpb's gate (rhigh from vbp, cap_cmim to vdd) would remove most of the
+bias share, and is not built.
 
 The share of each block at vout in the whole-circuit run at 10 mA is given
 in this table (nV/rtHz, and uV rms over 10 Hz to 10 MHz).
@@ -169,19 +179,20 @@ in this table (nV/rtHz, and uV rms over 10 Hz to 10 MHz).
 ==============  =======  =======  =======  =======  =======  ==========
 Block           10 Hz    1 kHz    100 kHz  1 MHz    10 MHz   10 Hz to 10 MHz
 ==============  =======  =======  =======  =======  =======  ==========
-pair            3410.6   342.5    46.3     33.5     27.4     103.5
-buffer          128.0    13.0     3.4      5.9      37.9     75.4
-rfilt           76.2     76.2     67.5     14.2     1.2      41.4
+pair            3410.1   342.4    46.3     33.5     27.3     103.6
+buffer          181.9    18.4     4.7      8.0      63.6     132.4
+rfilt           76.3     76.3     67.5     14.3     1.2      41.4
 divider         54.8     12.2     10.9     10.9     9.3      32.8
-bias            23.8     2.4      1.2      1.4      1.6      6.0
+bias            24.0     2.4      1.5      2.5      21.1     45.5
 10 kOhm source  17.1     17.1     15.2     3.2      0.3      9.3
-pass            6.3      0.6      0.1      0.2      2.2      4.7
+pass            6.5      0.7      0.1      0.3      2.2      4.8
 comp            0.0      0.0      0.0      0.3      2.9      5.7
 ==============  =======  =======  =======  =======  =======  ==========
 
-The pair dominates the band, through its flicker noise below about
-100 kHz and its thermal floor above. The buffer is second, because its noise is suppressed
-only by the loop gain, which is 0 dB at 10 MHz. The reference filter's xr
+The pair dominates the density below 1 MHz, through its flicker noise below
+about 100 kHz and its thermal floor above. The buffer now carries the
+largest share of the band, because its noise is suppressed only by the loop
+gain, which is 0 dB at 10 MHz. The reference filter's xr
 reads 57.2 nV/rtHz at vrf inside the filter's bandwidth, which is 4kTR for
 about 197 kOhm rather than the 170 kOhm of the block's nominal value. The
 resistance itself was not measured apart from this.
@@ -189,25 +200,17 @@ resistance itself was not measured apart from this.
 6. Agreement
 ============
 
-The model agrees with the whole-circuit run within 0.27 % at every frequency
-from 10 Hz to 100 MHz at both loads and within 0.23 % in the band, and
-within 0.03 % in integrated noise. Both use the same devices at the same
-operating points, except that the rfilt run is made at 10 mA for both loads,
-so the remaining differences are small and come from the terms below:
-
-* the reference term is 0.13 % (10 mA) and 0.33 % (2 mA) higher in the
-  model than in the whole run below 300 kHz. The model carries vrf to vout
-  with the gain of the feedback input, and at 2 mA it takes the 10 mA
-  rfilt run. At 2 mA and 112 kHz, where the reference is 69 of the 84 nV/rtHz,
-  this gives the largest in-band difference, 0.23 %;
-* the divider's tap term is 0.33 % (2 mA) and 0.16 % (10 mA) lower than in
-  the whole run at 10 Hz, where the divider's flicker noise follows its
-  current and the divider run holds vout at exactly 0.4 V;
-* the bias term is 3 % higher in the model at 1 MHz and 12 to 31 % higher
-  at 10 MHz. Its cause was not traced. The bias block adds under 2 nV/rtHz
-  at vout there, against 48 nV/rtHz in all;
-* above the crossover the reference term falls short of the whole run
-  (13 % at 100 MHz), where it is under 0.1 nV/rtHz.
+The model agrees with the whole-circuit run within 0.31 % at every frequency
+from 10 Hz to 100 MHz at both loads and within 0.30 % in the band, and
+within 0.20 % in integrated noise. Both use the same devices at the same
+operating points, except that the rfilt run is made at 10 mA for both loads.
+The terms behind the remaining differences were traced on the buffer as
+first drawn, where the agreement was within 0.27 %: the reference term,
+which the model carries to vout with the gain of the feedback input and at
+2 mA takes from the 10 mA rfilt run, the divider's flicker noise, which
+follows its current while the divider run holds vout at exactly 0.4 V, and
+the bias term above 1 MHz, whose cause was not traced. They were not traced
+again on this run.
 
 No limit of the specification applies to the output noise, so these
 figures are printed only.
