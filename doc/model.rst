@@ -123,7 +123,7 @@ is above 99.999 %. The histogram is a plot of the datasheet.
 4. Supply rejection
 ===================
 
-The model's supply rejection is |1 + T| / |A_s|, with T the main loop's
+The model's supply rejection is the magnitude of (1 + T) / A_s, with T the main loop's
 return ratio from the double injection and A_s the supply gain with the
 main loop open for AC, both from the psrr testbench. ``make model-psrr``
 runs that testbench at the five corners and compares the model with the
