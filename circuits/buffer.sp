@@ -13,13 +13,14 @@ xinvn en  enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * input transconductor
 * Gated by n1 with its source at vss, so its headroom never stacks on n1.
 * The first-stage mirror's density (6u/3u at 10 uA), so n1 sits near the
-* mirror's Vgs over the corners.
+* mirror's Vgs over the corners. Rf takes part of the pull-up's current, so
+* xgm runs at 0.7 to 4 uA rather than the 2 uA its density would give.
 xgm   gp  in  vss vss sg13_lv_nmos w=1.2u l=3u
 
 * gp pull-up
-* xtop's gate follows n1 through Ctg above about 0.2 MHz, so a falling n1
-* pushes gp up with several times its bias while xgm lets go. Rtg, about
-* 1 MOhm, holds it at vbp at DC.
+* xtop, 2 uA, is a fifth of the bias PMOS diode. Its gate follows n1 through
+* Ctg above about 0.2 MHz, so a falling n1 pushes gp up with several times its
+* bias while xgm lets go. Rtg, about 1 MOhm, holds it at vbp at DC.
 xtop  gp  tg  vdd vdd sg13_lv_pmos w=2u  l=1u
 xrtg  tg  vbp vss rhigh w=0.5u l=368u
 xctg  in  tg  cap_cmim w=23u l=23u
@@ -39,7 +40,8 @@ xms   gp  nmc vss vss sg13_lv_nmos w=2u l=4u
 * xgm bias
 * Gate at vbp, so its Vsg is the bias diode's and its current has no ripple
 xpb   gp  vbp vdd vdd sg13_lv_pmos w=2u  l=1u
-* about 300 kOhm from vdd
+* About 300 kOhm from vdd. With xpb it sets xgm's bias, and so the level at
+* which n1 balances; without it n1 fell to 0.30 V at ss_hot.
 xrx   vdd gp  vss rhigh w=0.5u l=110u
 
 * shunt feedback
@@ -72,9 +74,9 @@ xno   out gn  vss vss sg13_lv_nmos w=12.5u l=0.13u ng=25
 
 * push-pull coupling
 * Cab, 0.2 pF, is ten times xno's gate. With Rb and the replica's 1/gm it puts
-* the corner near 15 MHz, so gn takes about a tenth of gp's supply ripple at
-* 1 MHz while the local loop and the fast part of a load edge still see
-* push-pull drive.
+* the corner at 9 to 15 MHz, so gn takes about a tenth of gp's supply ripple
+* at 1 MHz while the local loop, near 100 to 150 MHz, still sees push-pull
+* drive.
 xcab  gp  gn  cap_cmim w=11.6u l=11.6u
 xrb   gn  vbno vss rhigh w=0.5u l=9u
 * 2 uA, a fifth of the bias PMOS diode, into a minimum-length replica of xno

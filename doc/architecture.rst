@@ -196,7 +196,7 @@ carries about a tenth of gp's ripple at 1 MHz instead of 0.54 of it
 (0.06 to 0.09 of vdd against 0.39, supply-path diagnostic runs of the
 schematic, design notes, section 20). Above
 the corner gn still follows gp, because Cab is ten times xno's gate, so the
-output pair is push-pull at the local loop's crossover (100 to 200 MHz).
+output pair is push-pull at the local loop's crossover (99 to 153 MHz).
 Near the main loop's second pole p2 (15 to 20 MHz at ss_hot and ff_hot) gn
 follows gp by about two thirds instead of fully, which lowers the output
 pair's transconductance there. The loop testbench measures what that costs
