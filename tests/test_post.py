@@ -466,20 +466,17 @@ def test_psrr_miller_run_with_ripple(root_dir, tmp_path):
            r"psrr_04_miller\.raw: vdd moves, so this is not the quiet-supply run")
 
 
-def test_psrr_buffer_run_without_vg(root_dir, tmp_path):
+@pytest.mark.parametrize("setting, variables, stop, message", [
+    ("06", SUPPLY_VARIABLES, 1e7, r"psrr_06_buffer\.raw: .*has no vector 'vg'"),
+    ("04", BUFFER_VARIABLES, 8e5, r"psrr_04_buffer\.raw: 1e\+06 Hz is outside"),
+])
+def test_psrr_buffer_run_unreadable(root_dir, tmp_path, setting, variables, stop, message):
+    # a buffer run without vg, and one whose sweep stops short of 1 MHz
     psrr_folder(tmp_path)
-    freq = sweep(1e5, 1e7)
-    write_raw(tmp_path / "psrr_06_buffer.raw", "AC Analysis", SUPPLY_VARIABLES,
+    freq = sweep(1e5, stop)
+    write_raw(tmp_path / f"psrr_{setting}_buffer.raw", "AC Analysis", variables,
               np.array([freq + 0j, 0.2 + 0j * freq, 0.5 + 0j * freq]))
-    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_06_buffer\.raw: .*has no vector 'vg'")
-
-
-def test_psrr_buffer_run_short(root_dir, tmp_path):
-    psrr_folder(tmp_path)
-    freq = sweep(1e5, 8e5)
-    write_raw(tmp_path / "psrr_04_buffer.raw", "AC Analysis", BUFFER_VARIABLES,
-              np.array([freq + 0j, 0.2 + 0j * freq, 0.5 + 0j * freq]))
-    failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_04_buffer\.raw: 1e\+06 Hz is outside")
+    failed(post(root_dir, "psrr", tmp_path), "psrr", message)
 
 
 def test_psrr_operating_point_without_pass_terms(root_dir, tmp_path):
