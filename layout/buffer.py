@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from canvas import Canvas  # noqa: E402
+from canvas import TIE, Canvas  # noqa: E402
 
 TRACK_PITCH   = 1.0
 SPINE_PITCH   = 1.0
@@ -80,11 +80,14 @@ def capacitor(x, y, side, top, bottom, top_y, bottom_y, spine_x):
 # ends the first diffusion and the second starts on an out strip. xmd and xms
 # take two 1 um fingers each between dummies, and the gp devices and xmr sit
 # at the row's end next to the gp link. nlf takes the track nearest the row
-# and nm one well below it, so the two never run side by side.
+# and nm one well below it, so the two never run side by side. A tie ahead of
+# xmd and xms keeps the middle of their 27 um diffusion within 20 um of the
+# substrate (LU.b).
 nmos_row = [
     (["vss", "vss"] + ["out", "vss"] * 6 + ["vbno"], ["vss"] + ["gn"] * 12 + ["vbno"]),
     (["out", "vss"] * 7 + ["vss"], ["gn"] * 13 + ["vss"]),
     (["en", "vss"], ["enb"], 0.3),
+    TIE,
     (["vss", "vss", "nmc", "vss", "gp", "vss", "vss"], ["vss", "nmc", "nmc", "nmc", "nmc", "vss"], 1.0, 4),
     (["gn", "vss", "gp"], ["enb", "enb"], 1.0),
     (["vss", "gp"], ["in"], 1.2, 3),

@@ -18,6 +18,10 @@ LAYERS = {
 }
 
 
+# a substrate or well tie in a transistor row, in place of a segment
+TIE = "tie"
+
+
 class Canvas:
     def __init__(self, name):
         self.name = name
@@ -63,21 +67,34 @@ class Canvas:
     # Each segment is one PCell: its diffusion strips take the M2 tracks below
     # the row and its gates the tracks above, one track per net. A segment may
     # carry its own finger width and length after the nets. The ties take
-    # tie_length, or the row's finger width. Nets listed in near take the
-    # tracks next to the row, in that order. The row starts at origin.
+    # tie_length, or the row's finger width, and stand at both ends and in
+    # place of each TIE segment. Nets listed in near take the tracks next to
+    # the row, in that order. The row starts at origin.
     def mos_row(self, device, length, finger, segments, y, ties, pitch, gap=1.0, tie_length=None, near=(), origin=0.0):
-        segments = [tuple(s) + (finger, length)[len(s) - 2:] for s in segments]
-        strip_nets = list(dict.fromkeys([ties] + [n for s in segments for n in s[0]]))
-        gate_nets = list(dict.fromkeys(n for s in segments for n in s[1]))
+        segments = [s if s == TIE else tuple(s) + (finger, length)[len(s) - 2:] for s in segments]
+        devices = [s for s in segments if s != TIE]
+        strip_nets = list(dict.fromkeys([ties] + [n for s in devices for n in s[0]]))
+        gate_nets = list(dict.fromkeys(n for s in devices for n in s[1]))
         rank = {net: index for index, net in enumerate(near)}
         strip_nets.sort(key=lambda net: rank.get(net, len(near)))
         gate_nets.sort(key=lambda net: rank.get(net, len(near)))
-        tallest = max(s[2] for s in segments)
+        tallest = max(s[2] for s in devices)
         below = {net: y - 0.8 - index * pitch for index, net in enumerate(strip_nets)}
         above = {net: y + tallest + 1.1 + index * pitch for index, net in enumerate(gate_nets)}
 
+        tie = "ntap1" if device == "pmos" else "ptap1"
+
+        def place_tie(x_tie):
+            cell = self.place(tie, x_tie, y, w="1u", l=f"{tie_length or finger}u")
+            self.drop(x_tie + 0.5, y + 0.5, below[ties], ties)
+            return cell.dbbox().width()
+
         x = origin + 2.0
-        for strips, gates, width, size in segments:
+        for segment in segments:
+            if segment == TIE:
+                x += place_tie(x) + gap
+                continue
+            strips, gates, width, size = segment
             cell = self.place(device, x, y, w=f"{width * len(gates):.3f}u", l=f"{size}u", ng=len(gates))
             metal = [b for b in self.shapes_of(cell, "Metal1") if b.height() > width / 2]
             poly = self.shapes_of(cell, "GatPoly")
@@ -93,10 +110,8 @@ class Canvas:
                 self.drop(center, y + width + 0.3, above[net], net)
             x += cell.dbbox().width() + gap
 
-        tie = "ntap1" if device == "pmos" else "ptap1"
         for x_tie in (origin, x + 1.0 - gap):
-            self.place(tie, x_tie, y, w="1u", l=f"{tie_length or finger}u")
-            self.drop(x_tie + 0.5, y + 0.5, below[ties], ties)
+            place_tie(x_tie)
         if device == "pmos":
             self.rect("NWell", origin - 0.3, y - 0.4, x + 2.3 - gap, y + tallest + 0.4)
         return x + 2.0
