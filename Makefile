@@ -127,11 +127,14 @@ layout:
 	$(KLAYOUT) -r layout/buffer.py
 
 # ---------------------------------------------------------------------------
-# Datasheet curves into doc/datasheet, from the last sign-off run, the
-# mismatch run, build/yield/yield.json and build/noise/noise_10ma.csv
+# Datasheet curves and tables into doc/datasheet, and the README's results
+# table, from one run's build folder: sign-off, noise, yield and crossings.
+# RUN names that run.
 # ---------------------------------------------------------------------------
+RUN ?= the last runs in build/
+
 datasheet:
-	python3 doc/make_datasheet.py
+	python3 doc/make_datasheet.py --run "$(RUN)"
 
 clean:
 	rm -rf build
