@@ -141,3 +141,90 @@ class Canvas:
         view.max_hier()
         view.zoom_fit()
         view.save_image(str(ROOT / "doc" / f"layout_{self.name}.png"), width, height)
+
+    # -------------------------------------------------------------------------
+    # Mirrored rows and guard rings (the pair's quad)
+    # -------------------------------------------------------------------------
+    # One PCell at (x, y) whose strips go to the M2 tracks at strip_y[net] and
+    # whose gates go to gate_y[net]. With flip the cell is mirrored about y:
+    # its diffusion lies below y, its gates take tracks below it and its
+    # strips tracks above. Each gate's contact sits gate_dx off its centre, so
+    # that two rows facing one set of gate tracks keep their stubs apart. A
+    # gate whose net has no gate track is a dummy: its head is tied in Metal1
+    # to a strip of that net beside it. Returns the diffusion's right edge.
+    def mos_cell(self, device, length, finger, strips, gates, x, y, strip_y, gate_y, flip=False, gate_dx=0.0):
+        sign = -1.0 if flip else 1.0
+
+        def at(local):
+            return y + sign * local
+
+        def local_rect(name, x0, y0, x1, y1):
+            self.rect(name, x0, at(y0), x1, at(y1))
+
+        trans = db.DTrans(db.DTrans.M0, x, y) if flip else db.DTrans(x, y)
+        cell = self.layout.create_cell(device, "SG13_dev", dict(w=f"{finger * len(gates):.3f}u", l=f"{length}u", ng=len(gates)))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        metal = [b for b in self.shapes_of(cell, "Metal1") if b.height() > finger / 2]
+        poly = self.shapes_of(cell, "GatPoly")
+        assert len(metal) == len(strips) and len(poly) == len(gates), strips
+        strip_x = [x + box.center().x for box in metal]
+        for xs, net in zip(strip_x, strips):
+            self.drop(xs, at(0.1), strip_y[net], net)
+
+        half = max(length, 0.30) / 2
+        assert abs(gate_dx) <= half - 0.15, gate_dx
+        for index, (box, net) in enumerate(zip(poly, gates)):
+            center = x + box.center().x
+            local_rect("GatPoly", center - half, finger + 0.18, center + half, finger + 0.49)
+            if net in gate_y:
+                head = center + gate_dx
+                self.cut("Cont", head, at(finger + 0.34), 0.16)
+                local_rect("Metal1", head - 0.105, finger + 0.21, head + 0.105, finger + 0.45)
+                self.drop(head, at(finger + 0.3), gate_y[net], net)
+                continue
+            # dummy: prefer the strip between two dummies
+            sides = [j for j in (index, index + 1) if strips[j] == net]
+            assert sides, (index, net)
+            inner = [j for j in sides if 0 < j < len(gates) and gates[j - 1] not in gate_y and gates[j] not in gate_y]
+            xs = strip_x[(inner or sides)[0]]
+            self.cut("Cont", center, at(finger + 0.34), 0.16)
+            local_rect("Metal1", min(center, xs) - 0.13, finger + 0.21, max(center, xs) + 0.13, finger + 0.45)
+            local_rect("Metal1", xs - 0.105, finger - 0.3, xs + 0.105, finger + 0.45)
+        return x + max(box.right for box in self.shapes_of(cell, "Activ"))
+
+    # Tie ring of Activ, Cont and Metal1 whose outer edge is the box: a
+    # substrate tie with p_plus (pSD over it), else an NWell tie (n+ Activ),
+    # for which the well is drawn over the box grown by well_margin
+    def ring(self, x0, y0, x1, y1, width=0.6, p_plus=False, well_margin=0.4):
+        sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                 (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+        metal = (width - 0.44) / 2
+        for left, bottom, right, top in sides:
+            self.rect("Activ", left, bottom, right, top)
+        for left, bottom, right, top in sides[:2]:
+            self.rect("Metal1", left + metal, bottom + metal, right - metal, top - metal)
+        for left, bottom, right, top in sides[2:]:
+            self.rect("Metal1", left + metal, bottom - metal, right - metal, top + metal)
+
+        def row(start, stop):
+            count = max(1, int((stop - start) / 0.36) + 1)
+            step = (stop - start) / max(count - 1, 1)
+            return [round((start + index * step) / 0.005) * 0.005 for index in range(count)]
+
+        middle = width / 2
+        for cx in row(x0 + middle, x1 - middle):
+            self.cut("Cont", cx, y0 + middle, 0.16)
+            self.cut("Cont", cx, y1 - middle, 0.16)
+        for cy in row(y0 + middle, y1 - middle)[1:-1]:
+            self.cut("Cont", x0 + middle, cy, 0.16)
+            self.cut("Cont", x1 - middle, cy, 0.16)
+        if p_plus:
+            layer = self.layout.layer(14, 0)
+            for left, bottom, right, top in sides[:2]:
+                box = db.DBox(left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+                self.top.shapes(layer).insert(box)
+            for left, bottom, right, top in sides[2:]:
+                self.top.shapes(layer).insert(db.DBox(left - 0.03, bottom, right + 0.03, top))
+        else:
+            m = well_margin
+            self.rect("NWell", x0 - m, y0 - m, x1 + m, y1 + m)
