@@ -79,12 +79,72 @@ The top cell ``busrill`` has the pins given in this table.
      - 0.4, 0.5 or 0.6 V
      - regulated output, 2 to 10 mA
 
-3. Absolute ranges and operating conditions
-===========================================
+3. Absolute maximum ratings
+===========================
 
-No absolute maximum ratings have been simulated or set for Busrill. Every
-device is a low-voltage device of the kit (sg13_lv MOS, rppd, rhigh, rsil
-and cap_cmim), so the kit's own ratings for these devices apply to every pin.
+No ratings have been simulated for Busrill itself. The ratings below are
+the limits that the kit's process specification (SG13G2 Process
+Specification, sections 2.1, 2.2, 2.8, 2.9 and 2.12) gives for the
+devices that Busrill uses, taken at the device that binds. Stress beyond
+them may damage the devices, and operation at them is not implied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 8 38
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+     - Binding device limit
+   * - vdd to vss
+     -
+     - 1.65
+     - V
+     - gate voltage of the thin-oxide sg13_lv MOS, VGS at most 1.65 V at
+       125 C (drain breakdown 2.0 V for NMOS and 2.2 V for PMOS at the
+       least)
+   * - en, sel1, sel0, vref, ibias and vout to vss
+     -
+     - 1.65
+     - V
+     - the same gate limit, because each pin reaches a gate
+   * - any pin below vss
+     -
+     -
+     -
+     - not rated: a pin below vss forward-biases N+ junctions to the
+       substrate, which the kit's documents do not rate
+   * - current in a divider unit (rppd, 2 um wide)
+     -
+     - 2.4
+     - mA
+     - 1.2 mA per um of width for 11 years at 105 C; each unit carries
+       30 uA at the 0.6 V setting
+   * - current in an rhigh resistor of the buffer (0.5 um wide)
+     -
+     - 0.3
+     - mA
+     - 0.6 mA per um of width for 11 years at 105 C
+   * - voltage across a cap_cmim capacitor
+     -
+     - 15
+     - V
+     - breakdown at the least, far above every node of the regulator
+   * - temperature
+     - -40
+     - 125
+     - C
+     - the range of the specification, in which the gate limit is given
+   * - load current out of vout
+     -
+     -
+     -
+     - not rated: the pass device and its wiring are schematics, so their
+       metal current density is not drawn
+
+4. Operating conditions
+=======================
 
 The operating conditions are those of the specification, and every
 electrical characteristic holds over them unless its row names fewer. The
@@ -170,379 +230,115 @@ The output error row sweeps supply (1.08, 1.2 and 1.32 V) and temperature
 of process, supply, temperature and passives are covered by the crossings
 run (section 8).
 
-4. Electrical characteristics
+5. Electrical characteristics
 =============================
 
 The table gives the least, typical and greatest value of every row of the
-specification and of the project's own rows. Min and max are taken over
-every corner, setting and load that the row's testbench runs, with the
-corner where each occurs. Typ is the value at tt, given as a range where
-the row holds several settings or loads. The figures are those of the
-run's values table (``build/signoff/busrill/spec/values.csv``), as printed
-by ``python3 doc/make_datasheet.py --table``, and agree with the results
-table of the project overview (Busrill, section 2). Every row of a
-regulator testbench is on the extracted core. The model rows compare the
-model with that run, the logic rows come from Icarus and the routed netlist,
-and the noise row from ``make noise`` on the schematic. Rows marked stretch are printed for information and
-gate nothing.
+specification that describes the regulator to its user, and of the
+project's own rows of that kind. Min and max are taken over every corner,
+setting and load that the row's testbench runs, and each is given with the
+corner, supply, temperature, setting and load where it occurs. Typ is the
+value at tt, given as a range where the row holds several settings or
+loads. Every row of a regulator testbench is on the extracted core. Rows
+marked stretch and the quiescent current at every corner are printed for
+information and gate nothing. The rows that verify the design rather than
+describe the product are in section 10.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 17 19 11 11 11 6 9 9 7
+.. include:: datasheet/characteristics.rst
 
-   * - Parameter (row)
-     - Conditions
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Limit
-     - Bench, corners
-     - View
-   * - Output error after start-up, typical (function_typical)
-     - each select code, 2 and 10 mA
-     - 0.052 (tt)
-     - 0.052 to 0.344
-     - 0.344 (tt)
-     - %
-     - within 2.5
-     - function, tt
-     - extracted core
-   * - Output error after start-up (function)
-     - each select code, 2 and 10 mA
-     - 0.031 (ss_hot)
-     - 0.052 to 0.344
-     - 0.771 (ff_hot)
-     - %
-     - within 2.5
-     - function, all five
-     - extracted core
-   * - Start-up time (startup_time)
-     - enable edge to within 2 % of the final value, each setting, 2 and
-       10 mA
-     - 1.89 (ff_hot)
-     - 3.42 to 3.43
-     - 5.28 (ss_cold)
-     - us
-     - 10 max
-     - function, all five
-     - extracted core
-   * - Start-up overshoot (startup_overshoot)
-     - peak above the final value
-     - 1.2e-04 (ff_cold)
-     - 6.0e-04 to 2.3e-03
-     - 0.885 (ff_hot)
-     - mV
-     - 80 max
-     - function, all five
-     - extracted core
-   * - Phase margin, main loop (phase_margin_main)
-     - each setting, 2 and 10 mA
-     - 47.3 (ff_hot)
-     - 50.0 to 66.7
-     - 68.3 (ss_cold)
-     - deg
-     - 45 min
-     - loop, all five
-     - extracted core
-   * - Phase margin, buffer loop (phase_margin_buffer)
-     - each setting, 2 and 10 mA
-     - 83.2 (ss_cold)
-     - 85.2 to 86.8
-     - 88.9 (ss_hot)
-     - deg
-     - 45 min
-     - loop, all five
-     - extracted core
-   * - Phase margin, Miller loop (phase_margin_miller)
-     - each setting, 2 and 10 mA
-     - 48.3 (ff_cold)
-     - 56.0 to 73.4
-     - 78.5 (ss_hot)
-     - deg
-     - 45 min
-     - loop, all five
-     - extracted core
-   * - Undershoot (undershoot)
-     - 2 to 10 mA, 100 ns edge, 0.4 V
-     - 24.4 (ff_cold)
-     - 39.7
-     - 67.8 (ss_hot)
-     - mV
-     - 80 max
-     - step, all five
-     - extracted core
-   * - Overshoot (overshoot)
-     - 10 to 2 mA, 100 ns edge, 0.4 V
-     - 14.7 (ff_cold)
-     - 27.8
-     - 60.4 (ss_hot)
-     - mV
-     - 80 max
-     - step, all five
-     - extracted core
-   * - Undershoot, stretch (undershoot_stretch)
-     - as undershoot
-     - 24.4 (ff_cold)
-     - 39.7
-     - 67.8 (ss_hot)
-     - mV
-     - 40 max, missed
-     - step, all five
-     - extracted core
-   * - PSRR at 1 MHz (psrr_1mhz)
-     - vdd to vout, 10 mA, each setting
-     - 28.8 (ss_hot, 0.6 V)
-     - 34.9 to 37.6
-     - 40.5 (ff_cold)
-     - dB
-     - 20 min
-     - psrr, all five
-     - extracted core
-   * - PSRR at 1 MHz, stretch (psrr_1mhz_stretch)
-     - as psrr_1mhz
-     - 28.8 (ss_hot, 0.6 V)
-     - 34.9 to 37.6
-     - 40.5 (ff_cold)
-     - dB
-     - 30 min, missed
-     - psrr, all five
-     - extracted core
-   * - Output error (output_error)
-     - vout less 0.4 V, 2 and 10 mA, vdd 1.08 to 1.32 V, -40 to 125 C
-     - 0.036 (ff_hot, 125 C, 1.08 V)
-     - 0.072 to 2.26
-     - 2.91 (ff_hot, 125 C, 1.32 V)
-     - mV
-     - within 10
-     - static, tt, ss_cold, ff_hot
-     - extracted core
-   * - Output error under mismatch (output_error_mismatch)
-     - mean less and plus 3 sigma of the larger error of 2 and 10 mA, 30
-       fixed seeds
-     - -3.35 (tt)
-     -
-     - 6.10 (tt)
-     - mV
-     - within 10
-     - static, tt
-     - extracted core
-   * - Quiescent current (quiescent_current)
-     - vdd and ibias current less the load, each setting, 2 and 10 mA,
-       1.2 V, 27 C
-     - 135.3 (tt)
-     - 135.3 to 155.8
-     - 155.8 (tt, 0.6 V, 2 mA)
-     - uA
-     - 160 max
-     - iq, tt
-     - extracted core
-   * - Quiescent current at every corner, stretch (quiescent_current_corners)
-     - as quiescent_current
-     - 110.9 (ss_cold)
-     - 135.3 to 155.8
-     - 189.6 (ff_hot)
-     - uA
-     - 160 max, printed only
-     - iq, all five
-     - extracted core
-   * - Model agreement (model_agreement)
-     - model static output less the transistors, 2 and 10 mA, each setting
-     - 6.5e-04 (ff_cold)
-     - 8.5e-04 to 1.3e-03
-     - 0.527 (ss_cold, 0.6 V, 10 mA)
-     - mV
-     - within 1.5
-     - model, all five
-     - model against extracted core
-   * - Model static error at 0.4 V (model_output_error)
-     - model static output less 0.4 V, 2 and 10 mA
-     - 0.129 (ss_hot)
-     - 0.212 to 1.12
-     - 3.03 (ff_hot)
-     - mV
-     - within 10
-     - model, all five
-     - model from extracted blocks
-   * - Logic bench failures (logic_bench)
-     - self-checking bench of ctrl, RTL and cell netlist, every state and change
-     - 0
-     - 0
-     - 0
-     - 
-     - 0 max
-     - logic, no corner
-     - Icarus, RTL and routed netlist
-   * - Unknown outputs after reset (logic_reset)
-     - all inputs unknown, en low with each strap code
-     - 0
-     - 0
-     - 0
-     - 
-     - 0 max
-     - logic, no corner
-     - Icarus, RTL and routed netlist
-   * - Logic slack (logic_slack)
-     - ctrl through the kit's flow, worst of setup and hold at the slow and fast corners, 5 % derate
-     - 4.098 (fast, hold)
-     - 
-     - 
-     - ns
-     - 0 min
-     - flow, slow and fast Liberty
-     - routed
-   * - Routing violations (logic_route)
-     - ctrl through the kit's flow
-     - 0
-     - 0
-     - 0
-     - 
-     - 0 max
-     - flow
-     - routed
-   * - Output noise, 10 Hz to 10 MHz
-     - 0.4 V, 10 mA (2 mA: 171.2)
-     - 
-     - 182.4
-     - 
-     - uV rms
-     - none set
-     - make noise, tt
-     - schematic, .noise (model 182.7)
-   * - vout before enable (vout_before_enable)
-     - just before each enable edge, every code and load
-     - 1.3e-05 (ss_cold)
-     - 6.2e-04 to 4.5e-03
-     - 1.33 (ff_hot)
-     - mV
-     - within 20
-     - function, all five
-     - extracted core
-   * - vout at the loop operating points (vout_operating_point_loop)
-     - error of each setting and load
-     - 0.031 (ss_hot)
-     - 0.053 to 0.347
-     - 0.778 (ff_hot)
-     - %
-     - within 2.5
-     - loop, all five
-     - extracted core
-   * - vout at the supply rejection operating points
-       (vout_operating_point_psrr)
-     - error of each setting at 10 mA
-     - 0.031 (ss_hot)
-     - 0.053 to 0.115
-     - 0.144 (ff_cold)
-     - %
-     - within 2.5
-     - psrr, all five
-     - extracted core
-   * - Split wiring against the top cell (iq_split_sum)
-     - sum of the block branches less the quiescent current
-     - -1.8e-07 (ff_cold)
-     - 4.6e-09 to 4.1e-08
-     - 1.7e-07 (ff_hot)
-     - uA
-     - within 0.1
-     - iq, all five
-     - extracted core
-   * - Pass gate capacitance (vg_capacitance)
-     - at 100 MHz, every loop open for AC, each setting and load
-     - 0.558 (ss_hot)
-     - 0.600 to 0.638
-     - 0.686 (ff_cold)
-     - pF
-     - 1.0 max
-     - cvg, all five
-     - extracted core
-   * - Ringing after a fast step (step_ringing)
-     - output above 50 MHz 400 to 500 ns after a 1 ns step of a fifth, over
-       its first peak, 2 and 10 mA
-     - 4.5e-9 (ff_cold)
-     - 1.0e-8 to 3.0e-8
-     - 3.0e-8 (tt)
-     - ratio
-     - 0.1 max
-     - ring, all five
-     - extracted core
+The undershoot and overshoot rows read both excursions of every edge of the
+step: the dip below the level before the edge and the rise above it, over
+the whole window that follows each edge, so the rebound after an edge is
+held to the same limit as the first excursion.
 
-The loop, step and psrr testbenches run on the schematic alone at ss_hot,
-ff_cold and ss_cold read 58.0 deg for the main margin, 57.1 deg for the
-Miller margin and 27.5 dB for PSRR at 1 MHz at their worst (Busrill design
-notes, section 21). The 300-sample mismatch run (``make mismatch``, static,
-tt, extracted core) reads -4.94 and 6.43 mV for mean less and plus 3 sigma,
-with every sample between -3.74 and 7.30 mV (Busrill mismatch runs,
-section 1).
-
-5. Typical curves
+6. Typical curves
 =================
 
-The curves are drawn by ``make datasheet`` (``doc/make_datasheet.py``) from
-the run named under each one. The script stops with an error, and writes no
-curve, when any of its inputs is missing or cannot be read.
+The curves are drawn by ``make datasheet`` from the same run as the tables.
+The script stops with an error, and writes no curve or table, when any of
+its inputs is missing or cannot be read.
 
 .. figure:: datasheet/load_step.png
 
    Load step of 2 to 10 to 2 mA with 100 ns edges at 0.4 V, vout and load
-   current against time, at tt and at ss_hot, the corner of the largest
-   undershoot (step bench, extracted core, ``signoff run
-   signoff/busrill.toml``).
+   current against time, at tt and at the corner of the largest undershoot
+   (step bench, extracted core).
 
 .. figure:: datasheet/psrr.png
 
-   Supply rejection against frequency at 0.4 V and 10 mA at every corner,
-   with the specification's 20 dB at 1 MHz marked (psrr bench, extracted
-   core, ``signoff run signoff/busrill.toml``).
+   Supply rejection against frequency at 10 mA at every corner, at the
+   setting where PSRR at 1 MHz is least, with the specification's 20 dB at
+   1 MHz marked (psrr bench, extracted core).
 
 .. figure:: datasheet/loop_gain.png
 
-   Main loop gain, magnitude and phase, at the case of least margin (0.6 V,
-   2 mA) at tt and at ff_hot, the corner of the least main margin (loop
-   bench, extracted core, ``signoff run signoff/busrill.toml``).
+   Main loop gain, magnitude and phase, at the setting and load of least
+   margin, at tt and at the corner of the least main margin (loop bench,
+   extracted core).
 
 .. figure:: datasheet/startup.png
 
    Start-up of each setting from the enable edge at 2 and 10 mA, at tt
-   (function bench, extracted core, ``signoff run signoff/busrill.toml``).
+   (function bench, extracted core).
 
 .. figure:: datasheet/output_error.png
 
    Output error at 0.4 V against temperature at 1.2 V, and against supply at
-   125 C where it is largest, for both loads at tt, ss_cold and ff_hot
-   (static bench, extracted core, ``signoff run signoff/busrill.toml``).
+   125 C, for both loads at tt, ss_cold and ff_hot (static bench, extracted
+   core).
 
 .. figure:: datasheet/mismatch.png
 
    Output error at 0.4 V under mismatch, the larger error of 2 and 10 mA,
-   over the 300 samples of ``make mismatch`` (static bench, tt, extracted
-   core), with the model's 200,000 draws of ``make yield`` drawn over it.
+   over the 30 fixed seeds of the output_error_mismatch row (static bench,
+   tt, extracted core), with the model's 200,000 draws of its accuracy-yield
+   run drawn over it.
 
 .. figure:: datasheet/noise.png
 
    Output noise density at 0.4 V and 10 mA at tt, of the whole circuit's
-   ``.noise`` run and of the noise model (``make noise``, schematic).
+   ``.noise`` run and of the noise model (schematic).
 
-6. Layout of the core
+7. Crossings
+============
+
+The sign-off corners move process, supply, temperature and the passives
+together. The shortest testbench of each block is also run at the
+combinations of the specification's ranges that no sign-off corner holds:
+fast and hot at 1.08 V, slow and cold, fast and cold with resistors and
+capacitors at opposite extremes, and slow or fast transistors with the
+passives at the other extreme (Busrill crossings run, section 1). The table
+gives every row at every crossing, misses included, on the extracted core.
+
+.. include:: datasheet/crossings.rst
+
+8. Layout of the core
 =====================
 
-The drawn core is the input pair (common-centroid input devices and mirror,
-with dummies), the divider (20 interdigitated rppd units with end dummies
-and the tap switches) and the buffer (matched devices side by side with
-dummies, the capacitors placed so that gp, gn and tg run short). Each cell
-passes the kit's DRC and netgen LVS at zero errors in its own configuration.
+The drawn core is the input pair, the divider and the buffer. The pair's
+input devices form a cross-coupled quad of two-finger units with two
+dummies a side, so both devices have the same surroundings and one
+centroid, and their gate tracks are interleaved. The mirror is common
+centroid with dummies, and guard rings surround the mirror and the pair.
+The divider is 20 interdigitated rppd units with end dummies and the tap
+switches, and its links that carry the string current are wide. The
+buffer's matched devices stand side by side with dummies, and its
+capacitors are placed so that gp, gn and tg run short. Each cell passes the
+kit's DRC and netgen LVS at zero errors in its own configuration, and every
+part of each N+ area outside NWell lies within 20 um of a substrate tie.
 The pass device, the compensation, the reference filter and the output
-capacitor are schematics with estimated wiring, and the bias is a schematic.
-ctrl is the netlist of kit cells that the stock OpenROAD flow placed and
-routed on its own (Busrill control logic, section 6).
+capacitor are schematics with estimated wiring, and the bias is a
+schematic. ctrl is the netlist of kit cells that the stock OpenROAD flow
+placed and routed (Busrill control logic, section 6).
 
 .. figure:: datasheet/layout_core.png
 
-   The drawn cells, pair, buffer and divider, as plotted by ``make layout``.
+   The drawn cells, pair, buffer and divider.
 
-7. Application notes
+9. Application notes
 ====================
 
-7.1 Load
+9.1 Load
 --------
 
 The regulator is designed for a load that draws a nearly constant 2 to
@@ -552,7 +348,7 @@ pulled below vss while the regulator is off. A load below 2 mA, above
 10 mA or with more capacitance on vout is not characterised, and it moves
 the loop's crossovers (Busrill architecture, section 5).
 
-7.2 Enable
+9.2 Enable
 ----------
 
 en high enables the regulator. While en is low the pass gate is pulled to
@@ -563,7 +359,7 @@ a 0.7 us time constant and the loop follows it, so vout rises with under
 buffer still carry about 12 uA at 1.2 V while disabled (hand estimate, not
 simulated; Busrill architecture, section 8).
 
-7.3 Select
+9.3 Select
 ----------
 
 sel1 and sel0 are static vdd logic pins. They are decoded while the
@@ -571,7 +367,7 @@ regulator is disabled too, so the Miller segment of the selected setting is
 the one charged before enable. Code 11 is not a setting of its own and gives
 0.4 V. A change of setting while enabled is not characterised.
 
-7.4 Output capacitor
+9.4 Output capacitor
 --------------------
 
 The output capacitor is part of the regulator: 100 pF of cap_cmim in 16
@@ -580,8 +376,20 @@ compensation (Rz of 0.8 kOhm and Cc of 0.86, 1.03 and 1.28 pF for 0.6, 0.5
 and 0.4 V) is set for this capacitor and the driver's 600 fF, so more
 capacitance on vout is not characterised.
 
-8. Open items
-=============
+10. Verification rows
+=====================
+
+These rows verify the design and its testbenches rather than describe the
+product: the operating point behind each AC measurement, the supply
+rejection budget, the pass gate's capacitance, the ringing after a fast
+step, the latch-up reach of the drawn cells, the model's agreement with the
+transistors, and the control logic's testbench, reset test, routing and
+slack. They are given in the same form as section 5.
+
+.. include:: datasheet/verification.rst
+
+11. Open items
+==============
 
 The following items are open in this edition and stand in the project's
 pending list.
