@@ -26,7 +26,9 @@ set vddsel = $&vddval
 alter vg04 dc = $vddsel
 destroy all
 op
-let error = 100 * (v(fb) / v(vout) / 0.75 - 1)
+let ratio_04 = v(fb) / v(vout)
+let error = 100 * (ratio_04 / 0.75 - 1)
+print ratio_04
 echo "error_04_pct = $&error"
 
 * 0.5 V, tap 12
@@ -35,7 +37,9 @@ alter vg05 dc = $vddsel
 alter vout dc = 0.5
 destroy all
 op
-let error = 100 * (v(fb) / v(vout) / 0.6 - 1)
+let ratio_05 = v(fb) / v(vout)
+let error = 100 * (ratio_05 / 0.6 - 1)
+print ratio_05
 echo "error_05_pct = $&error"
 
 * 0.6 V, tap 10
@@ -44,7 +48,9 @@ alter vg06 dc = $vddsel
 alter vout dc = 0.6
 destroy all
 op
-let error = 100 * (v(fb) / v(vout) / 0.5 - 1)
+let ratio_06 = v(fb) / v(vout)
+let error = 100 * (ratio_06 / 0.5 - 1)
+print ratio_06
 echo "error_06_pct = $&error"
 .endc
 .end
