@@ -12,6 +12,10 @@ LEVEL_BAND = 0.1
 # Share of the settled time before an edge that is averaged for v_before
 WINDOW_SHARE = 0.1
 
+# Largest change between the halves of the averaged window, as a share of
+# v_before, the bound that the function post sets on start-up
+DRIFT = 0.0025
+
 
 @dataclass(frozen=True)
 class Edge:
@@ -20,7 +24,8 @@ class Edge:
     current_before: float
     current_after: float
     v_before: float
-    excursion_mv: float
+    dip_mv: float
+    rise_mv: float
 
 
 @dataclass(frozen=True)
@@ -50,12 +55,29 @@ def transient_arrays(time, v, iload, error=ValueError):
     return time, v, iload
 
 
-def _settled_before(time, v, start, settled_from, window):
-    """Mean of v over the settled span before the edge at index start."""
+def _settled_before(time, v, start, settled_from, window, drift=None):
+    """Mean of v over the settled span before the edge at index start.
+
+    With drift set, the means of the span's two halves must agree within
+    that share of the level, or vout is still moving and the edge is refused.
+    """
     span = window if window is not None else WINDOW_SHARE * (time[start] - time[settled_from])
     first = int(np.searchsorted(time, time[start] - span, side="left"))
     first = max(settled_from, min(first, start))
-    return _mean(time, v, first, start)
+    level = _mean(time, v, first, start)
+
+    if drift is not None:
+        if start - first < 2:
+            raise ValueError(f"fewer than three samples in the settled span before the edge"
+                             f" at {1e6 * time[start]:.4g} us, so its drift is not known")
+        middle = first + int(np.searchsorted(time[first:start + 1],
+                                             0.5 * (time[first] + time[start])))
+        change = _mean(time, v, middle, start) - _mean(time, v, first, middle)
+        if abs(change) > drift * abs(level):
+            raise ValueError(f"vout still drifts before the edge at {1e6 * time[start]:.4g} us"
+                             f" ({1e3 * change:.3g} mV between the halves of the"
+                             f" {1e9 * (time[start] - time[first]):.0f} ns before it)")
+    return level
 
 
 # -----------------------------------------------------------------------------
@@ -96,35 +118,35 @@ def _mean(time, v, start, stop):
 # Droop
 # -----------------------------------------------------------------------------
 def measure_droop(time, v, iload, window=None):
-    """Worst undershoot (rising load) and overshoot (falling load) in mV."""
+    """Worst dip (undershoot) and rise (overshoot) in mV over every edge.
+
+    Each edge's window runs to the next edge, and both excursions from the
+    level before the edge are taken in it, so a rebound counts as well.
+    """
     time, v, iload = transient_arrays(time, v, iload)
     pairs = find_edges(iload)
 
     edges = []
     settled_from = 0
     for n, (start, end) in enumerate(pairs):
-        v_before = _settled_before(time, v, start, settled_from, window)
+        v_before = _settled_before(time, v, start, settled_from, window, drift=DRIFT)
 
         stop = pairs[n + 1][0] if n + 1 < len(pairs) else time.size - 1
-        rising = bool(iload[end] > iload[start])
-        if rising:
-            excursion = v_before - float(np.min(v[start:stop + 1]))
-        else:
-            excursion = float(np.max(v[start:stop + 1])) - v_before
-
-        edges.append(Edge(time=float(time[start]), rising=rising,
+        span = v[start:stop + 1]
+        edges.append(Edge(time=float(time[start]), rising=bool(iload[end] > iload[start]),
                           current_before=float(iload[start]), current_after=float(iload[end]),
-                          v_before=v_before, excursion_mv=1e3 * excursion))
+                          v_before=v_before,
+                          dip_mv=1e3 * (v_before - float(np.min(span))),
+                          rise_mv=1e3 * (float(np.max(span)) - v_before)))
         settled_from = end
 
-    rises = [e.excursion_mv for e in edges if e.rising]
-    falls = [e.excursion_mv for e in edges if not e.rising]
-    if not rises:
+    if not any(e.rising for e in edges):
         raise ValueError("no rising load edge in the transient")
-    if not falls:
+    if all(e.rising for e in edges):
         raise ValueError("no falling load edge in the transient")
 
-    return Droop(undershoot_mv=max(rises), overshoot_mv=max(falls),
+    return Droop(undershoot_mv=max(e.dip_mv for e in edges),
+                 overshoot_mv=max(e.rise_mv for e in edges),
                  v_before_first=edges[0].v_before, edges=tuple(edges))
 
 

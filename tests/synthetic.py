@@ -149,12 +149,14 @@ STEP_VARIABLES = [("time", "time"), ("v(vout)", "voltage"), ("i(iload)", "curren
 
 
 def load_step(currents, excursions_mv, levels, period=20e-6, edge=100e-9,
-              peak=1e-6, recovery=0.5e-6, step=10e-9):
+              peak=1e-6, recovery=0.5e-6, step=10e-9, rebounds_mv=None):
     """Transient with an exact excursion planted after every load edge.
 
     currents are the load levels in A, excursions_mv the dip (rising load) or
     rise (falling load) after each edge, levels the settled vout at each level.
-    The extreme lands on a sample, so the planted value is exact.
+    rebounds_mv, where given, swings vout past the level before the edge the
+    other way, one peak time after the first extreme. Every extreme lands on
+    a sample, so the planted values are exact.
     """
     per_period = int(round(period / step))
     per_edge = int(round(edge / step))
@@ -164,8 +166,9 @@ def load_step(currents, excursions_mv, levels, period=20e-6, edge=100e-9,
     time_s = index * step
     iload = np.full(count, float(currents[0]))
     vout = np.full(count, float(levels[0]))
+    rebounds_mv = rebounds_mv or [None] * len(excursions_mv)
 
-    for k, excursion in enumerate(excursions_mv):
+    for k, (excursion, rebound) in enumerate(zip(excursions_mv, rebounds_mv)):
         start = (k + 1) * per_period
         before, after = currents[k], currents[k + 1]
         sign = -1 if after > before else 1
@@ -176,13 +179,21 @@ def load_step(currents, excursions_mv, levels, period=20e-6, edge=100e-9,
         later = index >= start
         iload[later] = before + (after - before) * ramp[later]
 
-        # alpha-shaped swing to the planted extreme, then exponential settling
+        # alpha-shaped swing to the planted extreme
         x = (index - start) / per_peak
         swing = later & (x <= 1)
         vout[swing] = levels[k] + (far - levels[k]) * x[swing] * np.exp(1 - x[swing])
-        settle = x > 1
-        vout[settle] = levels[k + 1] + (far - levels[k + 1]) * np.exp(
-            -(time_s[settle] - time_s[start + per_peak]) / recovery)
+
+        # half-cosine to the rebound, then exponential settling
+        last, settle_from = far, start + per_peak
+        if rebound is not None:
+            last = levels[k] - sign * 1e-3 * rebound
+            back = (x > 1) & (x <= 2)
+            vout[back] = far + (last - far) * 0.5 * (1 - np.cos(np.pi * (x[back] - 1)))
+            settle_from = start + 2 * per_peak
+        settle = index > settle_from
+        vout[settle] = levels[k + 1] + (last - levels[k + 1]) * np.exp(
+            -(time_s[settle] - time_s[settle_from]) / recovery)
 
     return time_s, vout, iload
 

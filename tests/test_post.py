@@ -7,8 +7,9 @@ import shutil
 import numpy as np
 import pytest
 
-from synthetic import (LEVEL, ORDERS, PLANTED, crossings, planted_step, probe_runs, sweep,
-                       two_pole, write_loop, write_raw, write_step)
+from synthetic import (LEVEL, N1_LEVEL, N1_SWING, ORDERS, PLANTED, STEP_INNER_VARIABLES,
+                       VIN_LEVEL, VIN_PEAK, crossings, load_step, planted_step, probe_runs,
+                       sweep, two_pole, write_loop, write_raw, write_step)
 
 import make_cases
 from postrun import FIGURE, failed, figures, post
@@ -52,10 +53,14 @@ def test_step_figures(root_dir, tmp_path, order, planted, ascii):
     write_step(tmp_path / "step.raw", currents, undershoot_mv, overshoot_mv, ascii=ascii)
 
     found = figures(post(root_dir, "step", tmp_path))
-    assert [name for name, _ in found] == ["vout_before_mv", "undershoot_mv", "overshoot_mv",
+    assert [name for name, _ in found] == ["vout_before_mv", "vout_before_error_mv",
+                                           "undershoot_mv", "overshoot_mv",
                                            "input_error_peak_mv", "n1_swing_mv"]
     values = dict(found)
     assert values["vout_before_mv"] == pytest.approx(1e3 * LEVEL[currents[0]], abs=0.5)
+    # 0 mV from 2 mA, -1.5 mV from 10 mA
+    assert values["vout_before_error_mv"] == pytest.approx(1e3 * (LEVEL[currents[0]] - 0.4),
+                                                           abs=0.01)
     assert values["undershoot_mv"] == pytest.approx(undershoot_mv, abs=0.5)
     assert values["overshoot_mv"] == pytest.approx(overshoot_mv, abs=0.5)
 
@@ -79,6 +84,37 @@ def test_step_inner_figures(root_dir, tmp_path, order, inner):
     # 53 mV below 0.2 mV on a rising load, or 53 mV above -0.1 mV on a falling one
     expected = 52.8 if vin_peak[0] == 53.0 else 52.9
     assert values["input_error_peak_mv"] == pytest.approx(expected, abs=0.05)
+
+
+def test_step_rebound_and_edge_lines(root_dir, tmp_path):
+    # the falling edge rises 20 mV, then dips 45 mV below its level before
+    # the edge, more than the rising edge's 30 mV
+    currents = ORDERS["2_10_2"]
+    levels = [LEVEL[i] for i in currents]
+    time_s, vout, iload = load_step(currents, (30.0, 20.0), levels, rebounds_mv=(None, 45.0))
+    vin = load_step(currents, VIN_PEAK, [VIN_LEVEL[i] for i in currents])[1]
+    n1 = load_step(currents, N1_SWING, [N1_LEVEL[i] for i in currents])[1]
+    write_raw(tmp_path / "step.raw", "Transient Analysis", STEP_INNER_VARIABLES,
+              np.array([time_s, vout, iload, vin, n1]))
+
+    result = post(root_dir, "step", tmp_path)
+    values = dict(figures(result))
+    assert values["undershoot_mv"] == pytest.approx(45.0, abs=0.01)
+    assert values["overshoot_mv"] == pytest.approx(20.0, abs=0.01)
+    edges = [line for line in result.stdout.splitlines() if " load " in line]
+    assert len(edges) == 2
+    # the edge currents are the last and first samples on each level
+    assert edges[0].startswith("  rising load 2.8 to 9.2 mA at 20.01 us, 30 mV under and -")
+    assert edges[1] == "  falling load 9.2 to 2.8 mA at 40.01 us, 45 mV under and 20 mV over 398.5 mV"
+
+
+def test_step_level_still_drifting(root_dir, tmp_path):
+    time_s, vout, iload = planted_step(ORDERS["10_2_10"], 23.0, 31.0)
+    vout = vout + 4e3 * np.clip(time_s - 20e-6, 0, None)
+    vin = 0 * time_s
+    write_raw(tmp_path / "step.raw", "Transient Analysis", STEP_INNER_VARIABLES,
+              np.array([time_s, vout, iload, vin, vin + 0.4]))
+    failed(post(root_dir, "step", tmp_path), "step", r"vout still drifts before the edge at 40")
 
 
 def test_step_without_inner_nets(root_dir, tmp_path):
