@@ -122,12 +122,27 @@ def phase_margins(freq, ratio):
         raise LoopGainError(f"|T| is {gain_db[-1]:.1f} dB at the last frequency"
                             f" ({freq[-1]:.4g} Hz), so the sweep is too short")
 
+    # A loop above 0 dB at the bottom of the sweep must lie in the right half
+    # plane there. An inverted loop or probe starts near 180 degrees, and its
+    # lag would otherwise wrap round into a good margin.
+    if gain_db[0] > 0 and ratio[0].real <= 0:
+        raise LoopGainError(f"T is {gain_db[0]:.1f} dB at {phase[0]:.0f} degrees at the lowest"
+                            f" frequency ({freq[0]:.4g} Hz): positive feedback, or an"
+                            " inverted loop or probe")
+
     above = gain_db > 0
     crossings = []
     for k in np.flatnonzero(above[:-1] != above[1:]):
         fraction = gain_db[k] / (gain_db[k] - gain_db[k + 1])
         at_freq = 10 ** (log_freq[k] + fraction * (log_freq[k + 1] - log_freq[k]))
         at_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
+
+        # Past 360 degrees of lag the wrapped phase would fold back into a margin
+        if at_phase < -360.0:
+            raise LoopGainError(f"the phase lags by {-at_phase:.0f} degrees at the 0 dB"
+                                f" crossing at {at_freq:.4g} Hz, past 360 degrees, so no"
+                                " margin is read")
+
         # A rising crossing (a loop whose gain is below 1 at low frequency,
         # such as the Miller loop with the main loop open) starts near +90
         # degrees, where 180 + phase means nothing. Its margin is the phase
@@ -137,6 +152,16 @@ def phase_margins(freq, ratio):
             margin = 180.0 - abs(_wrap(at_phase))
         crossings.append(Crossing(freq_hz=float(at_freq), margin_deg=float(margin),
                                   direction="down" if above[k] else "up"))
+
+    # A loop that rises through 0 dB must not pass 180 degrees before it falls
+    # back, or T runs outside -1 where neither crossing's margin shows it
+    turn = np.floor((phase + 180.0) / 360.0)
+    for k in np.flatnonzero(~above[:-1] & above[1:]):
+        span = k + 1 + np.flatnonzero(np.cumprod(above[k + 1:]))
+        if np.ptp(turn[span]) > 0:
+            raise LoopGainError(f"T passes 180 degrees above 0 dB after its rising crossing"
+                                f" near {freq[k]:.4g} Hz: positive feedback, or an inverted"
+                                " loop or probe")
 
     if not crossings:
         return Margins(crossed=False, margin_deg=180.0, freq_hz=None, crossings=())

@@ -159,6 +159,65 @@ def test_rising_crossing_of_a_band_pass_loop():
 
 
 # -----------------------------------------------------------------------------
+# Inverted loops and lag past 360 degrees
+# -----------------------------------------------------------------------------
+# -T of a good loop is refused rather than read: its margin would come out
+# as the good margin less 180 degrees or, with enough lag, wrap round into a
+# good one.
+@pytest.mark.parametrize("case", TWO_POLE_LOOPS)
+def test_negated_loop_is_refused(case):
+    freq = sweep()
+    good = two_pole(TWO_PI * freq, *TWO_POLE_LOOPS[case][:3])
+    assert phase_margins(freq, good).margin_deg > 25
+    with pytest.raises(LoopGainError, match="positive feedback, or an inverted loop"):
+        phase_margins(freq, -good)
+
+
+def test_negated_loop_swept_above_its_pole_is_refused():
+    # from 10 kHz the good loop starts at -84.6 degrees and -T at +95.4
+    freq = sweep(start=1e4)
+    good = two_pole(TWO_PI * freq, *TWO_POLE_LOOPS["margin_65"][:3])
+    assert np.degrees(np.angle(good[0])) == pytest.approx(-84.6, abs=0.1)
+    assert phase_margins(freq, good).margin_deg == pytest.approx(
+        two_pole_crossing(*TWO_POLE_LOOPS["margin_65"][:3])[1], abs=2)
+    with pytest.raises(LoopGainError, match=r"at 95 degrees at the lowest frequency"):
+        phase_margins(freq, -good)
+
+
+def test_negated_band_pass_loop_is_refused():
+    # -T crosses 0 dB at 60 and 87 degrees from -180, which read as good
+    # margins, but passes -180 degrees between them
+    freq = sweep()
+    assert phase_margins(freq, band_pass_loop(freq)).margin_deg > 90
+    with pytest.raises(LoopGainError, match="passes 180 degrees above 0 dB"):
+        phase_margins(freq, -band_pass_loop(freq))
+
+
+def five_pole(freq, gain=1e3, pole=TWO_PI * 1e5):
+    return gain / (1 + 1j * TWO_PI * np.asarray(freq) / pole) ** 5
+
+
+def test_lag_past_360_degrees_is_refused():
+    # (1 + x^2)^2.5 = 1000 puts the crossing at x = 3.85, where five poles lag
+    # by 5 atan(3.85) = 377 degrees; wrapped, that read as a 163 degree margin
+    freq = sweep()
+    x = np.sqrt(1000 ** 0.4 - 1)
+    assert 5 * np.degrees(np.arctan(x)) == pytest.approx(377.3, abs=0.1)
+    with pytest.raises(LoopGainError, match=r"lags by 377 degrees .* past 360 degrees"):
+        phase_margins(freq, five_pole(freq))
+
+
+def test_lag_short_of_360_degrees_reads_its_margin():
+    # gain 100: x = 2.30 and 5 atan(x) = 332.7 degrees, a margin of -152.7
+    freq = sweep()
+    x = np.sqrt(100 ** 0.4 - 1)
+    expected = 180 - 5 * np.degrees(np.arctan(x))
+    assert expected == pytest.approx(-152.7, abs=0.1)
+    result = phase_margins(freq, five_pole(freq, gain=100))
+    assert result.margin_deg == pytest.approx(expected, abs=2)
+
+
+# -----------------------------------------------------------------------------
 # Tian double injection
 # -----------------------------------------------------------------------------
 def loop_admittances(freq, reverse):

@@ -269,6 +269,17 @@ def test_loop_synthetic_two_pole(root_dir, tmp_path):
         assert values[f"fc_{loop}_mhz"] == pytest.approx(crossing_hz / 1e6, rel=0.02)
 
 
+def test_loop_inverted_probe(root_dir, loop_folder):
+    # -T of a good loop in one case fails the whole run, naming the case
+    freq = sweep()
+    target = -two_pole(2 * np.pi * freq, 1e3, 2 * np.pi * 1e3, 2 * np.pi * 1.9e6)
+    yaa, ybb = 40e-6 + 0 * freq, 5e-6 + 0 * freq
+    write_loop(loop_folder, "loop_main_06_10ma", freq,
+               probe_runs(yaa, target * (yaa + ybb), 0 * freq, ybb))
+    failed(post(root_dir, "loop", loop_folder), "loop",
+           r"case main s06 10ma: T is 60\.0 dB at 180 degrees .* inverted loop or probe")
+
+
 def test_loop_truncated(root_dir, loop_folder):
     cut_in_half(loop_folder / "loop_buffer_05_2ma_i.raw")
     failed(post(root_dir, "loop", loop_folder), "loop",

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from busrill.loopgain import phase_margins, probe_return_ratio
+from busrill.loopgain import LoopGainError, phase_margins, probe_return_ratio
 from busrill.post import PostError, collect, figure, run, vout_op_pct
 from busrill.rawfile import read_plot
 
@@ -39,12 +39,15 @@ def measure(folder):
 
     crossover = {}
     for (loop, setting, load), runs in cases:
+        title = f"case {loop} s{setting} {load}"
         freq, ratio = probe_return_ratio(read_plot(runs["v"]), read_plot(runs["i"]))
-        margins = phase_margins(freq, ratio)
+        try:
+            margins = phase_margins(freq, ratio)
+        except LoopGainError as error:
+            raise PostError(f"{title}: {error}") from None
 
         # Every loop here crosses 0 dB. One that never does has a failed
         # operating point behind it, and would otherwise read as 180 degrees.
-        title = f"case {loop} s{setting} {load}"
         if not margins.crossed:
             raise PostError(f"{title}: the return ratio never reaches 0 dB"
                             " (a failed operating point)")
