@@ -18,34 +18,34 @@ GM, GDS, I_0, V_0     = 40e-3, 4e-3, 6e-3, 0.4
 BETA, G_DIV           = 0.75, 1 / 20e3
 
 
-def linear_pair():
+def linear_pair(offset=V_OS):
     v_tap = np.linspace(0.28, 0.32, 2001)
-    n1 = N1_0 + A_1 * (v_tap - V_RF - V_OS)
+    n1 = N1_0 + A_1 * (v_tap - V_RF - offset)
     return model.Pair(v_tap, n1, np.full_like(v_tap, V_RF))
 
 
-def linear_drive():
+def linear_drive(current_0=I_0, gds=GDS):
     n1 = np.linspace(0.05, 0.9, 1701)
 
     def current(vout):
-        return I_0 + GM * (N1_0 - n1) + GDS * (vout - V_0)
+        return current_0 + GM * (N1_0 - n1) + gds * (vout - V_0)
     return model.Drive(0.385, 0.415, n1, current(0.385), current(0.415))
 
 
-def closed_form(load):
+def closed_form(load, beta=BETA):
     """vout and n1 of the linear blocks, solved by hand.
 
     beta vout = V_RF + V_OS + (n1 - N1_0) / A_1
     I_0 + GM (N1_0 - n1) + GDS (vout - V_0) = load + G_DIV vout
     """
-    matrix = np.array([[BETA, -1 / A_1], [GDS - G_DIV, -GM]])
+    matrix = np.array([[beta, -1 / A_1], [GDS - G_DIV, -GM]])
     right = np.array([V_RF + V_OS - N1_0 / A_1, load - I_0 - GM * N1_0 + GDS * V_0])
     vout, n1 = np.linalg.solve(matrix, right)
     return vout, n1
 
 
-def divider():
-    return model.Divider(0.4, 0.4 * BETA, 0.4 * G_DIV)
+def divider(beta=BETA):
+    return model.Divider(0.4, 0.4 * beta, 0.4 * G_DIV)
 
 
 # -----------------------------------------------------------------------------
@@ -115,12 +115,29 @@ def test_load_regulation_follows_loop_gain():
     assert budget["load_regulation"] == pytest.approx(-8e-3 / (GM * A_1 * BETA), rel=0.05)
 
 
+def test_divider_term_known_answer():
+    # A tap ratio of 0.74 puts the reference at 0.3 / 0.74 = 405.405 mV, so
+    # the divider term is 5.405 mV. The offset term is what the closed form
+    # leaves on top of it at 2 mA: V_OS and the 0.668 mV that n1's 0.100 V
+    # from balance needs, over beta, 1.984 mV.
+    beta = 0.74
+    budget = model.error_budget(linear_pair(), linear_drive(), divider(beta), 0.4)
+    light, _ = closed_form(2e-3, beta)
+    assert budget["divider"] == pytest.approx(5.4054e-3, abs=1e-7)
+    assert budget["offset"] == pytest.approx(light - V_RF / beta, abs=1e-8)
+    assert budget["offset"] == pytest.approx(1.984e-3, abs=1e-6)
+    assert budget["divider"] + budget["offset"] == pytest.approx(light - 0.4, abs=1e-8)
+
+
 def test_offset_doubles_with_offset():
-    pair = linear_pair()
-    budget = model.error_budget(pair, linear_drive(), divider(), 0.4)
-    assert budget["divider"] == pytest.approx(V_RF / BETA - 0.4, abs=1e-12)
-    n1 = model.static_output(pair, linear_drive(), divider(), 2e-3)[1]
-    assert budget["offset"] == pytest.approx(pair.input_difference(n1) / BETA, abs=1e-9)
+    # With gds equal to the divider's conductance and I_0 at the light load
+    # plus the divider's current, n1 sits at the pair's balance at 2 mA for
+    # any vout, so the offset term is V_OS / beta and nothing else
+    drive = linear_drive(current_0=2e-3 + G_DIV * V_0, gds=G_DIV)
+    single = model.error_budget(linear_pair(V_OS), drive, divider(), 0.4)["offset"]
+    double = model.error_budget(linear_pair(2 * V_OS), drive, divider(), 0.4)["offset"]
+    assert single == pytest.approx(V_OS / BETA, rel=1e-5)
+    assert double / single == pytest.approx(2.0, rel=1e-5)
 
 
 # -----------------------------------------------------------------------------
