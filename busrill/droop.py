@@ -6,15 +6,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from busrill.waveform import DRIFT, mean
+
 # A sample belongs to a level when it lies within this share of the swing
 LEVEL_BAND = 0.1
 
 # Share of the settled time before an edge that is averaged for v_before
 WINDOW_SHARE = 0.1
-
-# Largest change between the halves of the averaged window, as a share of
-# v_before, the bound that the function post sets on start-up
-DRIFT = 0.0025
 
 
 @dataclass(frozen=True)
@@ -61,22 +59,23 @@ def _settled_before(time, v, start, settled_from, window, drift=None):
     With drift set, the means of the span's two halves must agree within
     that share of the level, or vout is still moving and the edge is refused.
     """
-    span = window if window is not None else WINDOW_SHARE * (time[start] - time[settled_from])
-    first = int(np.searchsorted(time, time[start] - span, side="left"))
-    first = max(settled_from, min(first, start))
-    level = _mean(time, v, first, start)
+    end = time[start]
+    span = window if window is not None else WINDOW_SHARE * (end - time[settled_from])
+    begin = max(time[settled_from], end - span)
+    if begin >= end:
+        raise ValueError(f"no settled span before the edge at {1e6 * end:.4g} us")
+    level = mean(time, v, begin, end)
 
     if drift is not None:
-        if start - first < 2:
+        if np.count_nonzero((time >= begin) & (time <= end)) < 3:
             raise ValueError(f"fewer than three samples in the settled span before the edge"
-                             f" at {1e6 * time[start]:.4g} us, so its drift is not known")
-        middle = first + int(np.searchsorted(time[first:start + 1],
-                                             0.5 * (time[first] + time[start])))
-        change = _mean(time, v, middle, start) - _mean(time, v, first, middle)
+                             f" at {1e6 * end:.4g} us, so its drift is not known")
+        middle = 0.5 * (begin + end)
+        change = mean(time, v, middle, end) - mean(time, v, begin, middle)
         if abs(change) > drift * abs(level):
-            raise ValueError(f"vout still drifts before the edge at {1e6 * time[start]:.4g} us"
+            raise ValueError(f"vout still drifts before the edge at {1e6 * end:.4g} us"
                              f" ({1e3 * change:.3g} mV between the halves of the"
-                             f" {1e9 * (time[start] - time[first]):.0f} ns before it)")
+                             f" {1e9 * (end - begin):.0f} ns before it)")
     return level
 
 
@@ -104,14 +103,6 @@ def find_edges(iload):
             current = level[k]
         last = int(k)
     return edges
-
-
-def _mean(time, v, start, stop):
-    if stop <= start or time[stop] == time[start]:
-        return float(v[stop])
-    t, w = time[start:stop + 1], v[start:stop + 1]
-    area = np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t))
-    return float(area / (t[-1] - t[0]))
 
 
 # -----------------------------------------------------------------------------

@@ -12,7 +12,6 @@
 import numpy as np
 from scipy import optimize
 
-SETTINGS = {"04": 0.4, "05": 0.5, "06": 0.6}
 LOADS    = {"2ma": 2e-3, "10ma": 10e-3}
 ACCURACY = 10e-3
 

@@ -13,8 +13,9 @@ import sys
 from pathlib import Path
 
 from busrill import model
-from busrill.post import PostError, check_operating_point
+from busrill.post import PostError, check_operating_point, figure
 from busrill.rawfile import RawFileError, read_plot
+from busrill.settings import SETTINGS
 
 DECKS      = Path("benches/model")
 DRIVE_STEP = 0.015
@@ -89,7 +90,7 @@ def _level(name):
 
 def drive_levels():
     return {code: (nominal - DRIVE_STEP, nominal + DRIVE_STEP)
-            for code, nominal in model.SETTINGS.items()}
+            for code, nominal in SETTINGS.items()}
 
 
 def _sweep(path, points):
@@ -136,25 +137,21 @@ def read_whole(folder, code, load):
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-def figure(name, value):
-    return f"{name} = {value:.6g}"
-
-
 def run():
     header, netlist, folder = _environment()
     levels = sorted({_level(level) for pair in drive_levels().values() for level in pair})
-    cases = [(code, load) for code in model.SETTINGS for load in model.LOADS]
+    cases = [(code, load) for code in SETTINGS for load in model.LOADS]
 
     simulate("pair_sweep", header, netlist, folder, ["pair_sweep.raw"])
     simulate("drive_sweep", header, netlist, folder, [f"drive_{level}.raw" for level in levels])
     simulate("divider_taps", header, netlist, folder,
-             [f"divider_{code}.raw" for code in model.SETTINGS])
+             [f"divider_{code}.raw" for code in SETTINGS])
     simulate("whole_op", header, netlist, folder,
              [f"whole_{code}_{load}.raw" for code, load in cases])
 
     pair = read_pair(folder)
     lines, record = [figure("v_rf_v", pair.v_rf)], {"v_rf": pair.v_rf, "cases": {}}
-    for code, nominal in model.SETTINGS.items():
+    for code, nominal in SETTINGS.items():
         drive, divider = read_drive(folder, code), read_divider(folder, code)
         lines.append(f"setting s{code}: beta {divider.beta:.6f}")
         for load, current in model.LOADS.items():

@@ -13,8 +13,9 @@ import numpy as np
 from busrill import model
 from busrill.loopgain import probe_return_ratio
 from busrill.post import PostError, collect
-from busrill.post.psrr import RUNS, SETTINGS
+from busrill.post.psrr import RUNS
 from busrill.rawfile import RawFileError, read_plot
+from busrill.settings import SETTINGS
 
 AT_FREQ = 1e6
 BAND    = (1e3, 1e8)

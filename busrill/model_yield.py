@@ -14,10 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from busrill import model
+from busrill.settings import NOMINAL
 
 DRAWS    = 200_000
 SEED     = 20261225
-NOMINAL  = 0.4
 TAP      = 15
 UNITS    = 20
 BINS     = np.arange(-12.0, 12.01, 0.5)

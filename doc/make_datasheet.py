@@ -31,12 +31,11 @@ from busrill.post import PostError  # noqa: E402
 from busrill.post.function import enable_edges  # noqa: E402
 from busrill.post.static import operating_point  # noqa: E402
 from busrill.rawfile import RawFileError, read_plot  # noqa: E402
+from busrill.settings import NOMINAL, SETTINGS  # noqa: E402
 
 CORNERS  = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-SETTINGS = {"04": 0.4, "05": 0.5, "06": 0.6}
 CODES    = {"00": "04", "01": "05", "10": "06"}
 LOADS    = ("2ma", "10ma")
-NOMINAL  = 0.4
 
 RUN_SPEC     = "signoff run signoff/busrill.toml"
 RUN_MISMATCH = "make mismatch"

@@ -7,6 +7,7 @@ import importlib.util
 import numpy as np
 import pytest
 
+from busrill.settings import SETTINGS
 from postrun import failed, figures, post
 from synthetic import write_raw
 
@@ -90,9 +91,7 @@ def test_static_without_margins(root_dir, tmp_path):
 # -----------------------------------------------------------------------------
 # Quiescent current
 # -----------------------------------------------------------------------------
-IQ_SETTINGS = ("04", "05", "06")
 IQ_LOADS = ("2ma", "10ma")
-IQ_NOMINAL = {"04": 0.4, "05": 0.5, "06": 0.6}
 # block branch currents in uA of each case; the divider is fed from vout
 BLOCKS = {"bias": 10.8, "pair": 19.3, "buf": 86.4}
 
@@ -100,7 +99,7 @@ BLOCKS = {"bias": 10.8, "pair": 19.3, "buf": 86.4}
 def iq_case(setting, load, split_error_ua=0.0, drift_ua=0.0, stop=40e-6, vout_share=1.0):
     """A kept 30 to 40 us transient; returns its data and the planted iq in uA."""
     time_s = np.linspace(30e-6, stop, 501)
-    vout = IQ_NOMINAL[setting] * vout_share + 0 * time_s
+    vout = SETTINGS[setting] * vout_share + 0 * time_s
     load_a = (2e-3 if load == "2ma" else 10e-3) + 0 * time_s
     divider = vout / 20e3
     blocks = {name: 1e-6 * (value + 0.1 * int(setting)) + 0 * time_s
@@ -128,7 +127,7 @@ def iq_case(setting, load, split_error_ua=0.0, drift_ua=0.0, stop=40e-6, vout_sh
 def write_iq(folder, plant=None):
     plant = plant or {}
     planted = {}
-    for setting in IQ_SETTINGS:
+    for setting in SETTINGS:
         for load in IQ_LOADS:
             variables, data, iq = iq_case(setting, load, **plant.get((setting, load), {}))
             write_raw(folder / f"iq_{setting}_{load}.raw", TRAN, variables, data)
@@ -153,7 +152,7 @@ def test_iq_figures(root_dir, tmp_path):
     result = post(root_dir, "iq", tmp_path)
     figures(result)
     cases = iq_values(result)
-    assert list(cases) == [f"case s{s} {l}" for s in IQ_SETTINGS for l in IQ_LOADS]
+    assert list(cases) == [f"case s{s} {l}" for s in SETTINGS for l in IQ_LOADS]
     for (setting, load), iq in planted.items():
         values = cases[f"case s{setting} {load}"]
         # vsup delivers 0.35 uA less in the planted case, so the top reads less
@@ -161,7 +160,7 @@ def test_iq_figures(root_dir, tmp_path):
         assert values["iq_ua"] == pytest.approx(top, abs=1e-6)
         assert values["iq_split_ua"] == pytest.approx(iq, abs=1e-6)
         assert values["iq_split_diff_ua"] == pytest.approx(iq - top, abs=1e-6)
-        assert values["i_divider_ua"] == pytest.approx(1e6 * IQ_NOMINAL[setting] / 20e3)
+        assert values["i_divider_ua"] == pytest.approx(1e6 * SETTINGS[setting] / 20e3)
         for block, value in BLOCKS.items():
             assert values[f"i_{block}_ua"] == pytest.approx(value + 0.1 * int(setting))
         assert values["iq_drift_ua"] == pytest.approx(0, abs=1e-9)

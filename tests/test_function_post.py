@@ -8,12 +8,13 @@ import numpy as np
 import pytest
 
 import postrun
+from busrill.settings import CODES, SETTINGS
 from postrun import figures
 from synthetic import FUNCTION_VARIABLES, write_enable_run, write_raw
 
 NAMES  = ["vout_pre_mv", "startup_us", "startup_overshoot_mv", "verr_pct"]
 
-NOMINAL = {"00": 0.4, "01": 0.5, "10": 0.6, "11": 0.4}
+CODE_LEVEL = {code: SETTINGS[setting] for code, setting in CODES.items()}
 CASES   = [(code, load) for code in ("00", "01", "10", "11") for load in ("2ma", "10ma")]
 STEP    = 2e-9
 BAND    = 0.02
@@ -36,7 +37,7 @@ PLANTED = {
 # Helpers
 # -----------------------------------------------------------------------------
 def final_of(case):
-    return NOMINAL[case[0]] * (1 + PLANTED[case]["error_pct"] / 100)
+    return CODE_LEVEL[case[0]] * (1 + PLANTED[case]["error_pct"] / 100)
 
 
 def expected_startup_us(case):
@@ -89,7 +90,7 @@ def cut_in_half(path):
 def test_planted_figures(root_dir, tmp_path, ascii):
     result = post(root_dir, write_folder(tmp_path, ascii=ascii))
     labels = [line for line in result.stdout.splitlines() if line.startswith("case")]
-    assert labels == [f"case code {code} {load}, {NOMINAL[code]:g} V" for code, load in CASES]
+    assert labels == [f"case code {code} {load}, {CODE_LEVEL[code]:g} V" for code, load in CASES]
 
     grouped = by_case(figures(result))
     for case in CASES:

@@ -12,6 +12,7 @@ from synthetic import (LEVEL, N1_LEVEL, N1_SWING, ORDERS, PLANTED, STEP_INNER_VA
                        sweep, two_pole, write_loop, write_raw, write_step)
 
 import make_cases
+from busrill.settings import SETTINGS
 from postrun import FIGURE, failed, figures, post
 
 def cut_in_half(path):
@@ -29,13 +30,12 @@ def write_op(path, vout):
 
 # vout at each setting and load's operating point, and its error in percent:
 # unequal in both directions, so a swapped nominal or sign shows
-NOMINAL = {"04": 0.4, "05": 0.5, "06": 0.6}
 OP_VOUT = {("04", "2ma"): 0.401, ("04", "10ma"): 0.3988, ("05", "2ma"): 0.5015,
            ("05", "10ma"): 0.4990, ("06", "2ma"): 0.6018, ("06", "10ma"): 0.5976}
 
 
 def op_pct(setting, load):
-    return 100 * (OP_VOUT[setting, load] / NOMINAL[setting] - 1)
+    return 100 * (OP_VOUT[setting, load] / SETTINGS[setting] - 1)
 
 
 # -----------------------------------------------------------------------------
@@ -167,7 +167,6 @@ def test_no_run_folder(root_dir, tmp_path):
 LOOP_ORDER = ["loop_main_05_2ma", "loop_main_05_10ma", "loop_buffer_05_2ma",
               "loop_miller_05_2ma"]
 LOOPS      = ("main", "buffer", "miller")
-SETTINGS   = ("04", "05", "06")
 LOADS      = ("2ma", "10ma")
 LOOP_CASES = [f"loop_{loop}_{setting}_{load}" for loop in LOOPS for setting in SETTINGS
               for load in LOADS]

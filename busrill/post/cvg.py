@@ -10,8 +10,8 @@ import numpy as np
 from busrill.loopgain import LoopGainError
 from busrill.post import PostError, collect, figure, run
 from busrill.rawfile import read_plot
+from busrill.settings import SETTINGS
 
-SETTINGS = ("04", "05", "06")
 LOADS    = ("2ma", "10ma")
 # The buffer's local loop crosses over at 114 to 186 MHz (loop), so the
 # capacitance it drives is read at 100 MHz; 10 MHz, near the main crossover,

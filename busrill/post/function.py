@@ -6,18 +6,15 @@ import numpy as np
 
 from busrill.post import PostError, collect, figure, run
 from busrill.rawfile import read_plot
+from busrill.settings import CODES, SETTINGS
+from busrill.waveform import DRIFT, mean
 
-CODES   = ("00", "01", "10", "11")
 LOADS   = ("2ma", "10ma")
-NOMINAL = {"00": 0.4, "01": 0.5, "10": 0.6, "11": 0.4}
 EDGES   = 2
 
 PRE_WINDOW    = 100e-9
 SETTLE_WINDOW = 1e-6
 BAND          = 0.02
-# Largest change between the halves of the settling window, as a share of
-# the final value. A larger change means vout is still moving.
-DRIFT         = 0.0025
 # Smallest en swing taken as a real enable pulse
 EN_SWING      = 0.5
 
@@ -79,13 +76,6 @@ def enable_edges(time, en):
 # -----------------------------------------------------------------------------
 # Start-up figures
 # -----------------------------------------------------------------------------
-def _mean(time, v, start, stop):
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    w = np.concatenate(([np.interp(start, time, v)], v[inside], [np.interp(stop, time, v)]))
-    return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / (stop - start))
-
-
 def startup(time, vout, edge, stop):
     """vout before the edge, settled value, settling time and overshoot."""
     if edge - PRE_WINDOW < time[0]:
@@ -97,8 +87,8 @@ def startup(time, vout, edge, stop):
                          f" {1e6 * stop:.4g} us, before a {1e6 * SETTLE_WINDOW:.0f} us"
                          " settling window")
 
-    before = _mean(time, vout, edge - PRE_WINDOW, edge)
-    final = _mean(time, vout, settle_from, stop)
+    before = mean(time, vout, edge - PRE_WINDOW, edge)
+    final = mean(time, vout, settle_from, stop)
     band = BAND * abs(final)
 
     # last sample outside the band, then the band crossing after it
@@ -118,7 +108,7 @@ def startup(time, vout, edge, stop):
         settled_at = float(t[k] + share * (t[k + 1] - t[k]))
 
     middle = settle_from + 0.5 * SETTLE_WINDOW
-    drift = _mean(time, vout, middle, stop) - _mean(time, vout, settle_from, middle)
+    drift = mean(time, vout, middle, stop) - mean(time, vout, settle_from, middle)
     if settled_at > settle_from or abs(drift) > DRIFT * abs(final):
         raise ValueError(f"enable edge at {1e6 * edge:.5g} us: vout has not settled by"
                          f" {1e6 * stop:.4g} us (inside the band from"
@@ -135,7 +125,7 @@ def measure(folder):
     lines = []
     for (code, load), path in _cases(folder):
         time, vout, en = _waveforms(path)
-        nominal = NOMINAL[code]
+        nominal = SETTINGS[CODES[code]]
         try:
             edges = enable_edges(time, en)
             if len(edges) != EDGES:

@@ -11,10 +11,10 @@ import numpy as np
 
 from busrill.post import PostError, collect, figure, run
 from busrill.rawfile import read_plot
+from busrill.settings import SETTINGS
+from busrill.waveform import mean
 
-SETTINGS = ("04", "05", "06")
 LOADS    = ("2ma", "10ma")
-NOMINAL  = {"04": 0.4, "05": 0.5, "06": 0.6}
 
 # The bench keeps 30 to 40 us; the class-AB bias settles with a time
 # constant near 3 us, so the last microsecond is averaged and the first
@@ -27,18 +27,6 @@ DRIFT_UA = 1.0
 VOUT_BAND = 0.1
 BRANCH   = "vsplit_"
 DIVIDER  = "vtap_div"
-
-
-def mean(time, values, start, stop):
-    """Time average of values from start to stop (trapezoids, ends interpolated)."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start:.4g} to {stop:.4g} s is outside the run"
-                         f" ({time[0]:.4g} to {time[-1]:.4g} s)")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    w = np.concatenate(([np.interp(start, time, values)], values[inside],
-                        [np.interp(stop, time, values)]))
-    return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / (stop - start))
 
 
 def _current(plot, name):
@@ -102,7 +90,7 @@ def measure(folder):
     files = collect(folder, "iq_{}_{}.raw", (SETTINGS, LOADS))
     lines = []
     for (setting, load), path in files.items():
-        values = case(path, NOMINAL[setting])
+        values = case(path, SETTINGS[setting])
         lines.append(f"case s{setting} {load}")
         lines += [figure(name, value) for name, value in values]
     return lines

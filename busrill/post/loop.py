@@ -7,12 +7,11 @@ import numpy as np
 from busrill.loopgain import LoopGainError, phase_margins, probe_return_ratio
 from busrill.post import PostError, collect, figure, run, vout_op_pct
 from busrill.rawfile import read_plot
+from busrill.settings import SETTINGS
 
 LOOPS      = ("main", "buffer", "miller")
-SETTINGS   = ("04", "05", "06")
 LOADS      = ("2ma", "10ma")
 INJECTIONS = ("v", "i")
-NOMINAL    = {"04": 0.4, "05": 0.5, "06": 0.6}
 
 
 # -----------------------------------------------------------------------------
@@ -35,7 +34,7 @@ def measure(folder):
     points = collect(folder, "op_{}_{}.raw", (SETTINGS, LOADS))
     for (setting, load), path in points.items():
         lines.append(f"case op s{setting} {load}")
-        lines.append(figure("vout_op_pct", vout_op_pct(path, NOMINAL[setting])))
+        lines.append(figure("vout_op_pct", vout_op_pct(path, SETTINGS[setting])))
 
     crossover = {}
     for (loop, setting, load), runs in cases:

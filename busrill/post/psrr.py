@@ -7,10 +7,9 @@ import numpy as np
 from busrill.loopgain import LoopGainError, probe_return_ratio, response_at
 from busrill.post import PostError, check_operating_point, collect, figure, run, vout_op_pct
 from busrill.rawfile import read_plot
+from busrill.settings import SETTINGS
 
-SETTINGS = ("04", "05", "06")
 RUNS     = ("op", "closed", "open", "buffer", "miller", "v", "i")
-NOMINAL  = {"04": 0.4, "05": 0.5, "06": 0.6}
 AT_FREQ  = 1e6
 BUDGET_DB = 22.0
 
@@ -103,7 +102,7 @@ def measure(folder):
         gds_over_gm = _pass_gds_over_gm(runs["op"])
 
         lines.append(f"case s{setting}")
-        lines.append(figure("vout_op_pct", vout_op_pct(runs["op"], NOMINAL[setting])))
+        lines.append(figure("vout_op_pct", vout_op_pct(runs["op"], SETTINGS[setting])))
         lines.append(figure("psrr_1mhz_db", -_supply_gain_db(runs["closed"], "vout")))
         lines.append(figure("t_1mhz_db", loop_db))
         lines.append(figure("one_plus_t_1mhz_db", return_db))

@@ -9,9 +9,9 @@ import numpy as np
 
 from busrill.post import PostError, check_operating_point, collect, figure, run
 from busrill.rawfile import read_plot
+from busrill.settings import NOMINAL
 
 LOADS   = ("2ma", "10ma")
-NOMINAL = 0.4
 MARGIN  = "hr_"
 
 
