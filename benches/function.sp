@@ -9,7 +9,8 @@
 vsup   vdd   0     {vdd}
 vrsrc  vrs   0     0.3
 rref   vrs   vref  10k
-iib    0     ibias 10u
+iib    0     ibs   10u
+vib    ibs   ibias 0
 ven    ens   0     pwl(0 0 2u 0 2.001u {vdd} 14u {vdd} 14.001u 0 24u 0 24.001u {vdd})
 ren    ens   en    1k
 vs1    sel1s 0     0
@@ -19,13 +20,14 @@ rs0    sel0s sel0  1k
 
 xdut   vdd 0 vref ibias en sel1 sel0 vout busrill
 
-* load and driver capacitance
+* load through a sense source, and driver capacitance
 * Resistive on purpose: an ideal sink would pull vout below vss through the
 * tap switch junction while the regulator is off.
-rload  vout  0     200
+vload  vout  nload 0
+rload  nload 0     200
 cdrv   vout  0     600f
 
-.save v(vout) v(en)
+.save v(vout) v(en) i(vsup) i(vload) i(vib)
 
 .control
 set num_threads=1
@@ -82,7 +84,7 @@ foreach code 00 01 10 11
     * starts from the disabled operating point
     destroy all
     tran 2n 36u 0 20n
-    write function_{$code}_{$load}.raw v(vout) v(en)
+    write function_{$code}_{$load}.raw v(vout) v(en) i(vsup) i(vload) i(vib)
   end
 end
 .endc

@@ -232,12 +232,21 @@ def write_step(path, currents, undershoot_mv, overshoot_mv, ascii=False,
 # -----------------------------------------------------------------------------
 # Start-up from enable
 # -----------------------------------------------------------------------------
-FUNCTION_VARIABLES = [("time", "time"), ("v(vout)", "voltage"), ("v(en)", "voltage")]
+FUNCTION_VARIABLES = [("time", "time"), ("v(vout)", "voltage"), ("v(en)", "voltage"),
+                      ("i(vsup)", "current"), ("i(vload)", "current"), ("i(vib)", "current")]
 
 # en timing of the function bench
 ENABLES  = (2e-6, 24e-6)
 DISABLES = (14e-6,)
 EN_HIGH  = 1.2
+
+# Planted currents in A: drawn from vdd besides the load while enabled and
+# while disabled, into the bias pin in each state, and the load resistor
+QUIESCENT    = 150e-6
+DISABLED     = 12.3e-6
+BIAS_ENABLED = 10e-6
+BIAS_OFF     = 9.6e-6
+LOAD_OHM     = 200.0
 
 
 def enable_run(final, peak_mv, befores, rise, tau, step=2e-9, stop=36e-6,
@@ -280,7 +289,17 @@ def enable_run(final, peak_mv, befores, rise, tau, step=2e-9, stop=36e-6,
     return time_s, vout, en
 
 
-def write_enable_run(path, final, peak_mv, befores, rise, tau, ascii=False, **timing):
+def supply_currents(vout, en, disabled=DISABLED, load_ohm=LOAD_OHM):
+    """i(vsup), i(vload) and i(vib) of an enable run, in ngspice's signs."""
+    enabled = en > 0.5 * EN_HIGH
+    load = vout / load_ohm
+    supply = load + np.where(enabled, QUIESCENT, disabled)
+    return -supply, load, np.where(enabled, BIAS_ENABLED, BIAS_OFF)
+
+
+def write_enable_run(path, final, peak_mv, befores, rise, tau, ascii=False,
+                     disabled=DISABLED, load_ohm=LOAD_OHM, **timing):
     time_s, vout, en = enable_run(final, peak_mv, befores, rise, tau, **timing)
+    currents = supply_currents(vout, en, disabled, load_ohm)
     return write_raw(path, "Transient Analysis", FUNCTION_VARIABLES,
-                     np.array([time_s, vout, en]), ascii=ascii)
+                     np.array([time_s, vout, en, *currents]), ascii=ascii)

@@ -10,9 +10,10 @@ import pytest
 import postrun
 from busrill.settings import CODES, SETTINGS
 from postrun import figures
-from synthetic import FUNCTION_VARIABLES, write_enable_run, write_raw
+from synthetic import BIAS_OFF, FUNCTION_VARIABLES, write_enable_run, write_raw
 
-NAMES  = ["vout_pre_mv", "startup_us", "startup_overshoot_mv", "verr_pct"]
+NAMES          = ["vout_pre_mv", "startup_us", "startup_overshoot_mv", "verr_pct"]
+DISABLED_NAMES = ["disabled_current_ua", "disabled_bias_ua"]
 
 CODE_LEVEL = {code: SETTINGS[setting] for code, setting in CODES.items()}
 CASES   = [(code, load) for code in ("00", "01", "10", "11") for load in ("2ma", "10ma")]
@@ -31,6 +32,12 @@ PLANTED = {
     ("11", "2ma"):  dict(error_pct=2.0,  rise=1.0e-6,  tau=0.5e-6,  peak_mv=-12.0),
     ("11", "10ma"): dict(error_pct=-2.3, rise=0.35e-6, tau=0.12e-6, peak_mv=33.0),
 }
+
+
+# Planted vdd current while disabled, less the load's, in uA: unequal in
+# every case, so a case read from another's file shows
+DISABLED_UA = {case: 11.5 + 0.25 * n for n, case in enumerate(CASES)}
+LOAD_OHM    = {"2ma": 200.0, "10ma": 40.0}
 
 
 # -----------------------------------------------------------------------------
@@ -55,7 +62,8 @@ def write_folder(folder, befores=(0.0, 0.0), ascii=False, **timing):
         plant = PLANTED[case]
         write_enable_run(folder / f"function_{case[0]}_{case[1]}.raw", final_of(case),
                          plant["peak_mv"], befores, plant["rise"], plant["tau"],
-                         ascii=ascii, step=STEP, **timing)
+                         ascii=ascii, step=STEP, disabled=1e-6 * DISABLED_UA[case],
+                         load_ohm=LOAD_OHM[case[1]], **timing)
     return folder
 
 
@@ -64,13 +72,14 @@ def post(root, folder):
 
 
 def by_case(found):
-    """Figures grouped as {case: [edge 1 values, edge 2 values]}."""
-    assert [name for name, _ in found] == NAMES * 2 * len(CASES)
+    """Figures grouped as {case: [edge 1 values, edge 2 values, disabled values]}."""
+    assert [name for name, _ in found] == (NAMES * 2 + DISABLED_NAMES) * len(CASES)
     values = [value for _, value in found]
     grouped = {}
     for n, case in enumerate(CASES):
-        chunk = values[8 * n:8 * n + 8]
-        grouped[case] = [dict(zip(NAMES, chunk[:4])), dict(zip(NAMES, chunk[4:]))]
+        chunk = values[10 * n:10 * n + 10]
+        grouped[case] = [dict(zip(NAMES, chunk[:4])), dict(zip(NAMES, chunk[4:8])),
+                         dict(zip(DISABLED_NAMES, chunk[8:]))]
     return grouped
 
 
@@ -95,7 +104,10 @@ def test_planted_figures(root_dir, tmp_path, ascii):
     grouped = by_case(figures(result))
     for case in CASES:
         plant = PLANTED[case]
-        for edge in grouped[case]:
+        assert grouped[case][2]["disabled_current_ua"] == pytest.approx(DISABLED_UA[case],
+                                                                        abs=1e-6)
+        assert grouped[case][2]["disabled_bias_ua"] == pytest.approx(1e6 * BIAS_OFF, abs=1e-6)
+        for edge in grouped[case][:2]:
             assert edge["vout_pre_mv"] == pytest.approx(0, abs=1e-6)
             assert edge["startup_us"] == pytest.approx(expected_startup_us(case), abs=0.002)
             assert edge["startup_overshoot_mv"] == pytest.approx(max(0, plant["peak_mv"]),
@@ -129,7 +141,7 @@ def test_output_already_up(root_dir, tmp_path):
                          STEP, 0.1e-6, step=STEP)
 
     grouped = by_case(figures(post(root_dir, tmp_path)))
-    for edge in grouped[case]:
+    for edge in grouped[case][:2]:
         assert edge["vout_pre_mv"] == pytest.approx(1e3 * final, abs=1e-6)
         assert edge["startup_us"] == 0
         assert edge["startup_overshoot_mv"] == pytest.approx(0, abs=1e-6)
@@ -138,9 +150,33 @@ def test_output_already_up(root_dir, tmp_path):
 def test_stale_output_before_reenable(root_dir, tmp_path):
     grouped = by_case(figures(post(root_dir, write_folder(tmp_path, befores=(0.0, 0.15)))))
     for case in CASES:
-        first, second = grouped[case]
+        first, second, off = grouped[case]
         assert first["vout_pre_mv"] == pytest.approx(0, abs=1e-6)
         assert second["vout_pre_mv"] == pytest.approx(150, abs=1e-6)
+        # 0.75 or 3.75 mA flows into the load, and is not counted
+        assert off["disabled_current_ua"] == pytest.approx(DISABLED_UA[case], abs=1e-6)
+
+
+def test_disabled_current_lines(root_dir, tmp_path):
+    result = post(root_dir, write_folder(tmp_path, befores=(0.0, 0.15)))
+    spans = [line for line in result.stdout.splitlines() if line.startswith("  disabled")]
+    assert spans == ["  disabled from 14.001 to 24.001 us, vout 150 mV"] * len(CASES)
+
+
+def test_disabled_span_shorter_than_its_window(root_dir, tmp_path):
+    write_folder(tmp_path, disables=(21e-6,))
+    failed(post(root_dir, tmp_path), r"function_00_2ma\.raw: disabled from 21 to 24 us,"
+                                     r" shorter than the 4 us averaging window")
+
+
+def test_without_supply_current(root_dir, tmp_path):
+    write_folder(tmp_path)
+    time_s = np.linspace(0, 36e-6, 18001)
+    en = np.where((time_s > 2e-6) & (time_s < 14e-6) | (time_s > 24e-6), 1.2, 0.0)
+    write_raw(tmp_path / "function_10_10ma.raw", "Transient Analysis",
+              FUNCTION_VARIABLES[:3] + FUNCTION_VARIABLES[4:],
+              [time_s, 0.6 + 0 * time_s, en, 0 * time_s, 0 * time_s])
+    failed(post(root_dir, tmp_path), r"function_10_10ma\.raw: .* has no vector 'i\(vsup\)'")
 
 
 # -----------------------------------------------------------------------------
@@ -166,7 +202,7 @@ def test_no_enable_edge(root_dir, tmp_path):
     write_folder(tmp_path)
     time_s = np.linspace(0, 36e-6, 18001)
     write_raw(tmp_path / "function_10_2ma.raw", "Transient Analysis", FUNCTION_VARIABLES,
-              [time_s, 0 * time_s, 0 * time_s])
+              [time_s] + [0 * time_s] * 5)
     failed(post(root_dir, tmp_path), r"function_10_2ma\.raw: en never swings .*, no enable edge")
 
 
@@ -192,7 +228,8 @@ def test_without_en(root_dir, tmp_path):
     write_folder(tmp_path)
     time_s = np.linspace(0, 36e-6, 18001)
     write_raw(tmp_path / "function_00_10ma.raw", "Transient Analysis",
-              FUNCTION_VARIABLES[:2], [time_s, 0.4 + 0 * time_s])
+              FUNCTION_VARIABLES[:2] + FUNCTION_VARIABLES[3:],
+              [time_s, 0.4 + 0 * time_s] + [0 * time_s] * 3)
     failed(post(root_dir, tmp_path), r"function_00_10ma\.raw: .* has no vector 'en'")
 
 

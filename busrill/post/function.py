@@ -12,11 +12,14 @@ from busrill.waveform import DRIFT, mean
 LOADS   = ("2ma", "10ma")
 EDGES   = 2
 
-PRE_WINDOW    = 100e-9
-SETTLE_WINDOW = 1e-6
-BAND          = 0.02
+PRE_WINDOW      = 100e-9
+SETTLE_WINDOW   = 1e-6
+BAND            = 0.02
 # Smallest en swing taken as a real enable pulse
-EN_SWING      = 0.5
+EN_SWING        = 0.5
+# The disabled current is averaged over 4 us that end PRE_WINDOW before
+# re-enable, long after vout has fallen
+DISABLED_WINDOW = 4e-6
 
 
 # -----------------------------------------------------------------------------
@@ -36,7 +39,11 @@ def _waveforms(path):
         raise PostError(f"{path}: transient has fewer than three points")
     if np.any(np.diff(time) <= 0):
         raise PostError(f"{path}: time is not increasing")
-    return time, vout, en
+
+    # vsup reports the current it delivers as negative, vload and vib the
+    # current into the load and into the bias pin as positive
+    currents = {"supply": -plot["i(vsup)"], "load": plot["i(vload)"], "bias": plot["i(vib)"]}
+    return time, vout, en, currents
 
 
 # -----------------------------------------------------------------------------
@@ -119,18 +126,42 @@ def startup(time, vout, edge, stop):
 
 
 # -----------------------------------------------------------------------------
+# Disabled current
+# -----------------------------------------------------------------------------
+def disabled_window(start, stop):
+    """Averaging window of the span disabled from start to stop."""
+    end = stop - PRE_WINDOW
+    begin = end - DISABLED_WINDOW
+    if begin <= start:
+        raise ValueError(f"disabled from {1e6 * start:.4g} to {1e6 * stop:.4g} us, shorter"
+                         f" than the {1e6 * DISABLED_WINDOW:g} us averaging window")
+    return begin, end
+
+
+def disabled(time, currents, start, stop):
+    """vdd current less the load's, and the bias pin's current, of a disabled span."""
+    begin, end = disabled_window(start, stop)
+    supply = mean(time, currents["supply"], begin, end)
+    load = mean(time, currents["load"], begin, end)
+    bias = mean(time, currents["bias"], begin, end)
+    return supply - load, bias
+
+
+# -----------------------------------------------------------------------------
 # Cases
 # -----------------------------------------------------------------------------
 def measure(folder):
     lines = []
     for (code, load), path in _cases(folder):
-        time, vout, en = _waveforms(path)
+        time, vout, en, currents = _waveforms(path)
         nominal = SETTINGS[CODES[code]]
         try:
             edges = enable_edges(time, en)
             if len(edges) != EDGES:
                 raise ValueError(f"expected {EDGES} enable edges, found {len(edges)}")
             results = [startup(time, vout, edge, stop) for edge, stop in edges]
+            spans = [(edges[n][1], edges[n + 1][0]) for n in range(EDGES - 1)]
+            disabled_figures = [disabled(time, currents, start, stop) for start, stop in spans]
         except ValueError as error:
             raise PostError(f"{path}: {error}") from None
 
@@ -141,6 +172,12 @@ def measure(folder):
             lines.append(figure("startup_us", 1e6 * settle))
             lines.append(figure("startup_overshoot_mv", 1e3 * overshoot))
             lines.append(figure("verr_pct", 100 * (final - nominal) / nominal))
+        for (start, stop), (current, bias) in zip(spans, disabled_figures):
+            level = mean(time, vout, *disabled_window(start, stop))
+            lines.append(f"  disabled from {1e6 * start:.5g} to {1e6 * stop:.5g} us,"
+                         f" vout {1e3 * level:.4g} mV")
+            lines.append(figure("disabled_current_ua", 1e6 * current))
+            lines.append(figure("disabled_bias_ua", 1e6 * bias))
     return lines
 
 
