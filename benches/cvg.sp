@@ -71,6 +71,11 @@ foreach setting 04 05 06
     else
       alter vset dc = 10m
     end
+    * operating point of the AC run, checked by busrill.post.cvg
+    destroy all
+    op
+    write op_{$setting}_{$load}.raw v(vout)
+
     destroy all
     ac dec 20 100k 1g
     let vg = v(vg)

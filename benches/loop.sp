@@ -85,15 +85,6 @@ foreach setting 04 05 06
       alter vset dc = 10m
     end
 
-    * operating point of the case, read by the post script as vout_op_pct
-    alter lo_main = 1e-15
-    alter co_main = 1e-18
-    alter lo_miller = 1e-15
-    alter co_miller = 1e-18
-    destroy all
-    op
-    write op_{$setting}_{$load}.raw v(vout)
-
     foreach loop main buffer miller
       * closed everywhere, then open the outer loops for AC
       alter lo_main = 1e-15
@@ -113,6 +104,11 @@ foreach setting 04 05 06
         alter lo_main = 1e6
         alter co_main = 1
       end
+
+      * operating point of this loop's two AC runs, checked by busrill.post.loop
+      destroy all
+      op
+      write op_{$loop}_{$setting}_{$load}.raw v(vout)
 
       * run 1: voltage injection
       alter vpr_{$loop} ac = 1

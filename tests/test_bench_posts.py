@@ -204,6 +204,16 @@ CVG = {("04", "2ma"): (2e-4, 0.61e-12), ("04", "10ma"): (3e-3, 0.93e-12),
        ("06", "2ma"): (5e-4, 0.52e-12), ("06", "10ma"): (1e-4, 0.70e-12)}
 
 
+# vout at each case's operating point, unequal and inside 2.5 %
+CVG_VOUT = {("04", "2ma"): 0.4012, ("04", "10ma"): 0.3979, ("05", "2ma"): 0.5031,
+            ("05", "10ma"): 0.4962, ("06", "2ma"): 0.6051, ("06", "10ma"): 0.5990}
+
+
+def write_cvg_op(path, vout, plotname=OP):
+    write_raw(path, plotname, [("v(v-sweep)", "voltage"), ("v(vout)", "voltage")],
+              np.array([[0.0], [vout]]))
+
+
 def write_cvg(folder):
     freq = np.logspace(5, 9, 81)
     for (setting, load), (conductance, capacitance) in CVG.items():
@@ -211,15 +221,40 @@ def write_cvg(folder):
         write_raw(folder / f"cvg_{setting}_{load}.raw", "AC Analysis",
                   [("frequency", "frequency"), ("v(vg)", "voltage")],
                   np.array([freq + 0j, impedance]))
+        write_cvg_op(folder / f"op_{setting}_{load}.raw", CVG_VOUT[setting, load])
 
 
 def test_cvg_figures(root_dir, tmp_path):
     write_cvg(tmp_path)
     found = figures(post(root_dir, "cvg", tmp_path))
-    assert [name for name, _ in found] == ["cvg_pf", "cvg_10mhz_pf"] * 6
-    for n, (_, capacitance) in enumerate(CVG.values()):
-        assert found[2 * n][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
-        assert found[2 * n + 1][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
+    assert [name for name, _ in found] == ["vout_op_pct", "cvg_pf", "cvg_10mhz_pf"] * 6
+    for n, ((setting, load), (_, capacitance)) in enumerate(CVG.items()):
+        assert found[3 * n][1] == pytest.approx(
+            100 * (CVG_VOUT[setting, load] / SETTINGS[setting] - 1), abs=1e-6)
+        assert found[3 * n + 1][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
+        assert found[3 * n + 2][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
+
+
+def test_cvg_missing_operating_point(root_dir, tmp_path):
+    write_cvg(tmp_path)
+    (tmp_path / "op_06_10ma.raw").unlink()
+    failed(post(root_dir, "cvg", tmp_path), "cvg", r"op_06_10ma\.raw is missing")
+
+
+def test_cvg_operating_point_fell_back_to_a_transient(root_dir, tmp_path):
+    write_cvg(tmp_path)
+    write_raw(tmp_path / "op_05_2ma.raw", TRAN, [("time", "time"), ("v(vout)", "voltage")],
+              np.array([[0.0, 1e-9], [0.5, 0.5]]))
+    failed(post(root_dir, "cvg", tmp_path), "cvg",
+           r"op_05_2ma\.raw: expected one operating point, found plot 'Transient Analysis'")
+
+
+@pytest.mark.parametrize("vout, shown", [(0.5835, r"-2\.75 %"), (0.6165, r"\+2\.75 %")])
+def test_cvg_operating_point_not_regulating(root_dir, tmp_path, vout, shown):
+    write_cvg(tmp_path)
+    write_cvg_op(tmp_path / "op_06_2ma.raw", vout)
+    failed(post(root_dir, "cvg", tmp_path), "cvg",
+           rf"op_06_2ma\.raw: vout is {shown} from 0\.6 V, so the case does not regulate")
 
 
 def test_cvg_missing_case(root_dir, tmp_path):

@@ -38,6 +38,21 @@ def op_pct(setting, load):
     return 100 * (OP_VOUT[setting, load] / SETTINGS[setting] - 1)
 
 
+# the loop bench's operating point of each loop's AC runs, shifted by loop so
+# that a file read for another loop shows
+LOOP_SHIFT = {"main": 0.0, "buffer": 0.0003, "miller": -0.0004}
+
+
+def loop_op_vout(loop, setting, load):
+    return OP_VOUT[setting, load] + LOOP_SHIFT[loop]
+
+
+def write_loop_ops(folder):
+    for loop in LOOP_SHIFT:
+        for setting, load in OP_VOUT:
+            write_op(folder / f"op_{loop}_{setting}_{load}.raw", loop_op_vout(loop, setting, load))
+
+
 # -----------------------------------------------------------------------------
 # Step
 # -----------------------------------------------------------------------------
@@ -181,8 +196,7 @@ def loop_folder(cases_dir, tmp_path):
         for injection in ("v", "i"):
             shutil.copy(cases_dir / f"{source}_{injection}.raw",
                         tmp_path / f"{case}_{injection}.raw")
-    for (setting, load), vout in OP_VOUT.items():
-        write_op(tmp_path / f"op_{setting}_{load}.raw", vout)
+    write_loop_ops(tmp_path)
     return tmp_path
 
 
@@ -209,13 +223,15 @@ def test_loop_figures(root_dir, loop_folder):
 
     titles = [f"case {case.split('_')[1]} s{case.split('_')[2]} {case.split('_')[3]}"
               for case in LOOP_CASES]
-    op_titles = [f"case op s{setting} {load}" for setting in SETTINGS for load in LOADS]
+    op_cases = [(loop, setting, load) for loop in LOOPS for setting in SETTINGS for load in LOADS]
+    op_titles = [f"case op {loop} s{setting} {load}" for loop, setting, load in op_cases]
     ratio_titles = [f"case ratios s{setting} {load}" for setting in SETTINGS for load in LOADS]
     assert list(found) == op_titles + titles + ratio_titles
-    for title, (setting, load) in zip(op_titles, [(s, l) for s in SETTINGS for l in LOADS]):
+    for title, (loop, setting, load) in zip(op_titles, op_cases):
         (name, value), = found[title]
         assert name == "vout_op_pct"
-        assert value == pytest.approx(op_pct(setting, load), abs=1e-4)
+        expected = 100 * (loop_op_vout(loop, setting, load) / SETTINGS[setting] - 1)
+        assert value == pytest.approx(expected, abs=1e-4)
     for title, case in zip(titles, LOOP_CASES):
         loop = case.split("_")[1]
         assert [name for name, _ in found[title]] == \
@@ -256,8 +272,7 @@ def test_loop_synthetic_two_pole(root_dir, tmp_path):
     runs = probe_runs(yaa, target * (yaa + ybb) - yba, yba, ybb)
     for case in LOOP_CASES:
         write_loop(tmp_path, case, freq, runs)
-    for (setting, load), vout in OP_VOUT.items():
-        write_op(tmp_path / f"op_{setting}_{load}.raw", vout)
+    write_loop_ops(tmp_path)
 
     (crossing_hz, margin), = crossings(lambda f: two_pole(2 * np.pi * f, gain, pole1, pole2),
                                        freq)
@@ -308,21 +323,38 @@ def test_loop_empty_folder(root_dir, tmp_path):
 
 
 def test_loop_missing_operating_point(root_dir, loop_folder):
-    # a case whose operating point was never written must not pass
-    (loop_folder / "op_06_10ma.raw").unlink()
-    failed(post(root_dir, "loop", loop_folder), "loop", r"op_06_10ma\.raw is missing")
+    # a loop whose operating point was never written must not pass
+    (loop_folder / "op_miller_06_10ma.raw").unlink()
+    failed(post(root_dir, "loop", loop_folder), "loop", r"op_miller_06_10ma\.raw is missing")
+
+
+def test_loop_operating_point_of_one_loop_only(root_dir, loop_folder):
+    # the former one op per setting and load no longer stands for all three loops
+    for path in loop_folder.glob("op_*.raw"):
+        path.unlink()
+    for setting, load in OP_VOUT:
+        write_op(loop_folder / f"op_{setting}_{load}.raw", OP_VOUT[setting, load])
+    failed(post(root_dir, "loop", loop_folder), "loop", r"op_04_10ma\.raw: name is not")
 
 
 def test_loop_operating_point_garbled(root_dir, loop_folder):
-    path = loop_folder / "op_04_2ma.raw"
+    path = loop_folder / "op_buffer_04_2ma.raw"
     path.write_bytes(path.read_bytes().replace(b"No. Points: 1", b"No. Points: one"))
-    failed(post(root_dir, "loop", loop_folder), "loop", r"op_04_2ma\.raw: garbled header")
+    failed(post(root_dir, "loop", loop_folder), "loop", r"op_buffer_04_2ma\.raw: garbled header")
 
 
 def test_loop_operating_point_is_a_sweep(root_dir, loop_folder):
-    write_raw(loop_folder / "op_05_2ma.raw", "DC transfer characteristic", OP_VARIABLES,
+    write_raw(loop_folder / "op_main_05_2ma.raw", "DC transfer characteristic", OP_VARIABLES,
               np.array([[0.0, 1.0], [0.5, 0.5]]))
-    failed(post(root_dir, "loop", loop_folder), "loop", r"expected one operating point")
+    failed(post(root_dir, "loop", loop_folder), "loop",
+           r"op_main_05_2ma\.raw: expected one operating point")
+
+
+def test_loop_operating_point_fell_back_to_a_transient(root_dir, loop_folder):
+    write_raw(loop_folder / "op_buffer_06_2ma.raw", "Transient Analysis",
+              [("time", "time"), ("v(vout)", "voltage")], np.array([[0.0, 1e-9], [0.6, 0.6]]))
+    failed(post(root_dir, "loop", loop_folder), "loop",
+           r"op_buffer_06_2ma\.raw: expected one operating point, found plot 'Transient Analysis'")
 
 
 def test_loop_swapped_runs(root_dir, loop_folder):

@@ -8,16 +8,19 @@
 import numpy as np
 
 from busrill.loopgain import LoopGainError
-from busrill.post import PostError, collect, figure, run
+from busrill.post import PostError, collect, figure, run, vout_op_pct
 from busrill.rawfile import read_plot
 from busrill.settings import SETTINGS
 
-LOADS    = ("2ma", "10ma")
+LOADS         = ("2ma", "10ma")
+# vout at each AC run's operating point must lie within 2.5 % of its
+# setting, the function rows' bound, or the case does not regulate
+VOUT_BAND_PCT = 2.5
 # The buffer's local loop crosses over at 114 to 186 MHz (loop), so the
 # capacitance it drives is read at 100 MHz; 10 MHz, near the main crossover,
 # is printed beside it.
-AT_FREQ  = 100e6
-LOW_FREQ = 10e6
+AT_FREQ       = 100e6
+LOW_FREQ      = 10e6
 
 
 def capacitance(freq, impedance, at_freq):
@@ -41,8 +44,14 @@ def capacitance(freq, impedance, at_freq):
 
 def measure(folder):
     files = collect(folder, "cvg_{}_{}.raw", (SETTINGS, LOADS))
+    points = collect(folder, "op_{}_{}.raw", (SETTINGS, LOADS))
     lines = []
     for (setting, load), path in files.items():
+        error_pct = vout_op_pct(points[setting, load], SETTINGS[setting])
+        if abs(error_pct) > VOUT_BAND_PCT:
+            raise PostError(f"{points[setting, load]}: vout is {error_pct:+.3g} % from"
+                            f" {SETTINGS[setting]:g} V, so the case does not regulate")
+
         plot = read_plot(path)
         if not plot.is_complex:
             raise PostError(f"{path}: expected an AC sweep, found plot '{plot.plotname}'")
@@ -53,6 +62,7 @@ def measure(folder):
         except LoopGainError as error:
             raise PostError(f"{path}: {error}") from None
         lines.append(f"case s{setting} {load}")
+        lines.append(figure("vout_op_pct", error_pct))
         lines.append(figure("cvg_pf", 1e12 * high))
         lines.append(figure("cvg_10mhz_pf", 1e12 * low))
     return lines

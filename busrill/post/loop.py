@@ -30,10 +30,10 @@ def _cases(folder):
 def measure(folder):
     lines = []
     cases = _cases(folder)
-    # vout at each case's operating point, from op_SETTING_LOAD.raw
-    points = collect(folder, "op_{}_{}.raw", (SETTINGS, LOADS))
-    for (setting, load), path in points.items():
-        lines.append(f"case op s{setting} {load}")
+    # vout at the operating point of each loop's AC runs
+    points = collect(folder, "op_{}_{}_{}.raw", (LOOPS, SETTINGS, LOADS))
+    for (loop, setting, load), path in points.items():
+        lines.append(f"case op {loop} s{setting} {load}")
         lines.append(figure("vout_op_pct", vout_op_pct(path, SETTINGS[setting])))
 
     crossover = {}
