@@ -11,9 +11,12 @@
 
 * 1 TOhm from every node to ground, as in the loop testbench. Without it the
 * operating point with the extracted buffer failed at ss_cold, 27 C, 1.2 V.
-* At ss_cold, -40 C, 1.2 and 1.32 V the 2 mA point still takes ngspice's
-* transient fallback, and lands where the loop regulates.
 .option rshunt=1e12
+
+* Loop nodes started near the regulated point. At ss_cold, -40 C, 1.08 and
+* 1.2 V the 10 mA point still converges only by source stepping, after gmin
+* stepping fails, but not by the transient fallback.
+.nodeset v(vout)=0.4 v(xdut.fb)=0.3 v(xdut.n1)=0.47 v(xdut.vg)={vdd-0.7}
 
 * supply and inputs
 vsup   vdd   0     {vdd}
@@ -32,6 +35,7 @@ iload  vout  0     2m
 cdrv   vout  0     600f
 
 * input stage replicas, sized as xgm and xtop in circuits/buffer.sp
+* (tests/test_static_replicas.py holds them to it)
 bgp    hgp    0    v = v(xdut.xcore.xbuf.gp)
 bn1    hn1    0    v = v(xdut.n1)
 btg    htg    0    v = v(xdut.xcore.xbuf.tg)
