@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from busrill.waveform import DRIFT, mean
+
 # A sample belongs to a level when it lies within this share of the swing
 LEVEL_BAND = 0.1
 
@@ -20,7 +22,8 @@ class Edge:
     current_before: float
     current_after: float
     v_before: float
-    excursion_mv: float
+    dip_mv: float
+    rise_mv: float
 
 
 @dataclass(frozen=True)
@@ -50,12 +53,30 @@ def transient_arrays(time, v, iload, error=ValueError):
     return time, v, iload
 
 
-def _settled_before(time, v, start, settled_from, window):
-    """Mean of v over the settled span before the edge at index start."""
-    span = window if window is not None else WINDOW_SHARE * (time[start] - time[settled_from])
-    first = int(np.searchsorted(time, time[start] - span, side="left"))
-    first = max(settled_from, min(first, start))
-    return _mean(time, v, first, start)
+def _settled_before(time, v, start, settled_from, window, drift=None):
+    """Mean of v over the settled span before the edge at index start.
+
+    With drift set, the means of the span's two halves must agree within
+    that share of the level, or vout is still moving and the edge is refused.
+    """
+    end = time[start]
+    span = window if window is not None else WINDOW_SHARE * (end - time[settled_from])
+    begin = max(time[settled_from], end - span)
+    if begin >= end:
+        raise ValueError(f"no settled span before the edge at {1e6 * end:.4g} us")
+    level = mean(time, v, begin, end)
+
+    if drift is not None:
+        if np.count_nonzero((time >= begin) & (time <= end)) < 3:
+            raise ValueError(f"fewer than three samples in the settled span before the edge"
+                             f" at {1e6 * end:.4g} us, so its drift is not known")
+        middle = 0.5 * (begin + end)
+        change = mean(time, v, middle, end) - mean(time, v, begin, middle)
+        if abs(change) > drift * abs(level):
+            raise ValueError(f"vout still drifts before the edge at {1e6 * end:.4g} us"
+                             f" ({1e3 * change:.3g} mV between the halves of the"
+                             f" {1e9 * (end - begin):.0f} ns before it)")
+    return level
 
 
 # -----------------------------------------------------------------------------
@@ -84,47 +105,39 @@ def find_edges(iload):
     return edges
 
 
-def _mean(time, v, start, stop):
-    if stop <= start or time[stop] == time[start]:
-        return float(v[stop])
-    t, w = time[start:stop + 1], v[start:stop + 1]
-    area = np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t))
-    return float(area / (t[-1] - t[0]))
-
-
 # -----------------------------------------------------------------------------
 # Droop
 # -----------------------------------------------------------------------------
 def measure_droop(time, v, iload, window=None):
-    """Worst undershoot (rising load) and overshoot (falling load) in mV."""
+    """Worst dip (undershoot) and rise (overshoot) in mV over every edge.
+
+    Each edge's window runs to the next edge, and both excursions from the
+    level before the edge are taken in it, so a rebound counts as well.
+    """
     time, v, iload = transient_arrays(time, v, iload)
     pairs = find_edges(iload)
 
     edges = []
     settled_from = 0
     for n, (start, end) in enumerate(pairs):
-        v_before = _settled_before(time, v, start, settled_from, window)
+        v_before = _settled_before(time, v, start, settled_from, window, drift=DRIFT)
 
         stop = pairs[n + 1][0] if n + 1 < len(pairs) else time.size - 1
-        rising = bool(iload[end] > iload[start])
-        if rising:
-            excursion = v_before - float(np.min(v[start:stop + 1]))
-        else:
-            excursion = float(np.max(v[start:stop + 1])) - v_before
-
-        edges.append(Edge(time=float(time[start]), rising=rising,
+        span = v[start:stop + 1]
+        edges.append(Edge(time=float(time[start]), rising=bool(iload[end] > iload[start]),
                           current_before=float(iload[start]), current_after=float(iload[end]),
-                          v_before=v_before, excursion_mv=1e3 * excursion))
+                          v_before=v_before,
+                          dip_mv=1e3 * (v_before - float(np.min(span))),
+                          rise_mv=1e3 * (float(np.max(span)) - v_before)))
         settled_from = end
 
-    rises = [e.excursion_mv for e in edges if e.rising]
-    falls = [e.excursion_mv for e in edges if not e.rising]
-    if not rises:
+    if not any(e.rising for e in edges):
         raise ValueError("no rising load edge in the transient")
-    if not falls:
+    if all(e.rising for e in edges):
         raise ValueError("no falling load edge in the transient")
 
-    return Droop(undershoot_mv=max(rises), overshoot_mv=max(falls),
+    return Droop(undershoot_mv=max(e.dip_mv for e in edges),
+                 overshoot_mv=max(e.rise_mv for e in edges),
                  v_before_first=edges[0].v_before, edges=tuple(edges))
 
 

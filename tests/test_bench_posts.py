@@ -7,6 +7,7 @@ import importlib.util
 import numpy as np
 import pytest
 
+from busrill.settings import SETTINGS
 from postrun import failed, figures, post
 from synthetic import write_raw
 
@@ -90,9 +91,7 @@ def test_static_without_margins(root_dir, tmp_path):
 # -----------------------------------------------------------------------------
 # Quiescent current
 # -----------------------------------------------------------------------------
-IQ_SETTINGS = ("04", "05", "06")
 IQ_LOADS = ("2ma", "10ma")
-IQ_NOMINAL = {"04": 0.4, "05": 0.5, "06": 0.6}
 # block branch currents in uA of each case; the divider is fed from vout
 BLOCKS = {"bias": 10.8, "pair": 19.3, "buf": 86.4}
 
@@ -100,7 +99,7 @@ BLOCKS = {"bias": 10.8, "pair": 19.3, "buf": 86.4}
 def iq_case(setting, load, split_error_ua=0.0, drift_ua=0.0, stop=40e-6, vout_share=1.0):
     """A kept 30 to 40 us transient; returns its data and the planted iq in uA."""
     time_s = np.linspace(30e-6, stop, 501)
-    vout = IQ_NOMINAL[setting] * vout_share + 0 * time_s
+    vout = SETTINGS[setting] * vout_share + 0 * time_s
     load_a = (2e-3 if load == "2ma" else 10e-3) + 0 * time_s
     divider = vout / 20e3
     blocks = {name: 1e-6 * (value + 0.1 * int(setting)) + 0 * time_s
@@ -128,7 +127,7 @@ def iq_case(setting, load, split_error_ua=0.0, drift_ua=0.0, stop=40e-6, vout_sh
 def write_iq(folder, plant=None):
     plant = plant or {}
     planted = {}
-    for setting in IQ_SETTINGS:
+    for setting in SETTINGS:
         for load in IQ_LOADS:
             variables, data, iq = iq_case(setting, load, **plant.get((setting, load), {}))
             write_raw(folder / f"iq_{setting}_{load}.raw", TRAN, variables, data)
@@ -153,7 +152,7 @@ def test_iq_figures(root_dir, tmp_path):
     result = post(root_dir, "iq", tmp_path)
     figures(result)
     cases = iq_values(result)
-    assert list(cases) == [f"case s{s} {l}" for s in IQ_SETTINGS for l in IQ_LOADS]
+    assert list(cases) == [f"case s{s} {l}" for s in SETTINGS for l in IQ_LOADS]
     for (setting, load), iq in planted.items():
         values = cases[f"case s{setting} {load}"]
         # vsup delivers 0.35 uA less in the planted case, so the top reads less
@@ -161,7 +160,7 @@ def test_iq_figures(root_dir, tmp_path):
         assert values["iq_ua"] == pytest.approx(top, abs=1e-6)
         assert values["iq_split_ua"] == pytest.approx(iq, abs=1e-6)
         assert values["iq_split_diff_ua"] == pytest.approx(iq - top, abs=1e-6)
-        assert values["i_divider_ua"] == pytest.approx(1e6 * IQ_NOMINAL[setting] / 20e3)
+        assert values["i_divider_ua"] == pytest.approx(1e6 * SETTINGS[setting] / 20e3)
         for block, value in BLOCKS.items():
             assert values[f"i_{block}_ua"] == pytest.approx(value + 0.1 * int(setting))
         assert values["iq_drift_ua"] == pytest.approx(0, abs=1e-9)
@@ -205,6 +204,16 @@ CVG = {("04", "2ma"): (2e-4, 0.61e-12), ("04", "10ma"): (3e-3, 0.93e-12),
        ("06", "2ma"): (5e-4, 0.52e-12), ("06", "10ma"): (1e-4, 0.70e-12)}
 
 
+# vout at each case's operating point, unequal and inside 2.5 %
+CVG_VOUT = {("04", "2ma"): 0.4012, ("04", "10ma"): 0.3979, ("05", "2ma"): 0.5031,
+            ("05", "10ma"): 0.4962, ("06", "2ma"): 0.6051, ("06", "10ma"): 0.5990}
+
+
+def write_cvg_op(path, vout, plotname=OP):
+    write_raw(path, plotname, [("v(v-sweep)", "voltage"), ("v(vout)", "voltage")],
+              np.array([[0.0], [vout]]))
+
+
 def write_cvg(folder):
     freq = np.logspace(5, 9, 81)
     for (setting, load), (conductance, capacitance) in CVG.items():
@@ -212,15 +221,40 @@ def write_cvg(folder):
         write_raw(folder / f"cvg_{setting}_{load}.raw", "AC Analysis",
                   [("frequency", "frequency"), ("v(vg)", "voltage")],
                   np.array([freq + 0j, impedance]))
+        write_cvg_op(folder / f"op_{setting}_{load}.raw", CVG_VOUT[setting, load])
 
 
 def test_cvg_figures(root_dir, tmp_path):
     write_cvg(tmp_path)
     found = figures(post(root_dir, "cvg", tmp_path))
-    assert [name for name, _ in found] == ["cvg_pf", "cvg_10mhz_pf"] * 6
-    for n, (_, capacitance) in enumerate(CVG.values()):
-        assert found[2 * n][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
-        assert found[2 * n + 1][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
+    assert [name for name, _ in found] == ["vout_op_pct", "cvg_pf", "cvg_10mhz_pf"] * 6
+    for n, ((setting, load), (_, capacitance)) in enumerate(CVG.items()):
+        assert found[3 * n][1] == pytest.approx(
+            100 * (CVG_VOUT[setting, load] / SETTINGS[setting] - 1), abs=1e-6)
+        assert found[3 * n + 1][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
+        assert found[3 * n + 2][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
+
+
+def test_cvg_missing_operating_point(root_dir, tmp_path):
+    write_cvg(tmp_path)
+    (tmp_path / "op_06_10ma.raw").unlink()
+    failed(post(root_dir, "cvg", tmp_path), "cvg", r"op_06_10ma\.raw is missing")
+
+
+def test_cvg_operating_point_fell_back_to_a_transient(root_dir, tmp_path):
+    write_cvg(tmp_path)
+    write_raw(tmp_path / "op_05_2ma.raw", TRAN, [("time", "time"), ("v(vout)", "voltage")],
+              np.array([[0.0, 1e-9], [0.5, 0.5]]))
+    failed(post(root_dir, "cvg", tmp_path), "cvg",
+           r"op_05_2ma\.raw: expected one operating point, found plot 'Transient Analysis'")
+
+
+@pytest.mark.parametrize("vout, shown", [(0.5835, r"-2\.75 %"), (0.6165, r"\+2\.75 %")])
+def test_cvg_operating_point_not_regulating(root_dir, tmp_path, vout, shown):
+    write_cvg(tmp_path)
+    write_cvg_op(tmp_path / "op_06_2ma.raw", vout)
+    failed(post(root_dir, "cvg", tmp_path), "cvg",
+           rf"op_06_2ma\.raw: vout is {shown} from 0\.6 V, so the case does not regulate")
 
 
 def test_cvg_missing_case(root_dir, tmp_path):

@@ -7,10 +7,12 @@ import shutil
 import numpy as np
 import pytest
 
-from synthetic import (LEVEL, ORDERS, PLANTED, crossings, planted_step, probe_runs, sweep,
-                       two_pole, write_loop, write_raw, write_step)
+from synthetic import (LEVEL, N1_LEVEL, N1_SWING, ORDERS, PLANTED, STEP_INNER_VARIABLES,
+                       VIN_LEVEL, VIN_PEAK, crossings, load_step, planted_step, probe_runs,
+                       sweep, two_pole, write_loop, write_raw, write_step)
 
 import make_cases
+from busrill.settings import SETTINGS
 from postrun import FIGURE, failed, figures, post
 
 def cut_in_half(path):
@@ -28,13 +30,27 @@ def write_op(path, vout):
 
 # vout at each setting and load's operating point, and its error in percent:
 # unequal in both directions, so a swapped nominal or sign shows
-NOMINAL = {"04": 0.4, "05": 0.5, "06": 0.6}
 OP_VOUT = {("04", "2ma"): 0.401, ("04", "10ma"): 0.3988, ("05", "2ma"): 0.5015,
            ("05", "10ma"): 0.4990, ("06", "2ma"): 0.6018, ("06", "10ma"): 0.5976}
 
 
 def op_pct(setting, load):
-    return 100 * (OP_VOUT[setting, load] / NOMINAL[setting] - 1)
+    return 100 * (OP_VOUT[setting, load] / SETTINGS[setting] - 1)
+
+
+# the loop bench's operating point of each loop's AC runs, shifted by loop so
+# that a file read for another loop shows
+LOOP_SHIFT = {"main": 0.0, "buffer": 0.0003, "miller": -0.0004}
+
+
+def loop_op_vout(loop, setting, load):
+    return OP_VOUT[setting, load] + LOOP_SHIFT[loop]
+
+
+def write_loop_ops(folder):
+    for loop in LOOP_SHIFT:
+        for setting, load in OP_VOUT:
+            write_op(folder / f"op_{loop}_{setting}_{load}.raw", loop_op_vout(loop, setting, load))
 
 
 # -----------------------------------------------------------------------------
@@ -52,10 +68,14 @@ def test_step_figures(root_dir, tmp_path, order, planted, ascii):
     write_step(tmp_path / "step.raw", currents, undershoot_mv, overshoot_mv, ascii=ascii)
 
     found = figures(post(root_dir, "step", tmp_path))
-    assert [name for name, _ in found] == ["vout_before_mv", "undershoot_mv", "overshoot_mv",
+    assert [name for name, _ in found] == ["vout_before_mv", "vout_before_error_mv",
+                                           "undershoot_mv", "overshoot_mv",
                                            "input_error_peak_mv", "n1_swing_mv"]
     values = dict(found)
     assert values["vout_before_mv"] == pytest.approx(1e3 * LEVEL[currents[0]], abs=0.5)
+    # 0 mV from 2 mA, -1.5 mV from 10 mA
+    assert values["vout_before_error_mv"] == pytest.approx(1e3 * (LEVEL[currents[0]] - 0.4),
+                                                           abs=0.01)
     assert values["undershoot_mv"] == pytest.approx(undershoot_mv, abs=0.5)
     assert values["overshoot_mv"] == pytest.approx(overshoot_mv, abs=0.5)
 
@@ -79,6 +99,37 @@ def test_step_inner_figures(root_dir, tmp_path, order, inner):
     # 53 mV below 0.2 mV on a rising load, or 53 mV above -0.1 mV on a falling one
     expected = 52.8 if vin_peak[0] == 53.0 else 52.9
     assert values["input_error_peak_mv"] == pytest.approx(expected, abs=0.05)
+
+
+def test_step_rebound_and_edge_lines(root_dir, tmp_path):
+    # the falling edge rises 20 mV, then dips 45 mV below its level before
+    # the edge, more than the rising edge's 30 mV
+    currents = ORDERS["2_10_2"]
+    levels = [LEVEL[i] for i in currents]
+    time_s, vout, iload = load_step(currents, (30.0, 20.0), levels, rebounds_mv=(None, 45.0))
+    vin = load_step(currents, VIN_PEAK, [VIN_LEVEL[i] for i in currents])[1]
+    n1 = load_step(currents, N1_SWING, [N1_LEVEL[i] for i in currents])[1]
+    write_raw(tmp_path / "step.raw", "Transient Analysis", STEP_INNER_VARIABLES,
+              np.array([time_s, vout, iload, vin, n1]))
+
+    result = post(root_dir, "step", tmp_path)
+    values = dict(figures(result))
+    assert values["undershoot_mv"] == pytest.approx(45.0, abs=0.01)
+    assert values["overshoot_mv"] == pytest.approx(20.0, abs=0.01)
+    edges = [line for line in result.stdout.splitlines() if " load " in line]
+    assert len(edges) == 2
+    # the edge currents are the last and first samples on each level
+    assert edges[0].startswith("  rising load 2.8 to 9.2 mA at 20.01 us, 30 mV under and -")
+    assert edges[1] == "  falling load 9.2 to 2.8 mA at 40.01 us, 45 mV under and 20 mV over 398.5 mV"
+
+
+def test_step_level_still_drifting(root_dir, tmp_path):
+    time_s, vout, iload = planted_step(ORDERS["10_2_10"], 23.0, 31.0)
+    vout = vout + 4e3 * np.clip(time_s - 20e-6, 0, None)
+    vin = 0 * time_s
+    write_raw(tmp_path / "step.raw", "Transient Analysis", STEP_INNER_VARIABLES,
+              np.array([time_s, vout, iload, vin, vin + 0.4]))
+    failed(post(root_dir, "step", tmp_path), "step", r"vout still drifts before the edge at 40")
 
 
 def test_step_without_inner_nets(root_dir, tmp_path):
@@ -131,7 +182,6 @@ def test_no_run_folder(root_dir, tmp_path):
 LOOP_ORDER = ["loop_main_05_2ma", "loop_main_05_10ma", "loop_buffer_05_2ma",
               "loop_miller_05_2ma"]
 LOOPS      = ("main", "buffer", "miller")
-SETTINGS   = ("04", "05", "06")
 LOADS      = ("2ma", "10ma")
 LOOP_CASES = [f"loop_{loop}_{setting}_{load}" for loop in LOOPS for setting in SETTINGS
               for load in LOADS]
@@ -146,8 +196,7 @@ def loop_folder(cases_dir, tmp_path):
         for injection in ("v", "i"):
             shutil.copy(cases_dir / f"{source}_{injection}.raw",
                         tmp_path / f"{case}_{injection}.raw")
-    for (setting, load), vout in OP_VOUT.items():
-        write_op(tmp_path / f"op_{setting}_{load}.raw", vout)
+    write_loop_ops(tmp_path)
     return tmp_path
 
 
@@ -174,13 +223,15 @@ def test_loop_figures(root_dir, loop_folder):
 
     titles = [f"case {case.split('_')[1]} s{case.split('_')[2]} {case.split('_')[3]}"
               for case in LOOP_CASES]
-    op_titles = [f"case op s{setting} {load}" for setting in SETTINGS for load in LOADS]
+    op_cases = [(loop, setting, load) for loop in LOOPS for setting in SETTINGS for load in LOADS]
+    op_titles = [f"case op {loop} s{setting} {load}" for loop, setting, load in op_cases]
     ratio_titles = [f"case ratios s{setting} {load}" for setting in SETTINGS for load in LOADS]
     assert list(found) == op_titles + titles + ratio_titles
-    for title, (setting, load) in zip(op_titles, [(s, l) for s in SETTINGS for l in LOADS]):
+    for title, (loop, setting, load) in zip(op_titles, op_cases):
         (name, value), = found[title]
         assert name == "vout_op_pct"
-        assert value == pytest.approx(op_pct(setting, load), abs=1e-4)
+        expected = 100 * (loop_op_vout(loop, setting, load) / SETTINGS[setting] - 1)
+        assert value == pytest.approx(expected, abs=1e-4)
     for title, case in zip(titles, LOOP_CASES):
         loop = case.split("_")[1]
         assert [name for name, _ in found[title]] == \
@@ -221,8 +272,7 @@ def test_loop_synthetic_two_pole(root_dir, tmp_path):
     runs = probe_runs(yaa, target * (yaa + ybb) - yba, yba, ybb)
     for case in LOOP_CASES:
         write_loop(tmp_path, case, freq, runs)
-    for (setting, load), vout in OP_VOUT.items():
-        write_op(tmp_path / f"op_{setting}_{load}.raw", vout)
+    write_loop_ops(tmp_path)
 
     (crossing_hz, margin), = crossings(lambda f: two_pole(2 * np.pi * f, gain, pole1, pole2),
                                        freq)
@@ -231,6 +281,17 @@ def test_loop_synthetic_two_pole(root_dir, tmp_path):
         assert values[f"t_dc_{loop}_db"] == pytest.approx(80, abs=0.01)
         assert values[f"pm_{loop}_deg"] == pytest.approx(margin, abs=1)
         assert values[f"fc_{loop}_mhz"] == pytest.approx(crossing_hz / 1e6, rel=0.02)
+
+
+def test_loop_inverted_probe(root_dir, loop_folder):
+    # -T of a good loop in one case fails the whole run, naming the case
+    freq = sweep()
+    target = -two_pole(2 * np.pi * freq, 1e3, 2 * np.pi * 1e3, 2 * np.pi * 1.9e6)
+    yaa, ybb = 40e-6 + 0 * freq, 5e-6 + 0 * freq
+    write_loop(loop_folder, "loop_main_06_10ma", freq,
+               probe_runs(yaa, target * (yaa + ybb), 0 * freq, ybb))
+    failed(post(root_dir, "loop", loop_folder), "loop",
+           r"case main s06 10ma: T is 60\.0 dB at 180 degrees .* inverted loop or probe")
 
 
 def test_loop_truncated(root_dir, loop_folder):
@@ -262,21 +323,38 @@ def test_loop_empty_folder(root_dir, tmp_path):
 
 
 def test_loop_missing_operating_point(root_dir, loop_folder):
-    # a case whose operating point was never written must not pass
-    (loop_folder / "op_06_10ma.raw").unlink()
-    failed(post(root_dir, "loop", loop_folder), "loop", r"op_06_10ma\.raw is missing")
+    # a loop whose operating point was never written must not pass
+    (loop_folder / "op_miller_06_10ma.raw").unlink()
+    failed(post(root_dir, "loop", loop_folder), "loop", r"op_miller_06_10ma\.raw is missing")
+
+
+def test_loop_operating_point_of_one_loop_only(root_dir, loop_folder):
+    # the former one op per setting and load no longer stands for all three loops
+    for path in loop_folder.glob("op_*.raw"):
+        path.unlink()
+    for setting, load in OP_VOUT:
+        write_op(loop_folder / f"op_{setting}_{load}.raw", OP_VOUT[setting, load])
+    failed(post(root_dir, "loop", loop_folder), "loop", r"op_04_10ma\.raw: name is not")
 
 
 def test_loop_operating_point_garbled(root_dir, loop_folder):
-    path = loop_folder / "op_04_2ma.raw"
+    path = loop_folder / "op_buffer_04_2ma.raw"
     path.write_bytes(path.read_bytes().replace(b"No. Points: 1", b"No. Points: one"))
-    failed(post(root_dir, "loop", loop_folder), "loop", r"op_04_2ma\.raw: garbled header")
+    failed(post(root_dir, "loop", loop_folder), "loop", r"op_buffer_04_2ma\.raw: garbled header")
 
 
 def test_loop_operating_point_is_a_sweep(root_dir, loop_folder):
-    write_raw(loop_folder / "op_05_2ma.raw", "DC transfer characteristic", OP_VARIABLES,
+    write_raw(loop_folder / "op_main_05_2ma.raw", "DC transfer characteristic", OP_VARIABLES,
               np.array([[0.0, 1.0], [0.5, 0.5]]))
-    failed(post(root_dir, "loop", loop_folder), "loop", r"expected one operating point")
+    failed(post(root_dir, "loop", loop_folder), "loop",
+           r"op_main_05_2ma\.raw: expected one operating point")
+
+
+def test_loop_operating_point_fell_back_to_a_transient(root_dir, loop_folder):
+    write_raw(loop_folder / "op_buffer_06_2ma.raw", "Transient Analysis",
+              [("time", "time"), ("v(vout)", "voltage")], np.array([[0.0, 1e-9], [0.6, 0.6]]))
+    failed(post(root_dir, "loop", loop_folder), "loop",
+           r"op_buffer_06_2ma\.raw: expected one operating point, found plot 'Transient Analysis'")
 
 
 def test_loop_swapped_runs(root_dir, loop_folder):

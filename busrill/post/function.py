@@ -6,20 +6,20 @@ import numpy as np
 
 from busrill.post import PostError, collect, figure, run
 from busrill.rawfile import read_plot
+from busrill.settings import CODES, SETTINGS
+from busrill.waveform import DRIFT, mean
 
-CODES   = ("00", "01", "10", "11")
 LOADS   = ("2ma", "10ma")
-NOMINAL = {"00": 0.4, "01": 0.5, "10": 0.6, "11": 0.4}
 EDGES   = 2
 
-PRE_WINDOW    = 100e-9
-SETTLE_WINDOW = 1e-6
-BAND          = 0.02
-# Largest change between the halves of the settling window, as a share of
-# the final value. A larger change means vout is still moving.
-DRIFT         = 0.0025
+PRE_WINDOW      = 100e-9
+SETTLE_WINDOW   = 1e-6
+BAND            = 0.02
 # Smallest en swing taken as a real enable pulse
-EN_SWING      = 0.5
+EN_SWING        = 0.5
+# The disabled current is averaged over 4 us that end PRE_WINDOW before
+# re-enable, long after vout has fallen
+DISABLED_WINDOW = 4e-6
 
 
 # -----------------------------------------------------------------------------
@@ -39,7 +39,11 @@ def _waveforms(path):
         raise PostError(f"{path}: transient has fewer than three points")
     if np.any(np.diff(time) <= 0):
         raise PostError(f"{path}: time is not increasing")
-    return time, vout, en
+
+    # vsup reports the current it delivers as negative, vload and vib the
+    # current into the load and into the bias pin as positive
+    currents = {"supply": -plot["i(vsup)"], "load": plot["i(vload)"], "bias": plot["i(vib)"]}
+    return time, vout, en, currents
 
 
 # -----------------------------------------------------------------------------
@@ -79,13 +83,6 @@ def enable_edges(time, en):
 # -----------------------------------------------------------------------------
 # Start-up figures
 # -----------------------------------------------------------------------------
-def _mean(time, v, start, stop):
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    w = np.concatenate(([np.interp(start, time, v)], v[inside], [np.interp(stop, time, v)]))
-    return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / (stop - start))
-
-
 def startup(time, vout, edge, stop):
     """vout before the edge, settled value, settling time and overshoot."""
     if edge - PRE_WINDOW < time[0]:
@@ -97,8 +94,8 @@ def startup(time, vout, edge, stop):
                          f" {1e6 * stop:.4g} us, before a {1e6 * SETTLE_WINDOW:.0f} us"
                          " settling window")
 
-    before = _mean(time, vout, edge - PRE_WINDOW, edge)
-    final = _mean(time, vout, settle_from, stop)
+    before = mean(time, vout, edge - PRE_WINDOW, edge)
+    final = mean(time, vout, settle_from, stop)
     band = BAND * abs(final)
 
     # last sample outside the band, then the band crossing after it
@@ -118,7 +115,7 @@ def startup(time, vout, edge, stop):
         settled_at = float(t[k] + share * (t[k + 1] - t[k]))
 
     middle = settle_from + 0.5 * SETTLE_WINDOW
-    drift = _mean(time, vout, middle, stop) - _mean(time, vout, settle_from, middle)
+    drift = mean(time, vout, middle, stop) - mean(time, vout, settle_from, middle)
     if settled_at > settle_from or abs(drift) > DRIFT * abs(final):
         raise ValueError(f"enable edge at {1e6 * edge:.5g} us: vout has not settled by"
                          f" {1e6 * stop:.4g} us (inside the band from"
@@ -129,18 +126,42 @@ def startup(time, vout, edge, stop):
 
 
 # -----------------------------------------------------------------------------
+# Disabled current
+# -----------------------------------------------------------------------------
+def disabled_window(start, stop):
+    """Averaging window of the span disabled from start to stop."""
+    end = stop - PRE_WINDOW
+    begin = end - DISABLED_WINDOW
+    if begin <= start:
+        raise ValueError(f"disabled from {1e6 * start:.4g} to {1e6 * stop:.4g} us, shorter"
+                         f" than the {1e6 * DISABLED_WINDOW:g} us averaging window")
+    return begin, end
+
+
+def disabled(time, currents, start, stop):
+    """vdd current less the load's, and the bias pin's current, of a disabled span."""
+    begin, end = disabled_window(start, stop)
+    supply = mean(time, currents["supply"], begin, end)
+    load = mean(time, currents["load"], begin, end)
+    bias = mean(time, currents["bias"], begin, end)
+    return supply - load, bias
+
+
+# -----------------------------------------------------------------------------
 # Cases
 # -----------------------------------------------------------------------------
 def measure(folder):
     lines = []
     for (code, load), path in _cases(folder):
-        time, vout, en = _waveforms(path)
-        nominal = NOMINAL[code]
+        time, vout, en, currents = _waveforms(path)
+        nominal = SETTINGS[CODES[code]]
         try:
             edges = enable_edges(time, en)
             if len(edges) != EDGES:
                 raise ValueError(f"expected {EDGES} enable edges, found {len(edges)}")
             results = [startup(time, vout, edge, stop) for edge, stop in edges]
+            spans = [(edges[n][1], edges[n + 1][0]) for n in range(EDGES - 1)]
+            disabled_figures = [disabled(time, currents, start, stop) for start, stop in spans]
         except ValueError as error:
             raise PostError(f"{path}: {error}") from None
 
@@ -151,6 +172,12 @@ def measure(folder):
             lines.append(figure("startup_us", 1e6 * settle))
             lines.append(figure("startup_overshoot_mv", 1e3 * overshoot))
             lines.append(figure("verr_pct", 100 * (final - nominal) / nominal))
+        for (start, stop), (current, bias) in zip(spans, disabled_figures):
+            level = mean(time, vout, *disabled_window(start, stop))
+            lines.append(f"  disabled from {1e6 * start:.5g} to {1e6 * stop:.5g} us,"
+                         f" vout {1e3 * level:.4g} mV")
+            lines.append(figure("disabled_current_ua", 1e6 * current))
+            lines.append(figure("disabled_bias_ua", 1e6 * bias))
     return lines
 
 

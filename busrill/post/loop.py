@@ -4,15 +4,14 @@
 
 import numpy as np
 
-from busrill.loopgain import phase_margins, probe_return_ratio
+from busrill.loopgain import LoopGainError, phase_margins, probe_return_ratio
 from busrill.post import PostError, collect, figure, run, vout_op_pct
 from busrill.rawfile import read_plot
+from busrill.settings import SETTINGS
 
 LOOPS      = ("main", "buffer", "miller")
-SETTINGS   = ("04", "05", "06")
 LOADS      = ("2ma", "10ma")
 INJECTIONS = ("v", "i")
-NOMINAL    = {"04": 0.4, "05": 0.5, "06": 0.6}
 
 
 # -----------------------------------------------------------------------------
@@ -31,20 +30,23 @@ def _cases(folder):
 def measure(folder):
     lines = []
     cases = _cases(folder)
-    # vout at each case's operating point, from op_SETTING_LOAD.raw
-    points = collect(folder, "op_{}_{}.raw", (SETTINGS, LOADS))
-    for (setting, load), path in points.items():
-        lines.append(f"case op s{setting} {load}")
-        lines.append(figure("vout_op_pct", vout_op_pct(path, NOMINAL[setting])))
+    # vout at the operating point of each loop's AC runs
+    points = collect(folder, "op_{}_{}_{}.raw", (LOOPS, SETTINGS, LOADS))
+    for (loop, setting, load), path in points.items():
+        lines.append(f"case op {loop} s{setting} {load}")
+        lines.append(figure("vout_op_pct", vout_op_pct(path, SETTINGS[setting])))
 
     crossover = {}
     for (loop, setting, load), runs in cases:
+        title = f"case {loop} s{setting} {load}"
         freq, ratio = probe_return_ratio(read_plot(runs["v"]), read_plot(runs["i"]))
-        margins = phase_margins(freq, ratio)
+        try:
+            margins = phase_margins(freq, ratio)
+        except LoopGainError as error:
+            raise PostError(f"{title}: {error}") from None
 
         # Every loop here crosses 0 dB. One that never does has a failed
         # operating point behind it, and would otherwise read as 180 degrees.
-        title = f"case {loop} s{setting} {load}"
         if not margins.crossed:
             raise PostError(f"{title}: the return ratio never reaches 0 dB"
                             " (a failed operating point)")
