@@ -7,6 +7,12 @@
 * pair's conductance; C = Im(1/v(vg)) / (2 pi f), which leaves the conductance out.
 .include ../circuits/busrill_open.sp
 
+* 1 TOhm from every node to ground and fb started at the reference, as in the
+* loop testbench. Without them the operating point at ss_cold fell back to a
+* transient one, in which the open breaks held fb and vout did not regulate.
+.option rshunt=1e12
+.nodeset v(fb_tap)=0.3 v(fb_in)=0.3
+
 * supply and inputs
 vsup   vdd   0     {vdd}
 vrsrc  vrs   0     0.3
@@ -71,7 +77,9 @@ foreach setting 04 05 06
     else
       alter vset dc = 10m
     end
-    * operating point of the AC run, checked by busrill.post.cvg
+    * operating point of the AC run, checked by busrill.post.cvg. The ac
+    * solves its own again, and vout there is read back from the pass
+    * device's vds and written with its sweep.
     destroy all
     op
     write op_{$setting}_{$load}.raw v(vout)
@@ -79,7 +87,8 @@ foreach setting 04 05 06
     destroy all
     ac dec 20 100k 1g
     let vg = v(vg)
-    write cvg_{$setting}_{$load}.raw vg
+    let op_vout = 0 * real(frequency) + $vddsel - @n.xdut.xpass.xp.nsg13_lv_pmos[vds]
+    write cvg_{$setting}_{$load}.raw vg op_vout
   end
 end
 .endc

@@ -105,7 +105,9 @@ foreach setting 04 05 06
         alter co_main = 1
       end
 
-      * operating point of this loop's two AC runs, checked by busrill.post.loop
+      * operating point of this loop's two AC runs, checked by busrill.post.loop.
+      * Each ac then solves its own again, and vout there is read back from the
+      * pass device's vds and written with its sweep.
       destroy all
       op
       write op_{$loop}_{$setting}_{$load}.raw v(vout)
@@ -118,7 +120,8 @@ foreach setting 04 05 06
       let pa = v(mid_{$loop})
       let pb = v(pb_{$loop})
       let ipr = i(vpr_{$loop})
-      write loop_{$loop}_{$setting}_{$load}_v.raw pa pb ipr
+      let op_vout = 0 * real(frequency) + $vddsel - @n.xdut.xpass.xp.nsg13_lv_pmos[vds]
+      write loop_{$loop}_{$setting}_{$load}_v.raw pa pb ipr op_vout
 
       * run 2: current injection
       alter vpr_{$loop} ac = 0
@@ -128,7 +131,8 @@ foreach setting 04 05 06
       let pa = v(mid_{$loop})
       let pb = v(pb_{$loop})
       let ipr = i(vpr_{$loop})
-      write loop_{$loop}_{$setting}_{$load}_i.raw pa pb ipr
+      let op_vout = 0 * real(frequency) + $vddsel - @n.xdut.xpass.xp.nsg13_lv_pmos[vds]
+      write loop_{$loop}_{$setting}_{$load}_i.raw pa pb ipr op_vout
       alter ipr_{$loop} ac = 0
     end
   end

@@ -40,6 +40,13 @@ lo_miller  cc        pb_miller   1e-15
 co_miller  pb_miller 0           1e-18
 rw_miller  pb_miller n1          1m
 
+* 1 TOhm from every node to ground and fb started at the reference, as in the
+* loop testbench. Without them gmin and source stepping failed at ss_cold and
+* ngspice fell back to a transient operating point, in which the 1 F of an
+* open break held fb at 0 V and vout sat near 1 V.
+.option rshunt=1e12
+.nodeset v(fb_tap)=0.3 v(fb_in)=0.3
+
 .control
 set num_threads=1
 * destroy all before each analysis: a failed analysis then leaves no earlier
@@ -81,27 +88,32 @@ foreach setting 04 05 06
   alter vsup ac = 1
   destroy all
   ac dec 20 1k 1g
+  * Every ac solves its own operating point. The pass device's vds read
+  * after it is that point's, so vout there is written with each sweep.
+  let op_vout = 0 * real(frequency) + $vddsel - @n.xdut.xpass.xp.nsg13_lv_pmos[vds]
   let vdd = v(vdd)
   let vout = v(vout)
-  write psrr_{$setting}_closed.raw vout vdd
+  write psrr_{$setting}_closed.raw vout vdd op_vout
 
   * main loop open, A_s
   alter lo_main = 1e6
   alter co_main = 1
   destroy all
   ac dec 20 1k 1g
+  let op_vout = 0 * real(frequency) + $vddsel - @n.xdut.xpass.xp.nsg13_lv_pmos[vds]
   let vdd = v(vdd)
   let vout = v(vout)
-  write psrr_{$setting}_open.raw vout vdd
+  write psrr_{$setting}_open.raw vout vdd op_vout
 
   * main and Miller loops open, the buffer's own supply gain t_b
   alter lo_miller = 1e6
   alter co_miller = 1
   destroy all
   ac dec 20 100k 10meg
+  let op_vout = 0 * real(frequency) + $vddsel - @n.xdut.xpass.xp.nsg13_lv_pmos[vds]
   let vdd = v(vdd)
   let vg = v(vg)
-  write psrr_{$setting}_buffer.raw vg vdd
+  write psrr_{$setting}_buffer.raw vg vdd op_vout
 
   * main loop open, supply quiet, current into vout
   alter lo_miller = 1e-15
@@ -110,10 +122,11 @@ foreach setting 04 05 06
   alter iout ac = 1
   destroy all
   ac dec 20 100k 10meg
+  let op_vout = 0 * real(frequency) + $vddsel - @n.xdut.xpass.xp.nsg13_lv_pmos[vds]
   let vdd = v(vdd)
   let vout = v(vout)
   let vg = v(vg)
-  write psrr_{$setting}_miller.raw vg vout vdd
+  write psrr_{$setting}_miller.raw vg vout vdd op_vout
 
   * loop gain, double injection with the supply quiet
   alter lo_main = 1e-15
@@ -122,19 +135,21 @@ foreach setting 04 05 06
   alter vpr_main ac = 1
   destroy all
   ac dec 20 1k 10g
+  let op_vout = 0 * real(frequency) + $vddsel - @n.xdut.xpass.xp.nsg13_lv_pmos[vds]
   let pa = v(mid_main)
   let pb = v(pb_main)
   let ipr = i(vpr_main)
-  write psrr_{$setting}_v.raw pa pb ipr
+  write psrr_{$setting}_v.raw pa pb ipr op_vout
 
   alter vpr_main ac = 0
   alter ipr_main ac = 1
   destroy all
   ac dec 20 1k 10g
+  let op_vout = 0 * real(frequency) + $vddsel - @n.xdut.xpass.xp.nsg13_lv_pmos[vds]
   let pa = v(mid_main)
   let pb = v(pb_main)
   let ipr = i(vpr_main)
-  write psrr_{$setting}_i.raw pa pb ipr
+  write psrr_{$setting}_i.raw pa pb ipr op_vout
   alter ipr_main ac = 0
 end
 .endc

@@ -119,10 +119,15 @@ def loop_data(freq, run):
     return np.array([freq + 0j, run["pa"], run["pb"], run["ipr"]])
 
 
-def write_loop(folder, stem, freq, runs):
+def write_loop(folder, stem, freq, runs, op_vout=None):
+    """The v and i runs of one probe; op_vout, where given, is written with
+    each as the bench writes vout at the sweep's own operating point."""
+    variables = LOOP_VARIABLES + ([("op_vout", "voltage")] if op_vout is not None else [])
     for name in ("v", "i"):
-        write_raw(folder / f"{stem}_{name}.raw", "AC Analysis", LOOP_VARIABLES,
-                  loop_data(freq, runs[name]))
+        data = loop_data(freq, runs[name])
+        if op_vout is not None:
+            data = np.vstack([data, op_vout + 0 * freq + 0j])
+        write_raw(folder / f"{stem}_{name}.raw", "AC Analysis", variables, data)
 
 
 # -----------------------------------------------------------------------------

@@ -214,25 +214,52 @@ def write_cvg_op(path, vout, plotname=OP):
               np.array([[0.0], [vout]]))
 
 
+# vout at the AC sweep's own operating point, 0.2 mV off the op run's
+CVG_SWEEP_SHIFT = 0.0002
+CVG_VARIABLES = [("frequency", "frequency"), ("v(vg)", "voltage"), ("op_vout", "voltage")]
+
+
+def write_cvg_sweep(path, freq, impedance, vout):
+    write_raw(path, "AC Analysis", CVG_VARIABLES, np.array([freq + 0j, impedance, vout + 0 * freq + 0j]))
+
+
 def write_cvg(folder):
     freq = np.logspace(5, 9, 81)
     for (setting, load), (conductance, capacitance) in CVG.items():
         impedance = 1 / (conductance + 2j * np.pi * freq * capacitance)
-        write_raw(folder / f"cvg_{setting}_{load}.raw", "AC Analysis",
-                  [("frequency", "frequency"), ("v(vg)", "voltage")],
-                  np.array([freq + 0j, impedance]))
+        write_cvg_sweep(folder / f"cvg_{setting}_{load}.raw", freq, impedance,
+                        CVG_VOUT[setting, load] + CVG_SWEEP_SHIFT)
         write_cvg_op(folder / f"op_{setting}_{load}.raw", CVG_VOUT[setting, load])
 
 
 def test_cvg_figures(root_dir, tmp_path):
     write_cvg(tmp_path)
     found = figures(post(root_dir, "cvg", tmp_path))
-    assert [name for name, _ in found] == ["vout_op_pct", "cvg_pf", "cvg_10mhz_pf"] * 6
+    assert [name for name, _ in found] == ["vout_op_pct", "vout_op_pct", "cvg_pf", "cvg_10mhz_pf"] * 6
     for n, ((setting, load), (_, capacitance)) in enumerate(CVG.items()):
-        assert found[3 * n][1] == pytest.approx(
+        assert found[4 * n][1] == pytest.approx(
             100 * (CVG_VOUT[setting, load] / SETTINGS[setting] - 1), abs=1e-6)
-        assert found[3 * n + 1][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
-        assert found[3 * n + 2][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
+        assert found[4 * n + 1][1] == pytest.approx(
+            100 * ((CVG_VOUT[setting, load] + CVG_SWEEP_SHIFT) / SETTINGS[setting] - 1), abs=1e-6)
+        assert found[4 * n + 2][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
+        assert found[4 * n + 3][1] == pytest.approx(1e12 * capacitance, rel=1e-6)
+
+
+def test_cvg_sweep_at_another_operating_point(root_dir, tmp_path):
+    # the op run regulates, but the sweep solved a point with vout near 1 V
+    write_cvg(tmp_path)
+    freq = np.logspace(5, 9, 81)
+    write_cvg_sweep(tmp_path / "cvg_06_10ma.raw", freq, 1 / (1e-4 + 2j * np.pi * freq * 0.7e-12), 0.996)
+    failed(post(root_dir, "cvg", tmp_path), "cvg",
+           r"cvg_06_10ma\.raw: vout at the sweep's operating point is \+66 % from 0\.6 V")
+
+
+def test_cvg_sweep_without_its_operating_point(root_dir, tmp_path):
+    write_cvg(tmp_path)
+    freq = np.logspace(5, 9, 81)
+    write_raw(tmp_path / "cvg_05_2ma.raw", "AC Analysis", [("frequency", "frequency"), ("v(vg)", "voltage")],
+              np.array([freq + 0j, 1 / (1e-5 + 2j * np.pi * freq * 0.45e-12)]))
+    failed(post(root_dir, "cvg", tmp_path), "cvg", r"cvg_05_2ma\.raw: no op_vout")
 
 
 def test_cvg_missing_operating_point(root_dir, tmp_path):
@@ -272,9 +299,8 @@ def test_cvg_garbled(root_dir, tmp_path):
 def test_cvg_short_sweep(root_dir, tmp_path):
     write_cvg(tmp_path)
     freq = np.logspace(5, 7.5, 21)
-    write_raw(tmp_path / "cvg_06_2ma.raw", "AC Analysis",
-              [("frequency", "frequency"), ("v(vg)", "voltage")],
-              np.array([freq + 0j, 1 / (1e-4 + 2j * np.pi * freq * 1e-12)]))
+    write_cvg_sweep(tmp_path / "cvg_06_2ma.raw", freq, 1 / (1e-4 + 2j * np.pi * freq * 1e-12),
+                    CVG_VOUT["06", "2ma"])
     failed(post(root_dir, "cvg", tmp_path), "cvg", r"cvg_06_2ma\.raw: 1e\+08 Hz is outside")
 
 

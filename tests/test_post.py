@@ -7,12 +7,14 @@ import shutil
 import numpy as np
 import pytest
 
-from synthetic import (LEVEL, N1_LEVEL, N1_SWING, ORDERS, PLANTED, STEP_INNER_VARIABLES,
+from synthetic import (LEVEL, LOOP_VARIABLES, N1_LEVEL, N1_SWING, ORDERS, PLANTED,
+                       STEP_INNER_VARIABLES,
                        VIN_LEVEL, VIN_PEAK, crossings, load_step, planted_step, probe_runs,
                        sweep, two_pole, write_loop, write_raw, write_step)
 
 import make_cases
 from busrill.settings import SETTINGS
+from busrill.rawfile import read_plot
 from postrun import FIGURE, failed, figures, post
 
 def cut_in_half(path):
@@ -193,9 +195,13 @@ def loop_folder(cases_dir, tmp_path):
     and every other case a copy of its loop's 0.5 V, 2 mA case."""
     for case in LOOP_CASES:
         source = case if case in LOOP_ORDER else "_".join(case.split("_")[:2]) + "_05_2ma"
+        runs = {}
         for injection in ("v", "i"):
-            shutil.copy(cases_dir / f"{source}_{injection}.raw",
-                        tmp_path / f"{case}_{injection}.raw")
+            plot = read_plot(cases_dir / f"{source}_{injection}.raw")
+            freq = plot.scale.real
+            runs[injection] = {"pa": plot["pa"], "pb": plot["pb"], "ipr": plot["ipr"]}
+        _, loop, setting, load = case.split("_")
+        write_loop(tmp_path, case, freq, runs, op_vout=loop_op_vout(loop, setting, load))
     write_loop_ops(tmp_path)
     return tmp_path
 
@@ -233,9 +239,12 @@ def test_loop_figures(root_dir, loop_folder):
         expected = 100 * (loop_op_vout(loop, setting, load) / SETTINGS[setting] - 1)
         assert value == pytest.approx(expected, abs=1e-4)
     for title, case in zip(titles, LOOP_CASES):
-        loop = case.split("_")[1]
+        _, loop, setting, load = case.split("_")
         assert [name for name, _ in found[title]] == \
-            [f"t_dc_{loop}_db", f"pm_{loop}_deg", f"fc_{loop}_mhz"]
+            ["vout_op_pct", "vout_op_pct", f"t_dc_{loop}_db", f"pm_{loop}_deg", f"fc_{loop}_mhz"]
+        expected = 100 * (loop_op_vout(loop, setting, load) / SETTINGS[setting] - 1)
+        assert [value for _, value in found[title][:2]] == pytest.approx([expected] * 2, abs=1e-4)
+        found[title] = found[title][2:]
 
     margins = []
     for case in LOOP_ORDER:
@@ -271,7 +280,8 @@ def test_loop_synthetic_two_pole(root_dir, tmp_path):
     yaa, ybb, yba = 40e-6 + 0 * freq, 5e-6 + 0 * freq, 15e-6 + 0 * freq
     runs = probe_runs(yaa, target * (yaa + ybb) - yba, yba, ybb)
     for case in LOOP_CASES:
-        write_loop(tmp_path, case, freq, runs)
+        _, loop, setting, load = case.split("_")
+        write_loop(tmp_path, case, freq, runs, op_vout=loop_op_vout(loop, setting, load))
     write_loop_ops(tmp_path)
 
     (crossing_hz, margin), = crossings(lambda f: two_pole(2 * np.pi * f, gain, pole1, pole2),
@@ -289,7 +299,8 @@ def test_loop_inverted_probe(root_dir, loop_folder):
     target = -two_pole(2 * np.pi * freq, 1e3, 2 * np.pi * 1e3, 2 * np.pi * 1.9e6)
     yaa, ybb = 40e-6 + 0 * freq, 5e-6 + 0 * freq
     write_loop(loop_folder, "loop_main_06_10ma", freq,
-               probe_runs(yaa, target * (yaa + ybb), 0 * freq, ybb))
+               probe_runs(yaa, target * (yaa + ybb), 0 * freq, ybb),
+               op_vout=loop_op_vout("main", "06", "10ma"))
     failed(post(root_dir, "loop", loop_folder), "loop",
            r"case main s06 10ma: T is 60\.0 dB at 180 degrees .* inverted loop or probe")
 
@@ -302,7 +313,7 @@ def test_loop_truncated(root_dir, loop_folder):
 
 def test_loop_garbled(root_dir, loop_folder):
     path = loop_folder / "loop_main_05_10ma_v.raw"
-    path.write_bytes(path.read_bytes().replace(b"No. Variables: 4", b"No. Variables: four"))
+    path.write_bytes(path.read_bytes().replace(b"No. Variables: 5", b"No. Variables: five"))
     failed(post(root_dir, "loop", loop_folder), "loop",
            r"loop_main_05_10ma_v\.raw: garbled header")
 
@@ -410,6 +421,21 @@ def at_one_mhz(freq, magnitude, degrees, slope_db=-6.0, slope_deg=10.0):
             * np.exp(1j * np.radians(degrees + slope_deg * decades)))
 
 
+# vout at each sweep's own operating point, apart from the op run's and from
+# each other, so a sweep read for another shows
+SWEEP_SHIFT = {"closed": 0.0001, "open": -0.0002, "buffer": 0.0003, "miller": -0.0001,
+               "v": 0.0002, "i": -0.0003}
+
+
+def sweep_vout(setting, name):
+    return OP_VOUT[setting, "10ma"] + SWEEP_SHIFT[name]
+
+
+def with_op_vout(variables, data, vout):
+    """An AC run's variables and data with the bench's op_vout vector added."""
+    return variables + [("op_vout", "voltage")], np.vstack([data, vout + 0 * data[0]])
+
+
 def write_pass_op(path, vout, gm, gds):
     return write_raw(path, "Operating Point", PASS_VARIABLES,
                      np.array([[0.0], [vout], [gm], [gds]]))
@@ -417,16 +443,18 @@ def write_pass_op(path, vout, gm, gds):
 
 def write_buffer_run(path, freq, setting, vdd=0.5):
     tb = at_one_mhz(freq, *TB[setting])
-    write_raw(path, "AC Analysis", BUFFER_VARIABLES,
-              np.array([freq + 0j, tb * vdd, vdd + 0 * freq + 0j]))
+    write_raw(path, "AC Analysis", *with_op_vout(
+        BUFFER_VARIABLES, np.array([freq + 0j, tb * vdd, vdd + 0 * freq + 0j]),
+        sweep_vout(setting, "buffer")))
 
 
 def write_miller_run(path, freq, setting, vdd=0.0):
     # vout of an injected current, with no bearing on the ratio
     vout = at_one_mhz(freq, 0.037, 20.0, slope_db=-20.0, slope_deg=-30.0)
     vg = at_one_mhz(freq, *GMILLER[setting], slope_db=3.0, slope_deg=-5.0) * vout
-    write_raw(path, "AC Analysis", MILLER_VARIABLES,
-              np.array([freq + 0j, vg, vdd + 0 * freq + 0j, vout]))
+    write_raw(path, "AC Analysis", *with_op_vout(
+        MILLER_VARIABLES, np.array([freq + 0j, vg, vdd + 0 * freq + 0j, vout]),
+        sweep_vout(setting, "miller")))
 
 
 def psrr_folder(folder):
@@ -440,19 +468,29 @@ def psrr_folder(folder):
     runs = probe_runs(yaa, target * (yaa + ybb), 0 * freq, ybb)
 
     for setting, (closed, opened) in PSRR_SETTINGS.items():
-        write_raw(folder / f"psrr_{setting}_closed.raw", "AC Analysis", SUPPLY_VARIABLES,
-                  np.array([freq + 0j, closed_gain(freq, closed) * vdd, vdd + 0j]))
-        write_raw(folder / f"psrr_{setting}_open.raw", "AC Analysis", SUPPLY_VARIABLES,
-                  np.array([freq + 0j, open_gain(freq, opened) * vdd, vdd + 0j]))
+        write_raw(folder / f"psrr_{setting}_closed.raw", "AC Analysis", *with_op_vout(
+            SUPPLY_VARIABLES, np.array([freq + 0j, closed_gain(freq, closed) * vdd, vdd + 0j]),
+            sweep_vout(setting, "closed")))
+        write_raw(folder / f"psrr_{setting}_open.raw", "AC Analysis", *with_op_vout(
+            SUPPLY_VARIABLES, np.array([freq + 0j, open_gain(freq, opened) * vdd, vdd + 0j]),
+            sweep_vout(setting, "open")))
         write_buffer_run(folder / f"psrr_{setting}_buffer.raw", near, setting)
         write_miller_run(folder / f"psrr_{setting}_miller.raw", near, setting)
         write_pass_op(folder / f"psrr_{setting}_op.raw", OP_VOUT[setting, "10ma"],
                       *PASS_GM_GDS[setting])
-        write_loop(folder, f"psrr_{setting}", freq, runs)
+        write_psrr_probe(folder, setting, freq, runs)
     return two_pole_args
 
 
-PSRR_NAMES = ["vout_op_pct", "psrr_1mhz_db", "t_1mhz_db", "one_plus_t_1mhz_db", "as_1mhz_db",
+def write_psrr_probe(folder, setting, freq, runs):
+    for name in ("v", "i"):
+        data = np.array([freq + 0j, runs[name]["pa"], runs[name]["pb"], runs[name]["ipr"]])
+        write_raw(folder / f"psrr_{setting}_{name}.raw", "AC Analysis",
+                  *with_op_vout(LOOP_VARIABLES, data, sweep_vout(setting, name)))
+
+
+PSRR_SWEEPS = ("closed", "open", "buffer", "miller", "v", "i")
+PSRR_NAMES = ["vout_op_pct"] * 7 + ["psrr_1mhz_db", "t_1mhz_db", "one_plus_t_1mhz_db", "as_1mhz_db",
               "as_margin_db", "as_estimate_db", "tb_1mhz",
               "tb_1mhz_deg", "gmiller_over_gm_1mhz", "gmiller_over_gm_1mhz_deg",
               "pass_one_plus_gds_over_gm"]
@@ -469,8 +507,11 @@ def test_psrr_figures(root_dir, tmp_path):
     for setting, (closed, opened) in PSRR_SETTINGS.items():
         found = cases[f"case s{setting}"]
         assert [name for name, _ in found] == PSRR_NAMES
-        values = dict(found)
-        assert values["vout_op_pct"] == pytest.approx(op_pct(setting, "10ma"), abs=1e-4)
+        points = [value for _, value in found[:7]]
+        expected = [op_pct(setting, "10ma")] + [
+            100 * (sweep_vout(setting, name) / SETTINGS[setting] - 1) for name in PSRR_SWEEPS]
+        assert points == pytest.approx(expected, abs=1e-4)
+        values = dict(found[7:])
         assert values["psrr_1mhz_db"] == pytest.approx(
             -20 * np.log10(abs(closed_gain(1e6, closed))), abs=0.05)
         assert values["t_1mhz_db"] == pytest.approx(loop_db, abs=0.05)
@@ -578,3 +619,25 @@ def test_psrr_operating_point_is_a_sweep(root_dir, tmp_path):
                ("pass_gds", "notype")],
               np.array([[0.0, 1e-9], [0.4, 0.4], [0.21, 0.21], [0.0123, 0.0123]]))
     failed(post(root_dir, "psrr", tmp_path), "psrr", r"psrr_04_op\.raw: expected one operating point")
+
+
+def test_psrr_sweep_without_its_operating_point(root_dir, tmp_path):
+    psrr_folder(tmp_path)
+    freq = sweep(10, 1e10)
+    write_raw(tmp_path / "psrr_05_open.raw", "AC Analysis", SUPPLY_VARIABLES,
+              np.array([freq + 0j, open_gain(freq, 0.6) * 0.5, 0.5 + 0 * freq + 0j]))
+    failed(post(root_dir, "psrr", tmp_path), "psrr",
+           r"psrr_05_open\.raw: no op_vout, so the sweep's operating point is not known")
+
+
+def test_psrr_sweep_at_a_second_operating_point(root_dir, tmp_path):
+    # the open-loop sweep of 0.6 V solved the point with vout near 1 V, which
+    # its own figure shows while the op run reads a regulating one
+    psrr_folder(tmp_path)
+    freq = sweep(10, 1e10)
+    write_raw(tmp_path / "psrr_06_open.raw", "AC Analysis", *with_op_vout(
+        SUPPLY_VARIABLES, np.array([freq + 0j, open_gain(freq, 0.5) * 0.5, 0.5 + 0 * freq + 0j]),
+        0.996))
+    found = case_figures(post(root_dir, "psrr", tmp_path))["case s06"]
+    assert found[0][1] == pytest.approx(op_pct("06", "10ma"), abs=1e-4)
+    assert found[2] == ("vout_op_pct", pytest.approx(66.0, abs=1e-3))

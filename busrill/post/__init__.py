@@ -107,3 +107,14 @@ def vout_op_pct(path, nominal):
     check_operating_point(path, plot)
     vout = float(plot["vout"][0].real)
     return 100 * (vout - nominal) / nominal
+
+
+def sweep_vout_pct(path, plot, nominal):
+    """vout at the operating point that the AC sweep in path solved, in percent
+    of its setting, from the sweep's op_vout vector."""
+    if "op_vout" not in plot:
+        raise PostError(f"{path}: no op_vout, so the sweep's operating point is not known")
+    values = np.asarray(plot["op_vout"]).real
+    if values.size == 0 or not (np.all(np.isfinite(values)) and np.ptp(values) == 0):
+        raise PostError(f"{path}: op_vout is not one finite value")
+    return 100 * (float(values[0]) - nominal) / nominal

@@ -8,7 +8,7 @@
 import numpy as np
 
 from busrill.loopgain import LoopGainError
-from busrill.post import PostError, collect, figure, run, vout_op_pct
+from busrill.post import PostError, collect, figure, run, sweep_vout_pct, vout_op_pct
 from busrill.rawfile import read_plot
 from busrill.settings import SETTINGS
 
@@ -55,6 +55,10 @@ def measure(folder):
         plot = read_plot(path)
         if not plot.is_complex:
             raise PostError(f"{path}: expected an AC sweep, found plot '{plot.plotname}'")
+        sweep_pct = sweep_vout_pct(path, plot, SETTINGS[setting])
+        if abs(sweep_pct) > VOUT_BAND_PCT:
+            raise PostError(f"{path}: vout at the sweep's operating point is {sweep_pct:+.3g} %"
+                            f" from {SETTINGS[setting]:g} V, so the case does not regulate")
         freq, vg = plot.scale.real, plot["vg"]
         try:
             high = capacitance(freq, vg, AT_FREQ)
@@ -63,6 +67,7 @@ def measure(folder):
             raise PostError(f"{path}: {error}") from None
         lines.append(f"case s{setting} {load}")
         lines.append(figure("vout_op_pct", error_pct))
+        lines.append(figure("vout_op_pct", sweep_pct))
         lines.append(figure("cvg_pf", 1e12 * high))
         lines.append(figure("cvg_10mhz_pf", 1e12 * low))
     return lines

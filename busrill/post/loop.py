@@ -5,7 +5,7 @@
 import numpy as np
 
 from busrill.loopgain import LoopGainError, phase_margins, probe_return_ratio
-from busrill.post import PostError, collect, figure, run, vout_op_pct
+from busrill.post import PostError, collect, figure, run, sweep_vout_pct, vout_op_pct
 from busrill.rawfile import read_plot
 from busrill.settings import SETTINGS
 
@@ -39,7 +39,10 @@ def measure(folder):
     crossover = {}
     for (loop, setting, load), runs in cases:
         title = f"case {loop} s{setting} {load}"
-        freq, ratio = probe_return_ratio(read_plot(runs["v"]), read_plot(runs["i"]))
+        plots = {injection: read_plot(runs[injection]) for injection in INJECTIONS}
+        sweep_points = [sweep_vout_pct(runs[injection], plots[injection], SETTINGS[setting])
+                        for injection in INJECTIONS]
+        freq, ratio = probe_return_ratio(plots["v"], plots["i"])
         try:
             margins = phase_margins(freq, ratio)
         except LoopGainError as error:
@@ -51,6 +54,7 @@ def measure(folder):
             raise PostError(f"{title}: the return ratio never reaches 0 dB"
                             " (a failed operating point)")
         lines.append(title)
+        lines += [figure("vout_op_pct", point) for point in sweep_points]
         for crossing in margins.crossings:
             lines.append(f"  crossing {crossing.direction} at {crossing.freq_hz / 1e6:.4g} MHz,"
                          f" margin {crossing.margin_deg:.1f} deg")

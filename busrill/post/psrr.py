@@ -5,7 +5,8 @@
 import numpy as np
 
 from busrill.loopgain import LoopGainError, probe_return_ratio, response_at
-from busrill.post import PostError, check_operating_point, collect, figure, run, vout_op_pct
+from busrill.post import (PostError, check_operating_point, collect, figure, run, sweep_vout_pct,
+                          vout_op_pct)
 from busrill.rawfile import read_plot
 from busrill.settings import SETTINGS
 
@@ -103,6 +104,8 @@ def measure(folder):
 
         lines.append(f"case s{setting}")
         lines.append(figure("vout_op_pct", vout_op_pct(runs["op"], SETTINGS[setting])))
+        for name in RUNS[1:]:
+            lines.append(figure("vout_op_pct", sweep_vout_pct(runs[name], _ac_plot(runs[name]), SETTINGS[setting])))
         lines.append(figure("psrr_1mhz_db", -_supply_gain_db(runs["closed"], "vout")))
         lines.append(figure("t_1mhz_db", loop_db))
         lines.append(figure("one_plus_t_1mhz_db", return_db))
