@@ -40,7 +40,7 @@ bgp    hgp    0    v = v(xdut.xcore.xbuf.gp)
 bn1    hn1    0    v = v(xdut.n1)
 btg    htg    0    v = v(xdut.xcore.xbuf.tg)
 xhgm   hgp    hn1  0   0   sg13_lv_nmos w=1.2u l=3u
-xhtop  hgp    htg  vdd vdd sg13_lv_pmos w=2u   l=1u
+xhtop  hgp    htg  vdd vdd sg13_lv_pmos w=2u   l=1u ng=2
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ xgm   gp  in  vss vss sg13_lv_nmos w=1.2u l=3u
 * xtop, 2 uA, is a fifth of the bias PMOS diode. Its gate follows n1 through
 * Ctg above about 0.2 MHz, so a falling n1 pushes gp up with several times its
 * bias while xgm lets go. Rtg, about 1 MOhm, holds it at vbp at DC.
-xtop  gp  tg  vdd vdd sg13_lv_pmos w=2u  l=1u
+xtop  gp  tg  vdd vdd sg13_lv_pmos w=2u  l=1u ng=2
 xrtg  tg  vbp vss rhigh w=0.5u l=368u
 xctg  in  tg  cap_cmim w=23u l=23u
 
@@ -29,13 +29,14 @@ xctg  in  tg  cap_cmim w=23u l=23u
 * xtr and its gate network copy xtop and tg's, with Ctgr on vss instead of
 * n1, so with n1 still xtr carries xtop's current, ripple included, and the
 * mirror takes it back out of gp. Only n1's signal through Ctg is left.
-xtr   nmc tgr vdd vdd sg13_lv_pmos w=2u  l=1u
+xtr   nmc tgr vdd vdd sg13_lv_pmos w=2u  l=1u ng=2
 xrtgr tgr vbp vss rhigh w=0.5u l=368u
 xctgr tgr vss cap_cmim w=23u l=23u
 * 8 um2 each keeps the mirror's mismatch near 4 % sigma; L 4 um keeps gds
-* and the drain capacitance at gp small
-xmd   nmc nmc vss vss sg13_lv_nmos w=2u l=4u
-xms   gp  nmc vss vss sg13_lv_nmos w=2u l=4u
+* and the drain capacitance at gp small. xtop and xtr, and xmd and xms, are
+* drawn as two 1 um fingers each on shared diffusions, and ng gives them so.
+xmd   nmc nmc vss vss sg13_lv_nmos w=2u l=4u ng=2
+xms   gp  nmc vss vss sg13_lv_nmos w=2u l=4u ng=2
 
 * xgm bias
 * Gate at vbp, so its Vsg is the bias diode's and its current has no ripple

@@ -84,8 +84,8 @@ def test_replica_sizes_as_read(texts):
 @pytest.mark.parametrize("old, new", [
     ("sg13_lv_nmos w=1.2u l=3u", "sg13_lv_nmos w=2.4u l=3u"),
     ("sg13_lv_nmos w=1.2u l=3u", "sg13_lv_nmos w=1.2u l=1.5u"),
-    ("sg13_lv_pmos w=2u  l=1u", "sg13_lv_pmos w=2u  l=1u ng=2"),
-    ("sg13_lv_pmos w=2u  l=1u", "sg13_hv_pmos w=2u  l=1u"),
+    ("sg13_lv_pmos w=2u  l=1u ng=2", "sg13_lv_pmos w=2u  l=1u ng=1"),
+    ("sg13_lv_pmos w=2u  l=1u ng=2", "sg13_hv_pmos w=2u  l=1u ng=2"),
 ])
 def test_changed_buffer_device_is_caught(texts, old, new):
     buffer, bench = texts
