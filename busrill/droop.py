@@ -14,6 +14,10 @@ LEVEL_BAND = 0.1
 # Share of the settled time before an edge that is averaged for v_before
 WINDOW_SHARE = 0.1
 
+# The settled span ends where the load leaves its old level by this share of
+# the swing, so the start of the ramp never reads as drift
+QUIET_BAND = 0.01
+
 
 @dataclass(frozen=True)
 class Edge:
@@ -105,6 +109,19 @@ def find_edges(iload):
     return edges
 
 
+def quiet_end(iload, start, settled_from):
+    """Last index up to start at which the load still sits on its old level."""
+    iload = np.asarray(iload, dtype=float)
+    band = QUIET_BAND * float(np.max(iload) - np.min(iload))
+    plateau = float(np.median(iload[settled_from:start + 1]))
+    k = start
+    while k >= settled_from and abs(iload[k] - plateau) > band:
+        k -= 1
+    if k <= settled_from:
+        raise ValueError("the load has no settled level before an edge")
+    return k
+
+
 # -----------------------------------------------------------------------------
 # Droop
 # -----------------------------------------------------------------------------
@@ -120,7 +137,8 @@ def measure_droop(time, v, iload, window=None):
     edges = []
     settled_from = 0
     for n, (start, end) in enumerate(pairs):
-        v_before = _settled_before(time, v, start, settled_from, window, drift=DRIFT)
+        v_before = _settled_before(time, v, quiet_end(iload, start, settled_from), settled_from,
+                                   window, drift=DRIFT)
 
         stop = pairs[n + 1][0] if n + 1 < len(pairs) else time.size - 1
         span = v[start:stop + 1]
@@ -155,7 +173,8 @@ def peak_swing(time, v, iload, window=None):
     worst, at = 0.0, None
     settled_from = 0
     for n, (start, end) in enumerate(pairs):
-        v_before = _settled_before(time, v, start, settled_from, window)
+        v_before = _settled_before(time, v, quiet_end(iload, start, settled_from), settled_from,
+                                   window)
         stop = pairs[n + 1][0] if n + 1 < len(pairs) else time.size - 1
         deviation = v[start:stop + 1] - v_before
         k = int(np.argmax(np.abs(deviation)))

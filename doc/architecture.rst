@@ -263,7 +263,7 @@ stand at the row's two outer ends. The pair draws 53 to
 
 Every device of the buffer must stay saturated at 1.08 V and ss_cold with vg
 anywhere from about 0.25 V to within 0.12 V of vdd. The cancellers add the
-cases in this table, by hand at ss_cold, where Vsg of a 2u/1u PMOS at 2 uA
+cases in this table, estimated at ss_cold, where Vsg of a 2u/1u PMOS at 2 uA
 is about 0.62 V and Vgs of a 2u/4u NMOS at 2 uA about 0.50 V.
 
 .. list-table::
@@ -311,7 +311,7 @@ measures it. The figures as built are in the README's results table.
    * - vg at 10 mA
      - 0.15 V or more
      - static, ss_cold (1.08 V, 0.4 V setting); at 0.6 V vg sits 12 to
-       20 mV lower by hand, which the static testbench does not print
+       20 mV lower by estimate, which the static testbench does not print
    * - DC gain n1 to vg, large signal between the pass device's 2 and
        10 mA points at 0.4 V
      - 2.0 or more
@@ -669,7 +669,7 @@ built (``signoff run signoff/busrill.toml``).
 
 xms sinks xtop's own current, which is why xgm needs xpb. The cancellers
 take their current from the margin that the tally had left, so the divider
-stays at 20 kOhm, whose taps' poles sit above 170 MHz by hand with no
+stays at 20 kOhm, whose taps' poles sit above 170 MHz by estimate with no
 feed-forward capacitor. Should the total pass 157 uA, xtr is halved in
 width with twice Rtgr and half Ctgr, which keeps tgr's network equal to tg's,
 and the mirror becomes 1:2, which frees 1 uA. A 40 kOhm divider with a
@@ -692,7 +692,7 @@ and Cab's kick onto gn when gp is released decays through Rb in about
 and with it xms reach their current only after about 4 us (five time
 constants of 1 MOhm and 0.8 pF). Until then xtop's current is not fully
 taken out of gp, which raises xgm's bias and pulls n1 down by a few tens
-of mV, about 0.3 mV at vout by hand. sel is decoded while disabled too, so
+of mV, about 0.3 mV at vout by estimate. sel is decoded while disabled too, so
 the Miller segment in use is the one that the n1 clamp charges. The unused
 code 11 selects 0.4 V. The function testbench measures start-up from enable
 at every code, load and corner against the locked start-up rows (10 us to

@@ -9,13 +9,13 @@ The plan was reviewed before any design work against the specification, by
 working concrete cases through it (headroom, range, stability and start-up at
 the worst corner, with real loads and parasitics). A second review of the plan
 raised three more cases, entered here as R2-1 to R2-3. The first circuit's
-waveforms and loop budgets gave DR-9 to DR-21, and a reviewer with no part in
-the revised design read its description against the specification, which
-gave R3-1 to R3-14. The review of the drawn core, the model and the logic
+waveforms and loop budgets gave DR-9 to DR-21, and an independent review with no
+part in the revised design read its description against the specification,
+which gave R3-1 to R3-14. The review of the drawn core, the model and the logic
 gave DR-22 to DR-32, of which DR-22 to DR-24 and DR-29 to DR-31 bear on the
 supply path and stand here. The revised buffer's description was read
-against the specification by a reviewer with no part in it, which gave
-R4-1 to R4-9. Every result below comes from ``signoff run
+against the specification in an independent review with no part in it,
+which gave R4-1 to R4-9. Every result below comes from ``signoff run
 signoff/busrill.toml`` with the pair, the buffer and the divider drawn and
 extracted, from the testbench and corner named, unless the entry names the
 schematic or says that a check is not written yet. The rows up to R3-14
@@ -245,7 +245,8 @@ taken and the test or run that covers it.
      - medium
      - The buffer's topology, the loop budgets and the tally were written
        into the architecture description before the circuits changed, and
-       read against the specification by a reviewer with no part in them.
+       read against the specification in an independent review with no
+       part in them.
      - Rows R3-1 to R3-14.
    * - R3-1
      - The droop budget of 2.5e14 Hz^2 gives 80.6 mV, and overshoot has no
@@ -478,6 +479,6 @@ taken and the test or run that covers it.
    * - R4-9
      - Several figures named no run.
      - low
-     - Runs named, or the figure marked as a hand estimate, in sections 4.2,
+     - Runs named, or the figure marked as an estimate, in sections 4.2,
        6 and 8.
      - The architecture description as revised.

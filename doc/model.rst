@@ -74,7 +74,7 @@ The offset term is largest at ff_hot, where the pair's gain falls to 27 to
 regulation term has the opposite sign, so the 10 mA error is the smaller.
 
 The planted fault that moves the 0.4 V switch to tap 14 moves the model's
-static error to 28.9 and 29.8 mV at 2 and 10 mA (tt, applied by hand to a
+static error to 28.9 and 29.8 mV at 2 and 10 mA (tt, applied to a
 copy and run with ``signoff sim ... model --corner tt``), because the model
 reads the tap ratio from the divider run. The model still agrees with the
 transistors within 1 uV there.

@@ -100,7 +100,7 @@ def drifting(slope_v_per_s):
 def test_unsettled_tail_is_refused():
     # 3 mV/us gives about 3 mV between the halves of the 2 us before the
     # falling edge, against 1 mV allowed at 0.3985 V
-    with pytest.raises(ValueError, match=r"still drifts before the edge at 40\.01 us \(2\.99 mV"):
+    with pytest.raises(ValueError, match=r"still drifts before the edge at 40 us \(2\.99 mV"):
         measure_droop(*drifting(3e3))
 
 
@@ -109,6 +109,19 @@ def test_slow_tail_within_the_drift_bound():
     time_s, vout, iload = drifting(0.5e3)
     droop = measure_droop(time_s, vout, iload)
     assert droop.edges[1].v_before == pytest.approx(LEVEL[HEAVY] + 0.5e3 * 19e-6, abs=0.05e-3)
+
+
+def test_response_inside_the_ramp_is_no_drift():
+    # A fast loop that dips 15 mV within the first tenth of the ramp, read
+    # over a 40 ns span: the settled span ends where the load starts to move,
+    # so the dip is the excursion and not drift
+    time_s, vout, iload = planted_step(ORDERS["2_10_2"], 23.0, 31.0)
+    ramp = (time_s > 20e-6) & (time_s < 20.01e-6)
+    vout = vout - 15e-3 * ramp * (time_s - 20e-6) / 10e-9
+    droop = measure_droop(time_s, vout, iload, window=40e-9)
+    assert droop.edges[0].v_before == pytest.approx(LEVEL[LIGHT], abs=1e-6)
+    first = (time_s >= 20e-6) & (time_s < 40e-6)
+    assert droop.edges[0].dip_mv == pytest.approx(1e3 * (LEVEL[LIGHT] - vout[first].min()), abs=1e-6)
 
 
 def test_edge_timing():
