@@ -443,8 +443,10 @@ largest and where both edges end, is 1.64e14 Hz^2 at ss_hot (8.8 and
 while the step testbench measures 67.8 mV undershoot and 60.4 mV overshoot
 there,
 because the loop gains speed during the ramp (f_M doubles between 2 and
-10 mA). The step testbench, both edge orders at every corner and setting,
-is the measure of the droop, and f_c f_M is only its guide.
+10 mA). The step testbench, 2 to 10 to 2 mA at 0.4 V at every corner, with
+both excursions of each edge read over its whole window, is the measure of
+the droop, and f_c f_M is only its guide. The droop at 0.5 and 0.6 V is not
+run yet.
 
 The supply cancellers add no signal path, and the capacitance that they add
 at gp is budgeted at 5 fF. The smaller Cab lowers the output pair's
@@ -701,10 +703,21 @@ settle within 2 %, 80 mV of overshoot).
 10. Layout
 ==========
 
-The drawn core is the pair (common-centroid input devices and mirror, with
-dummies), the divider (20 interdigitated rppd units with end dummies and the
-tap switches) and the buffer (matched devices side by side with dummies, the
-capacitors placed so that gp, gn and tg run short). One klayout.db script per
+The drawn core is the pair, the divider and the buffer. The pair's input
+devices are a cross-coupled quad of two-finger units (d d A A B B d d over
+d d B B A A) whose two rows face one pair of gate tracks, so each input net
+crosses the other's track equally, and the common-centroid mirror has
+dummies. A p+ ring surrounds the mirror and an n+ ring the pair. The
+divider keeps its 20 interdigitated rppd units with end dummies, and each of
+its nodes runs on one 2.5 um track of Metal3 to Metal5, with the same via
+arrays at every unit end and vss and vout taken at units 1 and 20, so its
+wiring moves no tap ratio by more than a fifth of the divider's mismatch
+budget. The buffer's matched devices stand side by side with dummies, and
+its capacitors are placed so that gp, gn and tg run short. Every drawn
+device's schematic carries the drawn finger count. Every part of each N+
+area outside NWell lies within 20 um of a substrate tie, which
+layout/latchup.py measures point by point because the kit deck's LU.b only
+asks that an N+ area touch a tie's grown region. One klayout.db script per
 cell places the kit's PCells and draws the wires. Each drawn cell has its own
 configuration of kind analog, and every busrill row simulates its extracted
 netlist. The pass device, the compensation, rfilt and the output capacitor

@@ -347,6 +347,89 @@ and gp moves by only 41 mV while vg moves by 0.23 V. The cancellers add no
 signal path, and the smaller Cab leaves gn nearly still through the edge,
 so the recovery is the same. n1 runs 0.19 V above its settled level, where
 xgm's current grows several times, which is the large-signal part of the
-loop that the AC margins do not see. The step testbench's overshoot row
-reads the first excursion of each edge only, so this dip is not yet held
-to a limit.
+loop that the AC margins do not see. The step testbench now reads both
+excursions over each edge's whole window, so this dip is held to the
+undershoot row: 53.2 mV after the falling edge at ss_hot, under the rising
+edge's 68.3 mV (step, extracted core).
+
+23. Wiring in the divider's ratio
+=================================
+
+The first divider drawn joined its taps with 0.6 um Metal2 links of up to
+45 um in the upper leg of taps 10, 12 and 15 and brought vss to the first
+unit over 76 um of the same metal. On its extracted netlist with wire
+resistance the tap ratios read -0.058, -0.086 and -0.139 % at tt and down to
+-0.154 % at ff_cold (ratio, divider configuration), against a fifth of the
+divider's 0.5 mV mismatch budget at 0.6 V, which is 0.0167 %. Magic also
+gives each rppd head about 3.5 Ohm and each via cut about 9 Ohm, which
+cancel in the ratio only where every unit end is wired alike. Each node now
+runs on one 2.5 um track of Metal3 to Metal5 stacked, every unit end drops
+through the same Metal1 and Metal2 via arrays, and vss and vout are taken at
+the arrays of units 1 and 20. With tap 10 sensed beside unit 10 it still
+read -0.0087 %, because its upper leg holds the long tracks of nodes 11 to
+19, so its switch senses beside unit 11. The ratios now read 0.0011 % or
+less at every corner (ratio, divider configuration), and the wide tracks
+add 10 to 25 fF on each inner node while fb falls from about 20 to 8 fF.
+
+24. Surroundings of the input pair
+==================================
+
+The first pair drawn placed xinp's fingers beside the end dummies and
+xinm's in the middle, ran inm's gate stubs across the inp track alone and
+had no guard rings. The input devices are now a cross-coupled quad of
+two-finger units, d d A A B B d d over d d B B A A, with both rows facing
+one pair of gate tracks, so each device crosses the other's track equally.
+A p+ ring tied to vss surrounds the mirror, and an n+ ring tied to ntail
+surrounds the pair in its own well. The tail stays outside in the vdd well,
+because its bulk is vdd. The pair's offset over 30 seeds on the extracted
+cell moved from -0.30 mV mean and 1.24 mV sigma to 0.04 mV and 0.97 mV (dc,
+pair configuration, tt); with no mismatch it reads -0.0002 mV in both
+cells, so the change lies within what 30 seeds resolve. The main margin at
+ff_hot moved from 47.29 to 47.51 degrees and the step at ss_hot from 67.79
+and 60.39 mV to 67.61 and 60.35 mV (loop and step, extracted core, before
+the divider was redrawn).
+
+25. Untied middle of the buffer's NMOS row
+==========================================
+
+The point-by-point latch-up measurement found 16.45 um2 of N+ active in the
+buffer more than 20 um from a substrate tie: the middle of xmd and xms,
+whose 27 um diffusion sat between ties 55 um apart at the row's two ends.
+The kit deck's LU.b passed it (signoff's drc on the buffer at zero errors),
+because each N+ area there touches the ties' grown region. A tie placed in
+the row ahead of xmd and xms brings the area to zero, and moves nothing
+electrically: gp's extracted wiring stays 27.6 fF. The untied row is kept
+as the planted latch-up case.
+
+26. Second operating point through an open break
+================================================
+
+After the pair and divider were redrawn, psrr_as_budget read -1.17 dB and
+vout at the supply rejection operating points up to 149 % off at ss_cold,
+and the cvg post stopped at 0.5 V, 10 mA with vout 99.7 % high (psrr and
+cvg, ss_cold, extracted core). Neither bench had the loop testbench's 1 TOhm
+shunts, so gmin and source stepping failed and ngspice fell back to its
+transient operating point. In the sweeps with the main loop open for AC the
+1 F of the break held fb at 0 V through that short transient, so vout sat
+near 1 V with the tap switch off, and only the operating point run ahead of
+the sweeps was checked. With the buffer's row tie alone, before the pair
+and divider changed, the 0.6 V case had already read -1.1 dB. Both benches
+now take the loop testbench's shunts and fb nodeset, and each AC sweep of
+loop, cvg and psrr writes vout at the operating point that the sweep itself
+solved, read back from the pass device's vds after the analysis, so a sweep
+on another point shows in vout_operating_point_loop and
+vout_operating_point_psrr and stops cvg. At ss_cold psrr_as_budget then
+reads 14.7 dB and no operating point falls back to a transient.
+
+27. Level before a fast load edge
+=================================
+
+Once the step's level before each edge was checked for drift, the step at
+ff_hot stopped with 1.02 mV of drift in the 201 ns before the first edge,
+while vout was flat at 402.656 mV from 0 to 2 us. The settled span ended
+at the last sample within a tenth of the swing of the old load, 10 ns into
+the ramp, where the fast corner's vout had already begun to fall. The span
+now ends where the load leaves its old level by 1 % of the swing, so the
+level is read before the ramp and the dip belongs to the excursion. At
+ss_hot this reads 68.31 mV under and 60.53 mV over, against 67.79 and
+60.39 mV with the level read 10 ns into the ramp (step, extracted core).
