@@ -172,6 +172,8 @@ def test_limit_and_margin(sheet):
     assert row(sheet, low=None, high=80).limit() == "80 max"
     assert row(sheet, low=-10, high=10).limit() == "within 10"
     assert row(sheet, low=-2, high=5).limit() == "-2 to 5"
+    assert row(sheet).limit(unit=True) == "20 dB min"
+    assert row(sheet, low=-10, high=10).limit(unit=True) == "within 10 dB"
     both = row(sheet, low=-10, high=10)
     assert both.margin(7.5) == pytest.approx(2.5)
     assert both.margin(-7.5) == pytest.approx(2.5)

@@ -127,11 +127,14 @@ shortest benches at the corner crossings that no sign-off corner holds, and
 the input pair alone (`JOBS=N` sets the number of ngspice runs at once).
 `make yield` runs the model's accuracy-yield Monte Carlo, `make noise` the
 noise model against the whole circuit's `.noise` run, and `make model-psrr`
-the model's supply rejection against the psrr testbench at the five corners;
-their results are recorded in `doc/model.rst` and `doc/noise.rst`. `make
-datasheet` draws the datasheet's curves from the last runs. None of these is
-part of CI, which runs the static model as the signoff bench `model`. `bash
-.ci/run` is what CI runs.
+the model's supply rejection against the psrr testbench at the five corners.
+`make datasheet RUN="..."` draws the datasheet's curves and tables, and the
+results table below, from the build folder of one run, which RUN names.
+`bash .ci/run` is what CI runs: the test command, then `make noise`, `make
+yield`, `make crossings` and `make datasheet` on the same build, so every
+figure of the datasheet and of the results table comes from one CI run.
+`make mismatch` and `make model-psrr` are not part of CI, and their results
+are recorded in the mismatch and model reports.
 
 ## 5. Tools
 
@@ -145,11 +148,18 @@ sign-off. SIGNOFF OPEN means that every failure is on the pending list, which
 is the state of this release. The drawn cells are laid out by `make layout`
 with KLayout's Python module and the kit's PCells.
 
-The kit's latch-up rule LU.b and its wide-metal spacing rules (M1.e, M1.f,
-Mn.e, Mn.f, TM2.bR) are checked by signoff's drc, which runs the kit's main
-KLayout deck with the recommended rules on, on every drawn cell. The
-project therefore has no rule script of its own, because it would repeat a
-check that signoff makes.
+The specification asks for a script of the project's own for two of the
+kit's rules. The latch-up rule LU.b is measured point by point by
+`layout/latchup.py`, which the busrill configuration runs on every drawn
+cell as the row latchup_reach: the N+ active outside NWell, less every
+substrate tie grown by 20 um, must be empty. The kit deck that signoff's
+drc runs asks only that an N+ area touch a tie's grown region, so it passes
+an N+ run of over 40 um tied only at its ends, which the planted fault
+`tests/faults/buffer_row_untied.patch` shows. That gap stands in the
+pending list as a `tool:` row (`lu-b`). The wide-metal spacing rule has no
+script of the project's own: signoff's drc runs the kit deck's M1.e, M1.f,
+Mn.e, Mn.f and TM2.bR on every drawn cell, and the project writes no check
+that signoff makes. The pending row `kit-rules` says so.
 
 ## 6. Contents
 
