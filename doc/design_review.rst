@@ -12,8 +12,7 @@ raised three more cases, entered here as R2-1 to R2-3. The first circuit's
 waveforms and loop budgets gave DR-9 to DR-21, and an independent review with no
 part in the revised design read its description against the specification,
 which gave R3-1 to R3-14. The review of the drawn core, the model and the logic
-gave DR-22 to DR-32, of which DR-22 to DR-24 and DR-29 to DR-31 bear on the
-supply path and stand here. The revised buffer's description was read
+gave DR-22 to DR-32, which stand here. The revised buffer's description was read
 against the specification in an independent review with no part in it,
 which gave R4-1 to R4-9. Every result below comes from ``signoff run
 signoff/busrill.toml`` with the pair, the buffer and the divider drawn and
@@ -382,6 +381,80 @@ taken and the test or run that covers it.
      - wiring (buffer configuration): gp 27.6 fF against 20 fF (open, down
        from 53.9 fF), nlf 20.0 fF (met, from 36.2 fF). loop: 47.3 degrees
        main (ff_hot), 48.3 degrees Miller (ff_cold). iq at tt: 155.8 uA.
+   * - DR-25
+     - The divider's links carried the string current over 33 to 45 um of
+       0.6 um Metal2 and vss came from 76 um away (-0.05 to -0.14 % of
+       ratio, about 0.8 mV at 0.6 V). xinp held both fingers beside the
+       dummies, inm's stubs crossed the inp track alone, and neither pair
+       nor mirror had a guard ring.
+     - medium
+     - Divider redrawn with its centroid order: each node on one 2.5 um
+       track of Metal3 to Metal5, the same via arrays at every unit end, vss
+       and vout at units 1 and 20, the tap 10 switch sensed beside unit 11.
+       Pair redrawn as a cross-coupled quad with two dummies a side and
+       facing rows on one pair of gate tracks, a p+ ring round the mirror
+       and an n+ ring round the pair.
+     - ratio (divider configuration, extracted with wire resistance): rows
+       tap_wiring_04 to 06 at 0.0167 %, 0.0011 % at the worst against
+       -0.154 % before. dc (pair configuration, 30 seeds): offset 0.97 mV
+       sigma against 1.24 mV. make mismatch: see the mismatch runs.
+   * - DR-26
+     - The kit deck's LU.b passes an N+ area that only touches a tie's
+       20 um growth, so part of it can lie out of reach.
+     - medium
+     - A pending row whose reason starts with tool:, and the project's own
+       point-by-point measurement in the busrill configuration (row
+       latchup_reach) on every drawn cell. It found 16.45 um2 of the
+       buffer's xmd and xms out of reach, and a tie was added in that row.
+     - latchup (busrill configuration): 0 um2 on the pair, the divider and
+       the buffer. The analog configurations refuse the measurement as a
+       command bench, because it reads the layout and not the netlist, which
+       the tool: row states.
+   * - DR-27
+     - The n1-clamp patch claimed a catch it did not make, the model's
+       divider term was tested where its answer is 0, a lag past 360
+       degrees folded into a margin, the level before each edge was never
+       checked for drift, the static bench copied the buffer's sizes, and
+       two static points at ss_cold relied on the transient fallback.
+     - medium
+     - Each repaired: the patch's text made true and the fault kept as a
+       listed miss; the divider term tested at a tap ratio of 0.74 and the
+       offset term at twice the offset; lag past 360 degrees, an inverted
+       loop and a rising loop past 180 degrees refused; the level before
+       each edge checked for drift up to where the load moves; the replicas
+       checked against the buffer netlist; nodesets in static. Also both
+       excursions of every edge, vout before the first edge as a row, vout
+       at the operating point of every AC sweep of loop, cvg and psrr, and
+       one definition of the shared helpers.
+     - pytest cases for each. step at ss_hot (extracted core): 68.3 mV
+       under after the rising edge and 53.2 mV after the falling edge,
+       60.5 mV over. static, loop, cvg and psrr at ss_cold: no transient
+       fallback.
+   * - DR-28
+     - The documents disagreed on the quiescent current and start-up, the
+       datasheet drew PSRR at 0.4 V while 0.6 V is worst, left out the
+       crossings' misses and absolute maximum ratings, and gave the
+       disabled current as an estimate.
+     - medium
+     - Every curve and table of the datasheet and the results table of the
+       project overview drawn by make datasheet from one CI run, which each
+       names; each row given with its worst corner, setting and load; PSRR
+       drawn at its least setting; the crossings and the kit's device limits
+       given; the disabled current a project row; internal rows in a table
+       of their own.
+     - make datasheet in CI. disabled_current (function, every corner and
+       code at 2 and 10 mA): see the datasheet, section 5.
+   * - DR-32
+     - The LU.b gap shows only on a run longer than 40 um, and the
+       specification's wide-metal rule is a second rule to script.
+     - medium
+     - The planted case is the buffer's NMOS row with its middle tie left
+       out (55 um between its end ties). The wide-metal rule stays with
+       signoff's drc, which runs the kit deck's M1.e, M1.f, Mn.e, Mn.f and
+       TM2.bR, and the pending row kit-rules says so.
+     - Planted fault buffer_row_untied: 16.45 um2, caught by latchup_reach,
+       while signoff's drc passes that layout at zero errors (applied to a
+       copy). kit-rules in the pending list.
    * - DR-29
      - A budget on t_b alone is neither sufficient nor necessary.
      - high
