@@ -9,9 +9,12 @@
 .include ../circuits/busrill_open.sp
 .include ../circuits/busrill.sp
 
-* 1 TOhm from every node to ground, as in the loop testbench. Without it the
-* operating point with the extracted buffer failed at ss_cold, 27 C, 1.2 V.
-.option rshunt=1e12
+* 100 GOhm from every node to ground. With the redrawn pair and divider the
+* 10 mA point at ss_cold, -40 C, 1.08 and 1.2 V failed gmin and source
+* stepping with 1 TOhm and fell back to a transient operating point 0.28 mV
+* off the true one. 100 GOhm lets source stepping finish there and moves the
+* output by under 10 uV.
+.option rshunt=1e11
 
 * Loop nodes started near the regulated point. At ss_cold, -40 C, 1.08 and
 * 1.2 V the 10 mA point still converges only by source stepping, after gmin
