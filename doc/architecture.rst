@@ -712,8 +712,10 @@ divider keeps its 20 interdigitated rppd units with end dummies, and each of
 its nodes runs on one 2.5 um track of Metal3 to Metal5, with the same via
 arrays at every unit end and vss and vout taken at units 1 and 20, so its
 wiring moves no tap ratio by more than a fifth of the divider's mismatch
-budget. The buffer's matched devices stand side by side with dummies, and
-its capacitors are placed so that gp, gn and tg run short. Every drawn
+budget. The divider's own configuration simulates it with its wire
+resistance, and the regulator's configuration with its extracted
+capacitance alone. The buffer's matched devices stand side by side with
+dummies, and its capacitors are placed so that gp, gn and tg run short. Every drawn
 device's schematic carries the drawn finger count. Every part of each N+
 area outside NWell lies within 20 um of a substrate tie, which
 layout/latchup.py measures point by point because the kit deck's LU.b only

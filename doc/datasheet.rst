@@ -21,19 +21,21 @@ carries no current.
 
 * Three output settings (0.4, 0.5 and 0.6 V) from two static select pins.
 * No external capacitor: 100 pF of cap_cmim on chip.
-* Start-up from enable in 5.28 us at the worst corner, with 0.89 mV of
+* Start-up from enable in 5.28 us at the worst corner, with under 1 mV of
   overshoot.
-* 67.8 mV undershoot and 60.4 mV overshoot at worst for a 2 to 10 mA load
-  step with 100 ns edges.
-* PSRR of 28.8 dB or more at 1 MHz and 10 mA over every corner and setting.
-* 155.8 uA quiescent current at most at typical conditions.
-* Static output error within 2.91 mV over supply, temperature and load, and
-  6.10 mV for mean and 3 sigma of mismatch at typical.
+* 68.3 mV undershoot and 60.5 mV overshoot at worst for a 2 to 10 mA load
+  step and back with 100 ns edges, the rebound after each edge included.
+* PSRR of 28.8 dB or more at 1 MHz and 10 mA over every corner and setting,
+  the least at 0.6 V.
+* 156 uA quiescent current at most at typical conditions, and 17.1 uA or
+  less drawn while disabled.
+* Static output error within STATICERR over supply, temperature and load,
+  and MISMATCHERR for mean and 3 sigma of mismatch at typical.
 
-Every figure in this datasheet is from the sign-off run
-``signoff run signoff/busrill.toml`` of the circuit as built (verdict OPEN),
-with the input pair, the buffer and the divider drawn and extracted and the
-other blocks as schematics, unless another run is named. This view is called
+Every figure, curve and table in this datasheet comes from one CI run of
+the project, named in each generated table and on each curve, with the
+input pair, the buffer and the divider drawn and extracted and the other
+blocks as schematics, unless another view is named. This view is called
 the extracted core below. The design is described in the Busrill
 architecture document.
 
@@ -228,7 +230,7 @@ as given in the second table.
 The output error row sweeps supply (1.08, 1.2 and 1.32 V) and temperature
 (-40, 27 and 125 C) in full at tt, ss_cold and ff_hot. Other combinations
 of process, supply, temperature and passives are covered by the crossings
-run (section 8).
+run (section 7).
 
 5. Electrical characteristics
 =============================
@@ -353,11 +355,14 @@ the loop's crossovers (Busrill architecture, section 5).
 
 en high enables the regulator. While en is low the pass gate is pulled to
 vdd, the bias is off and vout falls to within 1.33 mV of vss before the next
-enable (vout_before_enable, ff_hot). When en rises, the reference ramps with
-a 0.7 us time constant and the loop follows it, so vout rises with under
-0.9 mV of overshoot and settles within 5.28 us at the worst corner. Rf and xrx of the
-buffer still carry about 12 uA at 1.2 V while disabled (hand estimate, not
-simulated; Busrill architecture, section 8).
+enable (vout_before_enable, ff_hot). Rf and xrx of the buffer still carry
+current while disabled, because gp is held at vss and vg at vdd, so the
+regulator draws 11.5 uA from vdd at tt and 8.8 to 17.1 uA over the corners
+(disabled_current, function bench, every code at 2 and 10 mA, the load's
+current excluded); the 10 uA of the bias input is the source's own and
+flows on. When en rises, the reference ramps with a 0.7 us time constant
+and the loop follows it, so vout rises with under 1 mV of overshoot and
+settles within 5.28 us at the worst corner (ss_cold).
 
 9.3 Select
 ----------
@@ -394,13 +399,17 @@ slack. They are given in the same form as section 5.
 The following items are open in this edition and stand in the project's
 pending list.
 
-* The stretch rows are missed: undershoot 67.8 mV against 40 mV and PSRR
-  28.8 dB against 30 dB, both at ss_hot. The typical quiescent bound carried
-  to every corner reads 189.6 uA at ff_hot against 160 uA.
+* The stretch rows are missed: undershoot 68.3 mV against 40 mV and PSRR
+  28.8 dB against 30 dB, both at ss_hot. The typical quiescent bound
+  carried to every corner reads 190 uA at ff_hot against 160 uA.
 * The planted fault that clamps n1 to vss while disabled is not caught,
-  because startup_overshoot reads 0.034 mV at most with it.
-* Outside the sign-off corners the crossings run misses two figures: the
-  Miller margin is 36.9 deg at ff, 1.32 V, -40 C with slow resistors and
-  fast capacitors, and 42.7 deg with every passive slow (Busrill crossings
-  run, section 2). PSRR is met at every crossing.
+  because startup_overshoot and the disabled current barely move with it.
+* Outside the sign-off corners the Miller margin is missed at two crossings
+  (section 7): with fast transistors at -40 C and 1.32 V, slow resistors
+  and fast capacitors, and with every passive slow.
 * The buffer's extracted wiring on gp is 27.6 fF against its 20 fF budget.
+* The kit deck's latch-up check passes an N+ area that only touches a
+  tie's 20 um reach, so the project's own point-by-point measurement stands
+  in for it, and the wide-metal spacing rule is left to the kit deck.
+* The dual-rail version with the driver's 0.6 V pre-emphasis rail is not
+  built yet.

@@ -433,3 +433,16 @@ now ends where the load leaves its old level by 1 % of the swing, so the
 level is read before the ramp and the dip belongs to the excursion. At
 ss_hot this reads 68.31 mV under and 60.53 mV over, against 67.79 and
 60.39 mV with the level read 10 ns into the ramp (step, extracted core).
+
+28. Run time of the divider's RC extraction
+===========================================
+
+The redrawn divider's RC extraction holds 372 resistors and 793 capacitors
+against 94 and 276 before, because its wide stacked tracks are cut into
+many pieces. With it every whole-circuit run took about 2.4 times as long
+(ring at tt, 4.0 min against 1.7 min with the first divider drawn), and the
+whole CI run 41 min on 8 cores. The wiring's resistance moves no tap ratio
+by more than 0.0011 %, which the divider's own configuration holds on the
+RC extraction with its tap_wiring rows, so the regulator's configuration
+now takes the divider extracted with capacitance alone (ring at tt,
+1.75 min).

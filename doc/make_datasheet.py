@@ -682,9 +682,10 @@ def case_of(inputs, row, value):
     if row.samples or "sample" in value.where:
         return None
     folder = inputs.spec / row.bench / run_folder_of(value)
-    logs = [path for path in (folder / "post.log", folder / "run.log") if path.is_file()]
+    logs = [path for path in (folder / "post.log", folder / "run.log", folder / "command.log")
+            if path.is_file()]
     if not logs:
-        raise DatasheetError(f"{folder}: no post.log or run.log for row {row.name}")
+        raise DatasheetError(f"{folder}: no post.log, run.log or command.log for row {row.name}")
     name = row.figure.split(".", 1)[1]
     cases_seen = False
     for log in logs:
@@ -786,6 +787,14 @@ VERIFICATION_ROWS = {
 
 VIEWS = {"extracted": "extracted core", "schematic": "schematic", "configured": "as configured"}
 
+# The project's commands read something other than a simulated netlist
+COMMAND_VIEWS = {
+    "model":   "model, from block runs of the extracted core",
+    "latchup": "drawn layouts of pair, divider and buffer",
+    "logic":   "Icarus, RTL and routed netlist",
+    "flow":    "routed ctrl, slow and fast Liberty",
+}
+
 
 @dataclass(frozen=True)
 class Summary:
@@ -827,6 +836,8 @@ def row_view(inputs, row, value, kinds):
     """Netlist view of the run that gave value: the drawn cells that its
     netlist holds extracted, or the table's own word where the run has no
     cell netlist (the project's commands)."""
+    if row.bench in COMMAND_VIEWS:
+        return COMMAND_VIEWS[row.bench]
     folder = inputs.spec / row.bench / ("tt_sample_1" if "sample" in value.where
                                         else run_folder_of(value))
     if (folder / "cells.spice").is_file():

@@ -12,22 +12,23 @@ takes 30 fixed seeds. ``make mismatch`` runs it over 300 seeds
 and ``make mismatch SAMPLES=N`` over N.
 
 The runs on the circuit as built (pair, buffer and divider drawn and
-extracted, the buffer with its supply cancellers) gave the following results
-(static, tt).
+extracted, the pair as its cross-coupled quad and the divider on its wide
+tracks) gave the following results (static, tt).
 
 =====  ===================  =======================  ============
 Seeds  verr_worst_mv range  Mean less, plus 3 sigma  Limit
 =====  ===================  =======================  ============
-300    -3.74 to 7.30 mV     -4.94 and 6.43 mV        within 10 mV
-30     -1.81 to 4.36 mV     -3.35 and 6.10 mV        within 10 mV
+300    -4.03 to 4.44 mV     -5.06 and 6.02 mV        within 10 mV
+30     SIGNOFF30
 =====  ===================  =======================  ============
 
-The 30-seed line is the sign-off run (``signoff run
-signoff/busrill.toml``). The 300-seed line is ``make mismatch JOBS=3``. Its
-largest single sample, 7.30 mV, lies above mean plus 3 sigma, which one run
-in three of 300 normal samples shows, and every sample is within the limit.
-The buffer as first drawn, before the cancellers, read 6.52 mV over 300
-seeds and 6.68 mV over 30, and the first circuit 7.02 mV over 30 seeds.
+The 30-seed line is the sign-off run of the CI run that the datasheet names.
+The 300-seed line is ``make mismatch JOBS=4``, whose mean is 0.48 mV and
+sigma 1.85 mV, and every sample is within the limit. Before the pair and
+the divider were redrawn it read -4.94 and 6.43 mV with samples from -3.74
+to 7.30 mV. The buffer as first drawn, before the cancellers, read 6.52 mV
+over 300 seeds and 6.68 mV over 30, and the first circuit 7.02 mV over 30
+seeds.
 
 2. Input pair alone
 ===================
@@ -51,19 +52,22 @@ mirror, sg13_lv_nmos       6u/3u      3.9 mV um  1.300 mV
 =========================  =========  =========  ====================
 
 The following table gives the run (pair_offset, tt, schematic, 30 seeds,
-from the same ``make mismatch``). The pair is the same as in the first
-circuit, and the run gave the same figures.
+from the same ``make mismatch``). The schematic now carries the drawn
+fingers (four of 5 um for each input device and four of 1.5 um for each
+mirror device), which lowers gm_n / gm_p from 0.786 to 0.731 and the
+expected sigma with it. The seeds are the same, and so is the measured
+sigma.
 
 ======================  ========
 Quantity                Value
 ======================  ========
-gm_n / gm_p             0.786
-Expected sigma          1.196 mV
+gm_n / gm_p             0.731
+Expected sigma          1.136 mV
 Measured sigma          1.059 mV
-Measured over expected  0.886
-Mean offset             0.358 mV
+Measured over expected  0.932
+Mean offset             0.171 mV
 ======================  ========
 
 A sigma taken from 30 seeds is known to about 13 %, so the measured sigma
-agrees with sqrt(2) A / sqrt(WL). The mean lies 1.9 standard errors from
-zero.
+agrees with sqrt(2) A / sqrt(WL), and the mean lies within one standard
+error of zero.

@@ -53,7 +53,7 @@ def test_missing_run_folder_writes_nothing(sheet, cases_dir, tmp_path, capsys):
     shutil.copy(cases_dir / "values_small.csv", spec_folder(tmp_path) / "values.csv")
     status, error = run_sheet(sheet, tmp_path, tmp_path / "out", capsys)
     assert status == 1
-    assert "loop/ff_hot: no post.log or run.log for row phase_margin_main" in error
+    assert "loop/ff_hot: no post.log, run.log or command.log for row phase_margin_main" in error
     assert not (tmp_path / "out").exists()
 
 
@@ -222,7 +222,7 @@ def test_case_of_picks_the_printed_case(sheet, tmp_path):
         assert found == case
     with pytest.raises(sheet.DatasheetError, match="no printed psrr_1mhz_db equals 27"):
         sheet.case_of(inputs, row(sheet), sheet.Value("psrr_1mhz", "ss_hot", 27.0, "dB"))
-    with pytest.raises(sheet.DatasheetError, match="no post.log"):
+    with pytest.raises(sheet.DatasheetError, match="no post.log, run.log or command.log"):
         sheet.case_of(inputs, row(sheet), sheet.Value("psrr_1mhz", "tt", 28.8, "dB"))
     # a statistic of samples has no case
     assert sheet.case_of(inputs, row(sheet, samples=30),

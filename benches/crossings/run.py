@@ -75,9 +75,11 @@ def table(results, figures):
                 continue
             row, status, text = match.groups()
             figure = figures.get(row, "?")
+            # the figure with its unit, and met or missed; the view is the
+            # configuration's and the corner is the crossing's, so neither is repeated
             lines += [f"   * - {name}", f"     - {figure.split('.')[0]}",
                       f"     - {row} ({figure.split('.')[-1]})",
-                      f"     - {text.split(';')[0]}", f"     - {status}"]
+                      f"     - {text.split(' (')[0]}", f"     - {status.split(' on ')[0]}"]
         if code not in (0, 1):
             lines += [f"   * - {name}", "     - all", "     - (signoff)",
                       f"     - exit {code}: {stdout.strip().splitlines()[-1:]}", "     - error"]
