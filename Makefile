@@ -121,10 +121,12 @@ flow:
 # ---------------------------------------------------------------------------
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in TMPDIR, so each build takes a folder of its own: the planted faults
+# build their copies at the same time.
 layout:
-	$(KLAYOUT) -r layout/pair.py
-	$(KLAYOUT) -r layout/divider.py
-	$(KLAYOUT) -r layout/buffer.py
+	set -e; tmp=$$(mktemp -d); trap 'rm -rf "$$tmp"' EXIT; \
+	for cell in pair divider buffer; do TMPDIR=$$tmp $(KLAYOUT) -r layout/$$cell.py; done
 
 # ---------------------------------------------------------------------------
 # Datasheet curves and tables into doc/datasheet, and the README's results

@@ -53,8 +53,8 @@ set num_threads=1
 * plot behind, so nothing old is written under a new case's name.
 * busrill.post.cvg reads every case's file and fails on any that is missing.
 set filetype=binary
-op
-let vddval = v(vdd)
+* supply value from its source, with no operating point to solve for it
+let vddval = @vsup[dc]
 set vddsel = $&vddval
 
 foreach setting 04 05 06

@@ -58,8 +58,8 @@ set num_threads=1
 * destroy all before each analysis: a failed analysis then leaves no earlier
 * plot behind, so nothing old is written or printed under a new case's name
 set filetype=binary
-op
-let vddval = v(vdd)
+* supply value from its source, with no operating point to solve for it
+let vddval = @vsup[dc]
 set vddsel = $&vddval
 
 foreach setting 04 05 06

@@ -40,11 +40,12 @@ lo_miller  cc        pb_miller   1e-15
 co_miller  pb_miller 0           1e-18
 rw_miller  pb_miller n1          1m
 
-* 1 TOhm from every node to ground and fb started at the reference, as in the
-* loop testbench. Without them gmin and source stepping failed at ss_cold and
-* ngspice fell back to a transient operating point, in which the 1 F of an
-* open break held fb at 0 V and vout sat near 1 V.
-.option rshunt=1e12
+* 100 GOhm from every node to ground, as in the static testbench, and fb
+* started at the reference, as in the loop testbench. Without them gmin and
+* source stepping failed at ss_cold and ngspice fell back to a transient
+* operating point, in which the 1 F of an open break held fb at 0 V and vout
+* sat near 1 V. With 1 TOhm the first operating point there still fell back.
+.option rshunt=1e11
 .nodeset v(fb_tap)=0.3 v(fb_in)=0.3
 
 .control
@@ -52,8 +53,8 @@ set num_threads=1
 * destroy all before each analysis: a failed analysis then leaves no earlier
 * plot behind, so nothing old is written or printed under a new case's name
 set filetype=binary
-op
-let vddval = v(vdd)
+* supply value from its source, with no operating point to solve for it
+let vddval = @vsup[dc]
 set vddsel = $&vddval
 
 foreach setting 04 05 06

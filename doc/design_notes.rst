@@ -414,7 +414,11 @@ transient operating point. In the sweeps with the main loop open for AC the
 near 1 V with the tap switch off, and only the operating point run ahead of
 the sweeps was checked. With the buffer's row tie alone, before the pair
 and divider changed, the 0.6 V case had already read -1.1 dB. Both benches
-now take the loop testbench's shunts and fb nodeset, and each AC sweep of
+now take the loop testbench's fb nodeset, cvg its 1 TOhm shunts and psrr
+100 GOhm ones, because with the divider extracted with capacitance alone
+(note 28) the first operating point of psrr at ss_cold still fell back
+with 1 TOhm. loop, cvg and psrr read vdd from its source rather than from
+an operating point solved for it alone. Each AC sweep of
 loop, cvg and psrr writes vout at the operating point that the sweep itself
 solved, read back from the pass device's vds after the analysis, so a sweep
 on another point shows in vout_operating_point_loop and
