@@ -360,7 +360,7 @@ margin binds where p2 is lowest (0.6 V, 2 mA), and the Miller margin where
 f_M is highest (0.4 V, 10 mA, ff_cold). The budgets and the measured figures
 are given in this table (loop testbench, extracted core with the buffer as
 redrawn, every setting and load, from ``signoff run
-signoff/busrill.toml``).
+signoff/busrill.toml`` in the CI run of commit ada91e7).
 
 .. list-table::
    :header-rows: 1
@@ -373,40 +373,40 @@ signoff/busrill.toml``).
      - f_M / f_b, most
      - main, buffer, Miller (deg)
    * - tt
-     - 11.4 to 12.4
-     - 23.0 to 48.3
+     - 11.4 to 12.5
+     - 23.0 to 48.2
      - 126 to 132
-     - 1.94
+     - 1.93
      - 0.38
-     - 50.0, 85.3, 56.0
+     - 49.9, 85.3, 56.0
    * - ss_cold
-     - 11.2 to 12.6
-     - 25.2 to 52.0
+     - 11.3 to 12.6
+     - 25.2 to 51.9
      - 117 to 127
      - 2.11
      - 0.44
-     - 52.6, 83.2, 52.1
+     - 52.5, 83.3, 52.1
    * - ss_hot
      - 7.5 to 8.8
      - 15.2 to 31.2
      - 99 to 110
-     - 1.84
+     - 1.83
      - 0.31
-     - 51.4, 86.8, 63.8
+     - 51.3, 86.9, 63.7
    * - ff_cold
      - 16.0 to 17.1
-     - 33.6 to 71.2
+     - 33.6 to 71.0
      - 151 to 153
-     - 2.05
+     - 2.04
      - 0.47
-     - 48.2, 84.7, 48.3
+     - 48.1, 84.8, 48.3
    * - ff_hot
-     - 10.7 to 11.6
-     - 20.1 to 44.9
+     - 10.8 to 11.6
+     - 20.0 to 44.8
      - 130 to 133
      - 1.81
      - 0.34
-     - 47.3, 88.3, 58.3
+     - 47.2, 88.5, 58.3
    * - budget
      - 7 to 18
      - 
@@ -417,7 +417,7 @@ signoff/busrill.toml``).
 
 The reviewed plan also budgeted p2 / f_c at 2.5 or more. The drawn core does
 not meet it: p2 / f_c falls to 1.81 at ff_hot (0.6 V, 2 mA), where the main
-margin is 47.3 degrees, because the buffer's wiring forces a lower
+margin is 47.2 degrees, because the buffer's wiring forces a lower
 high-frequency gain (design notes, sections 17 and 21). The margins
 themselves are the binding budget, and the ratios are printed beside them
 as guides. The drawn pair costs the main loop about 5 degrees as well. With
@@ -428,7 +428,7 @@ one cell drawn at a time, the others schematic). Its cause is not traced
 yet.
 
 f_M spreads 2.1 to 2.3 times within a corner (0.6 V, 2 mA to 0.4 V, 10 mA)
-and 4.9 times over the whole grid. A_hf is not measured apart from f_M,
+and 4.7 times over the whole grid. A_hf is not measured apart from f_M,
 because f_M is the quantity that both margins and the droop use. Rz is
 0.8 kOhm (rsil), and the Cc segment switches (8u/0.13u NMOS, under 3 kOhm
 at ss_cold) are in series with their segments only, so the base segment
@@ -440,8 +440,8 @@ The droop follows from f_c and f_M. During a load ramp the output looks like
 an inductance L = 1 / (4 pi^2 CL f_c f_M). f_c f_M at 0.4 V, 2 mA, where L is
 largest and where both edges end, is 1.64e14 Hz^2 at ss_hot (8.8 and
 18.7 MHz, loop, extracted core). The estimate L dI/dt is 123 mV at ss_hot,
-while the step testbench measures 67.8 mV undershoot and 60.4 mV overshoot
-there,
+while the step testbench measures 68.4 mV undershoot and 60.5 mV overshoot
+there (extracted core, CI run of commit ada91e7),
 because the loop gains speed during the ramp (f_M doubles between 2 and
 10 mA). The step testbench, 2 to 10 to 2 mA at 0.4 V at every corner, with
 both excursions of each edge read over its whole window, is the measure of
@@ -639,7 +639,8 @@ setting and load, within 1.5 mV.
 The whole circuit must draw 160 uA or less at tt, 1.2 V and 27 C, at 2 and
 10 mA and every setting. The tally at 0.6 V, 2 mA, the highest case, is given
 in this table with the iq testbench's branches on the extracted core as
-built (``signoff run signoff/busrill.toml``).
+built (``signoff run signoff/busrill.toml`` in the CI run of commit
+ada91e7).
 
 .. list-table::
    :header-rows: 1
@@ -664,10 +665,10 @@ built (``signoff run signoff/busrill.toml``).
      - 2.4 and 2.4 uA (operating point of the schematic, tt, 0.6 V, 2 mA)
    * - divider at 0.6 V
      - 30 uA
-     - 30.0 uA
+     - 30.3 uA
    * - total
      - 157 uA
-     - 155.8 uA, against 150.7 uA before the cancellers
+     - 156.1 uA, against 150.7 uA before the cancellers
 
 xms sinks xtop's own current, which is why xgm needs xpb. The cancellers
 take their current from the margin that the tally had left, so the divider
@@ -678,8 +679,11 @@ and the mirror becomes 1:2, which frees 1 uA. A 40 kOhm divider with a
 feed-forward capacitor across its upper part would free about 15 uA at
 0.6 V, and is held in reserve because it changes the drawn divider and the
 tap poles. While disabled the bias is off, but Rf and xrx still carry
-vdd/150 kOhm and vdd/300 kOhm (about 12 uA at 1.2 V by hand), because vg is
-pulled to vdd and gp to vss. xtr and its mirror are off, because vbp is
+vdd/150 kOhm and vdd/300 kOhm, because vg is pulled to vdd and gp to vss.
+The function testbench measures the current drawn from vdd while disabled
+(row disabled_current, 20 uA at most): 11.46 uA at tt and 8.76 to 17.07 uA
+over the five corners (extracted core, CI run of commit ada91e7), the most
+at ff_hot. xtr and its mirror are off, because vbp is
 pulled to vdd.
 
 9. Modes

@@ -39,56 +39,56 @@ The blocks are covered by these testbenches:
 2. Run on the circuit as built
 ==============================
 
-``make crossings JOBS=4`` was run on the circuit as built, with the pair,
-the buffer (with its supply cancellers) and the divider drawn and extracted
-and the other blocks as schematics. The table gives the worst figure of
-each row at each crossing.
+``make crossings`` was run on the circuit as built, with the pair, the
+buffer (with its supply cancellers) and the divider drawn and extracted and
+the other blocks as schematics, in the CI run of commit ada91e7. The table
+gives the worst figure of each row at each crossing.
 
 ================  ======  ===================  =========  ======
 Crossing          Bench   Row                  Worst      Result
 ================  ======  ===================  =========  ======
-ss_cold           loop    phase_margin_main    52.64 deg  met
-ss_cold           loop    phase_margin_buffer  83.22 deg  met
+ss_cold           loop    phase_margin_main    52.48 deg  met
+ss_cold           loop    phase_margin_buffer  83.3 deg   met
 ss_cold           loop    phase_margin_miller  52.05 deg  met
-ss_cold           step    undershoot           32.3 mV    met
-ss_cold           step    overshoot            21.72 mV   met
-ss_cold           psrr    psrr_1mhz            36.79 dB   met
-ss_cold           static  output_error         0.8062 mV  met
-x_ff_hot_lowv     loop    phase_margin_main    45.83 deg  met
-x_ff_hot_lowv     loop    phase_margin_buffer  87.07 deg  met
-x_ff_hot_lowv     loop    phase_margin_miller  63.08 deg  met
-x_ff_hot_lowv     step    undershoot           60.33 mV   met
-x_ff_hot_lowv     step    overshoot            48.1 mV    met
-x_ff_hot_lowv     psrr    psrr_1mhz            30.56 dB   met
-x_ff_hot_lowv     static  output_error         2.738 mV   met
-x_cold_rwcs_cbcs  loop    phase_margin_main    50.04 deg  met
-x_cold_rwcs_cbcs  loop    phase_margin_buffer  85.93 deg  met
-x_cold_rwcs_cbcs  loop    phase_margin_miller  36.9 deg   missed
-x_cold_rwcs_cbcs  step    undershoot           22.07 mV   met
-x_cold_rwcs_cbcs  step    overshoot            13.82 mV   met
-x_cold_rwcs_cbcs  psrr    psrr_1mhz            39.03 dB   met
-x_cold_rwcs_cbcs  static  output_error         0.5511 mV  met
-x_cold_rbcs_cwcs  loop    phase_margin_main    52.2 deg   met
-x_cold_rbcs_cwcs  loop    phase_margin_buffer  85.97 deg  met
-x_cold_rbcs_cwcs  loop    phase_margin_miller  53.1 deg   met
-x_cold_rbcs_cwcs  step    undershoot           26.77 mV   met
-x_cold_rbcs_cwcs  step    overshoot            18.04 mV   met
-x_cold_rbcs_cwcs  psrr    psrr_1mhz            36.06 dB   met
-x_cold_rbcs_cwcs  static  output_error         0.9293 mV  met
-x_ss_passive_bcs  loop    phase_margin_main    45.8 deg   met
-x_ss_passive_bcs  loop    phase_margin_buffer  85.32 deg  met
-x_ss_passive_bcs  loop    phase_margin_miller  67.45 deg  met
-x_ss_passive_bcs  step    undershoot           68.94 mV   met
-x_ss_passive_bcs  step    overshoot            54.08 mV   met
-x_ss_passive_bcs  psrr    psrr_1mhz            29.78 dB   met
-x_ss_passive_bcs  static  output_error         3.422 mV   met
-x_ff_passive_wcs  loop    phase_margin_main    54.15 deg  met
-x_ff_passive_wcs  loop    phase_margin_buffer  87.01 deg  met
-x_ff_passive_wcs  loop    phase_margin_miller  42.73 deg  missed
-x_ff_passive_wcs  step    undershoot           24.02 mV   met
-x_ff_passive_wcs  step    overshoot            17.01 mV   met
-x_ff_passive_wcs  psrr    psrr_1mhz            37.14 dB   met
-x_ff_passive_wcs  static  output_error         0.5511 mV  met
+ss_cold           step    undershoot           32.77 mV   met
+ss_cold           step    overshoot            21.84 mV   met
+ss_cold           psrr    psrr_1mhz            36.8 dB    met
+ss_cold           static  output_error         0.5853 mV  met
+x_ff_hot_lowv     loop    phase_margin_main    45.71 deg  met
+x_ff_hot_lowv     loop    phase_margin_buffer  87.17 deg  met
+x_ff_hot_lowv     loop    phase_margin_miller  63.06 deg  met
+x_ff_hot_lowv     step    undershoot           60.95 mV   met
+x_ff_hot_lowv     step    overshoot            48.26 mV   met
+x_ff_hot_lowv     psrr    psrr_1mhz            30.58 dB   met
+x_ff_hot_lowv     static  output_error         2.481 mV   met
+x_cold_rwcs_cbcs  loop    phase_margin_main    49.83 deg  met
+x_cold_rwcs_cbcs  loop    phase_margin_buffer  86.03 deg  met
+x_cold_rwcs_cbcs  loop    phase_margin_miller  36.89 deg  missed
+x_cold_rwcs_cbcs  step    undershoot           22.57 mV   met
+x_cold_rwcs_cbcs  step    overshoot            13.94 mV   met
+x_cold_rwcs_cbcs  psrr    psrr_1mhz            39.04 dB   met
+x_cold_rwcs_cbcs  static  output_error         0.3299 mV  met
+x_cold_rbcs_cwcs  loop    phase_margin_main    52.05 deg  met
+x_cold_rbcs_cwcs  loop    phase_margin_buffer  86.05 deg  met
+x_cold_rbcs_cwcs  loop    phase_margin_miller  53.07 deg  met
+x_cold_rbcs_cwcs  step    undershoot           27.2 mV    met
+x_cold_rbcs_cwcs  step    overshoot            18.15 mV   met
+x_cold_rbcs_cwcs  psrr    psrr_1mhz            36.08 dB   met
+x_cold_rbcs_cwcs  static  output_error         0.6657 mV  met
+x_ss_passive_bcs  loop    phase_margin_main    45.69 deg  met
+x_ss_passive_bcs  loop    phase_margin_buffer  85.4 deg   met
+x_ss_passive_bcs  loop    phase_margin_miller  67.44 deg  met
+x_ss_passive_bcs  step    undershoot           69.58 mV   met
+x_ss_passive_bcs  step    overshoot            54.25 mV   met
+x_ss_passive_bcs  psrr    psrr_1mhz            29.79 dB   met
+x_ss_passive_bcs  static  output_error         3.164 mV   met
+x_ff_passive_wcs  loop    phase_margin_main    53.97 deg  met
+x_ff_passive_wcs  loop    phase_margin_buffer  87.09 deg  met
+x_ff_passive_wcs  loop    phase_margin_miller  42.72 deg  missed
+x_ff_passive_wcs  step    undershoot           24.46 mV   met
+x_ff_passive_wcs  step    overshoot            17.13 mV   met
+x_ff_passive_wcs  psrr    psrr_1mhz            37.15 dB   met
+x_ff_passive_wcs  static  output_error         0.3299 mV  met
 ================  ======  ===================  =========  ======
 
 The project rows vout_operating_point_loop, vout_operating_point_psrr and
@@ -108,9 +108,9 @@ resistance times a transconductance, which this revision did not change
 
 PSRR at 1 MHz is now met at every crossing, 29.8 dB at the least
 (x_ss_passive_bcs), where the buffer as first drawn read 19.7 dB. The main
-loop keeps 45.8 deg at x_ff_hot_lowv and at x_ss_passive_bcs, the closest
+loop keeps 45.7 deg at x_ff_hot_lowv and at x_ss_passive_bcs, the closest
 of the met rows. The static testbench also prints the buffer's input
-headroom (buffer_headroom_mv, no row): 186 mV or more at every crossing,
+headroom (buffer_headroom_mv, no row): 185 mV or more at every crossing,
 the least at x_ff_hot_lowv.
 
 3. Run on the buffer as first drawn

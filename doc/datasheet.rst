@@ -23,14 +23,15 @@ carries no current.
 * No external capacitor: 100 pF of cap_cmim on chip.
 * Start-up from enable in 5.28 us at the worst corner, with under 1 mV of
   overshoot.
-* 68.3 mV undershoot and 60.5 mV overshoot at worst for a 2 to 10 mA load
+* 68.4 mV undershoot and 60.5 mV overshoot at worst for a 2 to 10 mA load
   step and back with 100 ns edges, the rebound after each edge included.
 * PSRR of 28.8 dB or more at 1 MHz and 10 mA over every corner and setting,
   the least at 0.6 V.
 * 156 uA quiescent current at most at typical conditions, and 17.1 uA or
   less drawn while disabled.
-* Static output error within STATICERR over supply, temperature and load,
-  and MISMATCHERR for mean and 3 sigma of mismatch at typical.
+* Static output error from -0.22 to 2.65 mV over supply, temperature and
+  load, and from -6.05 to 6.92 mV for mean and 3 sigma of mismatch at
+  typical (30 fixed seeds).
 
 Every figure, curve and table in this datasheet comes from one CI run of
 the project, named in each generated table and on each curve, with the
@@ -399,7 +400,7 @@ slack. They are given in the same form as section 5.
 The following items are open in this edition and stand in the project's
 pending list.
 
-* The stretch rows are missed: undershoot 68.3 mV against 40 mV and PSRR
+* The stretch rows are missed: undershoot 68.4 mV against 40 mV and PSRR
   28.8 dB against 30 dB, both at ss_hot. The typical quiescent bound
   carried to every corner reads 190 uA at ff_hot against 160 uA.
 * The planted fault that clamps n1 to vss while disabled is not caught,

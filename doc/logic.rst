@@ -188,11 +188,10 @@ flow prints their count and does not add it to ``violations``.
 7. Results
 ==========
 
-The figures below are from the runs made for this revision:
-``python3 benches/logic/run.py``, ``python3 flow/run.py``, ``signoff run
-signoff/busrill.toml --only spec --items 'logic_*'`` and ``signoff sim`` of
-function at tt and of cvg, psrr and static at ss_cold. The full sign-off run
-was not made for this revision.
+The figures below are from the whole ``signoff run signoff/busrill.toml``
+of the CI run of commit ada91e7, whose rows logic_bench, logic_reset,
+logic_slack and logic_route run ``python3 benches/logic/run.py`` and
+``python3 flow/run.py``.
 
 .. list-table::
    :header-rows: 1
@@ -219,18 +218,16 @@ was not made for this revision.
      - 0 (0, 0, 0, 0)
      - 0
 
-The regulator still starts at every code with this netlist. At tt, over the
-four codes at 2 and 10 mA, the output error after start-up is 0.087 to
-0.373 %, the start-up time 3.439 to 3.447 us and vout before each enable edge
-0.0006 to 0.0045 mV (function, ``signoff sim`` at tt). At ss_cold,
-where the buffered netlist failed, the pass-gate capacitance is 0.629 pF
-(cvg), the supply rejection at 1 MHz 21.8 dB (psrr) and the output error
-2.19 mV (static), each from ``signoff sim`` at that corner alone.
+The regulator starts at every code with this netlist. In the same run, over
+the four codes at 2 and 10 mA and the five corners, the output error after
+start-up is 0.662 % at most, the start-up time 5.28 us at most (ss_cold),
+the pass-gate capacitance 0.686 pF at most (cvg), the supply rejection at
+1 MHz 28.8 dB at least (psrr) and the static output error 2.65 mV at most
+(static), each on the extracted core.
 
 The planted fault ``tests/faults/ctrl_code11_no_tap.patch`` changes the RTL so
 that code 11 selects no tap and carries the netlist that the flow makes from
 that RTL. It gives 28 failures on each view, 56 in all, which fail
 logic_bench (``signoff run ... --only spec --items logic_bench`` on a patched
-copy). The faults group (``signoff run signoff/busrill.toml --only faults``)
-was run with the earlier, buffered netlist and its patch, and caught the
-fault there with the same 56 failures.
+copy). The faults group of the same CI run applies it and catches it with
+the same 56 failures.

@@ -19,10 +19,11 @@ tracks) gave the following results (static, tt).
 Seeds  verr_worst_mv range  Mean less, plus 3 sigma  Limit
 =====  ===================  =======================  ============
 300    -4.03 to 4.44 mV     -5.06 and 6.02 mV        within 10 mV
-30     SIGNOFF30
+30     -3.65 to 3.55 mV     -6.05 and 6.92 mV        within 10 mV
 =====  ===================  =======================  ============
 
-The 30-seed line is the sign-off run of the CI run that the datasheet names.
+The 30-seed line is the sign-off run of the CI run that the datasheet names
+(CI run of commit ada91e7), whose mean is 0.43 mV and sigma 2.16 mV.
 The 300-seed line is ``make mismatch JOBS=4``, whose mean is 0.48 mV and
 sigma 1.85 mV, and every sample is within the limit. Before the pair and
 the divider were redrawn it read -4.94 and 6.43 mV with samples from -3.74

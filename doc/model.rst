@@ -98,8 +98,9 @@ models, over two samples (``benches/yield/spread.sp``, typed by
 ``benches/yield/make_spread.py``). The buffer's input stage and the pass
 device enter behind the pair's gain and are left out.
 
-The following table gives the last run of ``make yield`` next to the
-300-sample mismatch run of the static testbench (extracted core, tt).
+The following table gives the ``make yield`` of the CI run of commit
+ada91e7 next to the 300-sample ``make mismatch`` run of the static
+testbench (extracted core, tt; Busrill mismatch runs, section 1).
 
 =============================  ===================  =====================
 Quantity                       Model, 200,000       Transistors, 300
@@ -108,15 +109,15 @@ Quantity                       Model, 200,000       Transistors, 300
 sigma of an input device Vgs   0.453 mV
 sigma of a mirror device Vgs   0.908 mV
 sigma of a divider unit        0.432 %
-gm_n / gm_p                    0.786
-larger error, mean             0.81 mV              0.75 mV
-larger error, sigma            1.96 mV              1.90 mV
-mean plus 3 sigma              6.70 mV              6.43 mV
-mean less 3 sigma              -5.07 mV             -4.94 mV
+gm_n / gm_p                    0.732
+larger error, mean             0.54 mV              0.48 mV
+larger error, sigma            1.90 mV              1.85 mV
+mean plus 3 sigma              6.24 mV              6.02 mV
+mean less 3 sigma              -5.16 mV             -5.06 mV
 within 10 mV                   100 % (no draw out)  100 % (no sample out)
 =============================  ===================  =====================
 
-The model's sigma is 3.5 % above that of the 300 samples, whose own sigma
+The model's sigma is 2.7 % above that of the 300 samples, whose own sigma
 is known to about 4 %. No draw of 200,000 leaves 10 mV, so the accuracy yield
 is above 99.999 %. The histogram is a plot of the datasheet.
 

@@ -112,7 +112,8 @@ listed in this table.
 ``make noise`` writes ``build/noise/noise.csv`` (10 mA) and
 ``build/noise/noise_2ma.csv`` (2 mA), each with the columns frequency_hz,
 whole_v_rthz and model_v_rthz, and ``build/noise/summary.txt``. The whole
-target takes about 5 s. It is not part of CI.
+target takes about 5 s. CI runs it after the sign-off runs, and the
+datasheet's noise curve is drawn from that run.
 
 4. Poly resistor check
 ======================
@@ -132,20 +133,21 @@ rsil   0.5 by 58 um  798.8 Ohm   3.639 nV/rtHz    3.639 nV/rtHz    under 0.01 %
 5. Results
 ==========
 
-The figures of this section are from the last ``make noise`` run on the
-circuits of this commit, at tt, 1.2 V and 27 C, on the schematic netlists,
-with ngspice 45. The extracted core and the other corners were not run. The
+The figures of this section are from the ``make noise`` of the CI run of
+commit ada91e7, at tt, 1.2 V and 27 C, on the schematic netlists (the pair
+and the buffer with their drawn finger counts), with ngspice 45. The
+extracted core and the other corners were not run. The
 output density of the whole circuit and of the model is given in this table
 (nV/rtHz).
 
 =======  ==============  =========  ==============  =========
 f        whole, 2 mA     model      whole, 10 mA    model
 =======  ==============  =========  ==============  =========
-10 Hz    3418.8          3418.8     3416.4          3416.4
-1 kHz    352.1           352.2      351.9           351.9
-100 kHz  84.0            84.2       84.1            84.2
-1 MHz    38.8            38.8       39.0            39.0
-10 MHz   69.2            69.4       73.1            73.3
+10 Hz    3390.4          3390.4     3387.6          3387.6
+1 kHz    349.1           349.2      348.9           348.9
+100 kHz  82.9            83.0       83.0            83.0
+1 MHz    36.2            36.2       36.3            36.3
+10 MHz   61.1            61.3       64.6            64.8
 =======  ==============  =========  ==============  =========
 
 The integrated noise is given in this table.
@@ -153,22 +155,26 @@ The integrated noise is given in this table.
 ====================  ===========  ===========
 Band 10 Hz to 10 MHz  2 mA         10 mA
 ====================  ===========  ===========
-whole circuit         171.21 uV    182.37 uV
-model                 171.56 uV    182.70 uV
-difference            +0.20 %      +0.18 %
+whole circuit         152.76 uV    161.86 uV
+model                 153.05 uV    162.14 uV
+difference            +0.19 %      +0.18 %
 ====================  ===========  ===========
 
 The density rises above 1 MHz, where the loop gain falls, to about
-83 nV/rtHz at 18 MHz (2 mA) and 85 nV/rtHz at 22 MHz (10 mA), above the
-main crossover near 10 MHz, and falls beyond. The noise up to 100 MHz is
-therefore much larger than in the band: 499 uV at 2 mA and 696 uV at 10 mA
-from 10 Hz to 100 MHz (whole circuit, trapezoid sum over the sweep).
+84 nV/rtHz at 20 MHz (2 mA) and 85 nV/rtHz at 28 MHz (10 mA), above the
+main crossover near 12 MHz, and falls beyond. The noise up to 100 MHz is
+therefore much larger than in the band: about 500 uV at 2 mA and 700 uV at
+10 mA from 10 Hz to 100 MHz (whole circuit, trapezoid sum of the same
+sweep's points).
 
 The buffer as first drawn, before its supply cancellers, gave 138.9 and
 139.2 uV in the band. The cancellers add the noise currents of xtr, xmd,
 xms and xpb at gp, and xpb's gate sits on vbp with no filter, so the
 bias block's noise reaches gp through it as well. The buffer's share at
-10 mA rose from 75.4 to 132.4 uV and the bias block's from 6.0 to 45.5 uV.
+10 mA rose from 75.4 to 111.4 uV and the bias block's from 6.0 to 37.3 uV.
+Before the schematics carried the drawn finger counts the same run read
+171.2 and 182.4 uV in the band, with the buffer's share at 132.4 uV and
+the bias block's at 45.5 uV at 10 mA.
 No limit of the specification applies to the output noise. A filter on
 xpb's gate (rhigh from vbp, cap_cmim to vdd) would remove most of the
 bias share, and is not built.
@@ -179,19 +185,20 @@ in this table (nV/rtHz, and uV rms over 10 Hz to 10 MHz).
 ==============  =======  =======  =======  =======  =======  ==========
 Block           10 Hz    1 kHz    100 kHz  1 MHz    10 MHz   10 Hz to 10 MHz
 ==============  =======  =======  =======  =======  =======  ==========
-pair            3410.1   342.4    46.3     33.5     27.3     103.6
-buffer          181.9    18.4     4.7      8.0      63.6     132.4
-rfilt           76.3     76.3     67.5     14.3     1.2      41.4
-divider         54.8     12.2     10.9     10.9     9.3      32.8
-bias            24.0     2.4      1.5      2.5      21.1     45.5
-10 kOhm source  17.1     17.1     15.2     3.2      0.3      9.3
-pass            6.5      0.7      0.1      0.3      2.2      4.8
-comp            0.0      0.0      0.0      0.3      2.9      5.7
+pair            3378.6   339.0    44.1     30.6     26.6     97.0
+buffer          226.0    22.9     4.6      6.6      55.2     111.4
+rfilt           76.4     76.3     67.6     14.3     1.3      41.5
+divider         54.7     12.2     10.9     10.9     10.0     33.6
+bias            18.1     1.8      1.3      2.0      17.8     37.3
+10 kOhm source  17.2     17.2     15.2     3.2      0.3      9.3
+pass            7.9      0.8      0.1      0.2      1.9      4.0
+comp            0.0      0.0      0.0      0.3      2.6      5.0
 ==============  =======  =======  =======  =======  =======  ==========
 
 The pair dominates the density below 1 MHz, through its flicker noise below
 about 100 kHz and its thermal floor above. The buffer now carries the
-largest share of the band, because its noise is suppressed only by the loop
+largest share of the band at 10 mA (at 2 mA the pair's, 99.7 against
+97.0 uV), because its noise is suppressed only by the loop
 gain, which is 0 dB at 10 MHz. The reference filter's xr
 reads 57.2 nV/rtHz at vrf inside the filter's bandwidth, which is 4kTR for
 about 197 kOhm rather than the 170 kOhm of the block's nominal value. The
@@ -200,9 +207,9 @@ resistance itself was not measured apart from this.
 6. Agreement
 ============
 
-The model agrees with the whole-circuit run within 0.31 % at every frequency
-from 10 Hz to 100 MHz at both loads and within 0.30 % in the band, and
-within 0.20 % in integrated noise. Both use the same devices at the same
+The model agrees with the whole-circuit run within 0.34 % at every frequency
+from 10 Hz to 100 MHz at both loads and within 0.32 % at the five points of
+the table, and within 0.19 % in integrated noise. Both use the same devices at the same
 operating points, except that the rfilt run is made at 10 mA for both loads.
 The terms behind the remaining differences were traced on the buffer as
 first drawn, where the agreement was within 0.27 %: the reference term,

@@ -5,8 +5,13 @@
 .include ../../circuits/busrill_open.sp
 .include ../../circuits/busrill.sp
 
-* 1 TOhm from every node to ground, as in the static testbench
-.option rshunt=1e12
+* 100 GOhm from every node to ground and the loop nodes started near the
+* regulated point, as in the static testbench. With 1 TOhm and no nodesets
+* the 10 mA points at ss_cold, -40 C failed gmin and source stepping and
+* fell back to a transient operating point 0.29 to 0.53 mV off the model.
+* vout is left free, because it differs between the settings.
+.option rshunt=1e11
+.nodeset v(xdut.fb)=0.3 v(xdut.n1)=0.47 v(xdut.vg)={vdd-0.7}
 
 * supply and inputs
 vsup   vdd   0     {vdd}
