@@ -360,7 +360,7 @@ margin binds where p2 is lowest (0.6 V, 2 mA), and the Miller margin where
 f_M is highest (0.4 V, 10 mA, ff_cold). The budgets and the measured figures
 are given in this table (loop testbench, extracted core with the buffer as
 redrawn, every setting and load, from ``signoff run
-signoff/busrill.toml`` in the CI run of commit ada91e7).
+signoff/busrill.toml`` in the CI run of commit 3e2f9e9).
 
 .. list-table::
    :header-rows: 1
@@ -441,7 +441,7 @@ an inductance L = 1 / (4 pi^2 CL f_c f_M). f_c f_M at 0.4 V, 2 mA, where L is
 largest and where both edges end, is 1.64e14 Hz^2 at ss_hot (8.8 and
 18.7 MHz, loop, extracted core). The estimate L dI/dt is 123 mV at ss_hot,
 while the step testbench measures 68.4 mV undershoot and 60.5 mV overshoot
-there (extracted core, CI run of commit ada91e7),
+there (extracted core, CI run of commit 3e2f9e9),
 because the loop gains speed during the ramp (f_M doubles between 2 and
 10 mA). The step testbench, 2 to 10 to 2 mA at 0.4 V at every corner, with
 both excursions of each edge read over its whole window, is the measure of
@@ -640,7 +640,7 @@ The whole circuit must draw 160 uA or less at tt, 1.2 V and 27 C, at 2 and
 10 mA and every setting. The tally at 0.6 V, 2 mA, the highest case, is given
 in this table with the iq testbench's branches on the extracted core as
 built (``signoff run signoff/busrill.toml`` in the CI run of commit
-ada91e7).
+3e2f9e9).
 
 .. list-table::
    :header-rows: 1
@@ -682,7 +682,7 @@ tap poles. While disabled the bias is off, but Rf and xrx still carry
 vdd/150 kOhm and vdd/300 kOhm, because vg is pulled to vdd and gp to vss.
 The function testbench measures the current drawn from vdd while disabled
 (row disabled_current, 20 uA at most): 11.46 uA at tt and 8.76 to 17.07 uA
-over the five corners (extracted core, CI run of commit ada91e7), the most
+over the five corners (extracted core, CI run of commit 3e2f9e9), the most
 at ff_hot. xtr and its mirror are off, because vbp is
 pulled to vdd.
 

@@ -41,7 +41,7 @@ The blocks are covered by these testbenches:
 
 ``make crossings`` was run on the circuit as built, with the pair, the
 buffer (with its supply cancellers) and the divider drawn and extracted and
-the other blocks as schematics, in the CI run of commit ada91e7. The table
+the other blocks as schematics, in the CI run of commit 3e2f9e9. The table
 gives the worst figure of each row at each crossing.
 
 ================  ======  ===================  =========  ======

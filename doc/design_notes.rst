@@ -450,3 +450,18 @@ by more than 0.0011 %, which the divider's own configuration holds on the
 RC extraction with its tap_wiring rows, so the regulator's configuration
 now takes the divider extracted with capacitance alone (ring at tt,
 1.75 min).
+
+29. Model reference on a transient operating point
+==================================================
+
+The model bench's whole-circuit operating point kept the 1 TOhm shunts and
+no nodesets after the static testbench had moved to 100 GOhm and nodesets
+(note 26). Its three 10 mA cases at ss_cold, -40 C failed gmin and source
+stepping and came from ngspice's transient fallback, with n1 36 to 39 mV
+under the model's and vout 0.29 to 0.53 mV from it (model, extracted core,
+CI run of commit ada91e7). model_agreement passed on them, so no row
+showed it; the run log did. The whole-circuit deck now takes the static
+testbench's shunts and its nodesets on fb, n1 and vg (vout is left free,
+because it differs between the settings). Every case converges by gmin or
+source stepping, and ss_cold agrees within 0.012 mV (model, extracted core,
+CI run of commit 3e2f9e9).

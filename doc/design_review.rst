@@ -426,10 +426,12 @@ taken and the test or run that covers it.
        excursions of every edge, vout before the first edge as a row, vout
        at the operating point of every AC sweep of loop, cvg and psrr, and
        one definition of the shared helpers.
-     - pytest cases for each. step at ss_hot (extracted core): 68.3 mV
-       under after the rising edge and 53.2 mV after the falling edge,
-       60.5 mV over. static, loop, cvg and psrr at ss_cold: no transient
-       fallback.
+     - pytest cases for each. step at ss_hot (extracted core, CI run of
+       commit 3e2f9e9): 68.4 mV under after the rising edge and 53.3 mV
+       after the falling edge, 60.5 mV over. static, loop, cvg and psrr at
+       ss_cold: no transient fallback. The model bench's whole-circuit
+       operating point took the same shunts and nodesets, and converges
+       there by source stepping as well.
    * - DR-28
      - The documents disagreed on the quiescent current and start-up, the
        datasheet drew PSRR at 0.4 V while 0.6 V is worst, left out the

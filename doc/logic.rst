@@ -189,7 +189,7 @@ flow prints their count and does not add it to ``violations``.
 ==========
 
 The figures below are from the whole ``signoff run signoff/busrill.toml``
-of the CI run of commit ada91e7, whose rows logic_bench, logic_reset,
+of the CI run of commit 3e2f9e9, whose rows logic_bench, logic_reset,
 logic_slack and logic_route run ``python3 benches/logic/run.py`` and
 ``python3 flow/run.py``.
 

@@ -23,7 +23,7 @@ Seeds  verr_worst_mv range  Mean less, plus 3 sigma  Limit
 =====  ===================  =======================  ============
 
 The 30-seed line is the sign-off run of the CI run that the datasheet names
-(CI run of commit ada91e7), whose mean is 0.43 mV and sigma 2.16 mV.
+(CI run of commit 3e2f9e9), whose mean is 0.43 mV and sigma 2.16 mV.
 The 300-seed line is ``make mismatch JOBS=4``, whose mean is 0.48 mV and
 sigma 1.85 mV, and every sample is within the limit. Before the pair and
 the divider were redrawn it read -4.94 and 6.43 mV with samples from -3.74

@@ -43,41 +43,46 @@ a load-regulation term (the change of v_id from 2 to 10 mA over beta).
 2. Agreement with the transistors
 =================================
 
-The following table gives the run ``signoff sim signoff/busrill.toml model
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` with the pair, buffer and divider
-extracted. The difference is the largest over the three settings at 2 and
+The following table gives the model bench of the sign-off run in the CI run
+of commit 3e2f9e9, with the pair, buffer and divider extracted. The difference is the largest over the three settings at 2 and
 10 mA, and the terms are those of the 0.4 V setting.
 
 =========  ==============  ==============  =============  ==========  ============  ==========
 Corner     Model less      Model error,    Model error,   Divider     Offset        Load
            transistors     2 mA            10 mA          term        term, 2 mA    regulation
 =========  ==============  ==============  =============  ==========  ============  ==========
-tt         0.001 mV        1.23 mV         0.35 mV        0.23 mV     1.00 mV       -0.88 mV
-ss_cold    0.295 mV        0.82 mV         0.21 mV        0.22 mV     0.60 mV       -0.61 mV
-ss_hot     0.005 mV        2.01 mV         0.25 mV        0.19 mV     1.82 mV       -1.75 mV
-ff_cold    0.001 mV        1.09 mV         0.46 mV        0.26 mV     0.82 mV       -0.63 mV
-ff_hot     0.188 mV        3.58 mV         1.01 mV        -0.23 mV    3.82 mV       -2.57 mV
+tt         0.009 mV        0.89 mV         -0.02 mV       0.00 mV     0.88 mV       -0.91 mV
+ss_cold    0.012 mV        0.59 mV         -0.03 mV       0.00 mV     0.59 mV       -0.62 mV
+ss_hot     0.013 mV        1.69 mV         -0.08 mV       -0.02 mV    1.71 mV       -1.77 mV
+ff_cold    0.008 mV        0.67 mV         0.01 mV        0.01 mV     0.66 mV       -0.66 mV
+ff_hot     0.196 mV        2.77 mV         0.22 mV        -0.49 mV    3.26 mV       -2.55 mV
 =========  ==============  ==============  =============  ==========  ============  ==========
 
 Every case lies within the specification's 1.5 mV (model_agreement), and the
 model's static error lies within 10 mV (the project row model_output_error).
-At most corners the model and the transistors agree to a few microvolts.
-At ss_cold the 0.5 V and 0.6 V settings at 10 mA differ by 0.24 and 0.29 mV,
-with n1 of the whole circuit 1.7 to 1.9 mV above the model's. At ff_hot
-every case differs by 0.12 to 0.19 mV with n1 equal within 0.1 mV. Neither cause
-was traced. The whole circuit's operating point at ss_cold, -40 C reaches
-some cases only through ngspice's transient fallback, which the static
-testbench shows too.
+At four corners the model and the transistors agree within 13 uV. At
+ff_hot every case differs by 0.12 to 0.20 mV with n1 equal within 0.02 mV;
+its cause was not traced.
 
-The offset term is largest at ff_hot, where the pair's gain falls to 27 to
-42 (29 to 32 dB) and the buffer needs n1 near 0.38 V at 10 mA. The load
+The whole-circuit run has 100 GOhm shunts on every node and nodesets on
+fb, n1 and vg, as the static testbench has. With 1 TOhm and no nodesets,
+the three 10 mA cases at ss_cold, -40 C failed gmin and source stepping
+and came from ngspice's transient fallback, 0.29 to 0.53 mV from the model
+with n1 36 to 39 mV under the model's (model bench, CI run of commit
+ada91e7). They now converge by source stepping, at 0.012 mV from the
+model. The shunts move the whole circuit by 5 to 8 uV, which is why the
+other corners read 6 to 13 uV where they read 1 to 6 uV before.
+
+The offset term is largest at ff_hot, where the pair's gain falls to 32 to
+39 (30 to 32 dB) and the buffer needs n1 near 0.37 V at 10 mA. The load
 regulation term has the opposite sign, so the 10 mA error is the smaller.
 
 The planted fault that moves the 0.4 V switch to tap 14 moves the model's
-static error to 28.9 and 29.8 mV at 2 and 10 mA (tt, applied to a
-copy and run with ``signoff sim ... model --corner tt``), because the model
-reads the tap ratio from the divider run. The model still agrees with the
-transistors within 1 uV there.
+static error to 29.5 and 28.5 mV at 2 and 10 mA at tt, and to 28.5 to
+31.5 mV over the five corners (the faults group of the CI run of commit
+3e2f9e9, which fails model_output_error with it), because the model reads
+the tap ratio from the divider run: the divider term reads 28.6 mV at tt.
+The model still agrees with the transistors within 9 uV at tt there.
 
 3. Accuracy yield
 =================
@@ -99,7 +104,7 @@ models, over two samples (``benches/yield/spread.sp``, typed by
 device enter behind the pair's gain and are left out.
 
 The following table gives the ``make yield`` of the CI run of commit
-ada91e7 next to the 300-sample ``make mismatch`` run of the static
+3e2f9e9 next to the 300-sample ``make mismatch`` run of the static
 testbench (extracted core, tt; Busrill mismatch runs, section 1).
 
 =============================  ===================  =====================

@@ -134,7 +134,7 @@ rsil   0.5 by 58 um  798.8 Ohm   3.639 nV/rtHz    3.639 nV/rtHz    under 0.01 %
 ==========
 
 The figures of this section are from the ``make noise`` of the CI run of
-commit ada91e7, at tt, 1.2 V and 27 C, on the schematic netlists (the pair
+commit 3e2f9e9, at tt, 1.2 V and 27 C, on the schematic netlists (the pair
 and the buffer with their drawn finger counts), with ngspice 45. The
 extracted core and the other corners were not run. The
 output density of the whole circuit and of the model is given in this table
