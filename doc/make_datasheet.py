@@ -829,6 +829,11 @@ def summarise(inputs, values, rows, netlists):
         summaries[name] = Summary(row, least, case_of(inputs, row, least), most, case_of(inputs, row, most),
                                   worst, case_of(inputs, row, worst), typical,
                                   all(row.margin(v.value) >= 0 for v in found), view)
+
+    # a configured row that the run did not print is an error, never a gap
+    silent = sorted(set(rows) - set(summaries))
+    if silent:
+        raise DatasheetError(f"{inputs.values}: no value of row {', '.join(silent)}")
     return summaries
 
 
@@ -909,8 +914,7 @@ def characteristics(summaries, noise):
 
 
 def verification(summaries):
-    names = [name for name in VERIFICATION_ROWS if name in summaries]
-    return rst_table(summaries, names, VERIFICATION_ROWS, "")
+    return rst_table(summaries, list(VERIFICATION_ROWS), VERIFICATION_ROWS, "")
 
 
 def readme_table(summaries):
@@ -919,7 +923,7 @@ def readme_table(summaries):
              "| Row | Limit | Worst | Where | View | Status |", "|---|---|---|---|---|---|"]
     for name in list(CUSTOMER_ROWS) + list(VERIFICATION_ROWS):
         if name not in summaries:
-            continue
+            raise DatasheetError(f"row {name} was not printed by the run")
         summary = summaries[name]
         status = "met" if summary.met else "missed, printed only" if summary.row.stretch else "missed, pending"
         lines.append(f"| {name} | {summary.row.limit(unit=True)} |"

@@ -18,14 +18,14 @@ tracks) gave the following results (static, tt).
 =====  ===================  =======================  ============
 Seeds  verr_worst_mv range  Mean less, plus 3 sigma  Limit
 =====  ===================  =======================  ============
-300    -4.03 to 4.44 mV     -5.06 and 6.02 mV        within 10 mV
+300    -4.04 to 4.43 mV     -5.07 and 6.01 mV        within 10 mV
 30     -3.65 to 3.55 mV     -6.05 and 6.92 mV        within 10 mV
 =====  ===================  =======================  ============
 
 The 30-seed line is the sign-off run of the CI run that the datasheet names
 (CI run of commit 3e2f9e9), whose mean is 0.43 mV and sigma 2.16 mV.
-The 300-seed line is ``make mismatch JOBS=4``, whose mean is 0.48 mV and
-sigma 1.85 mV, and every sample is within the limit. Before the pair and
+The 300-seed line is ``make mismatch JOBS=4`` on commit 8f2701c, whose mean
+is 0.47 mV and sigma 1.85 mV, and every sample is within the limit. Before the pair and
 the divider were redrawn it read -4.94 and 6.43 mV with samples from -3.74
 to 7.30 mV. The buffer as first drawn, before the cancellers, read 6.52 mV
 over 300 seeds and 6.68 mV over 30, and the first circuit 7.02 mV over 30

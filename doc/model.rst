@@ -115,10 +115,10 @@ sigma of an input device Vgs   0.453 mV
 sigma of a mirror device Vgs   0.908 mV
 sigma of a divider unit        0.432 %
 gm_n / gm_p                    0.732
-larger error, mean             0.54 mV              0.48 mV
+larger error, mean             0.54 mV              0.47 mV
 larger error, sigma            1.90 mV              1.85 mV
-mean plus 3 sigma              6.24 mV              6.02 mV
-mean less 3 sigma              -5.16 mV             -5.06 mV
+mean plus 3 sigma              6.24 mV              6.01 mV
+mean less 3 sigma              -5.16 mV             -5.07 mV
 within 10 mV                   100 % (no draw out)  100 % (no sample out)
 =============================  ===================  =====================
 
@@ -135,20 +135,21 @@ main loop open for AC, both from the psrr testbench. ``make model-psrr``
 runs that testbench at the five corners and compares the model with the
 closed-loop run of the same testbench.
 
-The following table gives the last run (psrr, extracted core, 10 mA).
+The following table gives ``make model-psrr JOBS=4`` on commit 8f2701c
+(psrr, extracted core, 10 mA).
 
 =========  ===========================  ==============================
 Corner     Model less testbench at      Largest difference, 1 kHz
            1 MHz, every setting         to 100 MHz
 =========  ===========================  ==============================
 tt         +0.01 dB                     0.11 dB
-ss_cold    -0.04 to -0.07 dB            0.17 dB
-ss_hot     -0.05 to -0.09 dB            0.14 dB
-ff_cold    +0.12 to +0.17 dB            0.63 dB
+ss_cold    -0.04 to -0.07 dB            0.16 dB
+ss_hot     -0.05 to -0.08 dB            0.13 dB
+ff_cold    +0.12 to +0.16 dB            0.62 dB
 ff_hot     0.00 dB                      0.09 dB
 =========  ===========================  ==============================
 
-The model gives 28.71 dB against the testbench's 28.79 dB at ss_hot, 0.6 V,
+The model gives 28.73 dB against the testbench's 28.81 dB at ss_hot, 0.6 V,
 the worst case, from an open-loop supply gain of -10.2 dB against 18.5 dB
 of the magnitude of 1 + T. On the buffer as first drawn it reproduced the
 missed row, 17.28 dB against 17.34 dB there.

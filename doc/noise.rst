@@ -120,8 +120,9 @@ datasheet's noise curve is drawn from that run.
 
 Each resistor's density is compared with sqrt(4kTR) at 27 C, with R read from
 the run's own gain and checked to lie within 10 % of its drawn value. The run
-fails if the density is more than 3 % from sqrt(4kTR) at any point. The last
-run gave the figures in this table.
+fails if the density is more than 3 % from sqrt(4kTR) at any point. The
+``make noise`` of the CI run of commit 3e2f9e9 gave the figures in this
+table.
 
 =====  ============  ==========  ===============  ===============  ==========
 Kind   Size          R           Density          sqrt(4kTR)       Difference

@@ -194,6 +194,17 @@ def test_rows_of_the_configuration(sheet):
     assert "logic_slack" not in sheet.CUSTOMER_ROWS
 
 
+def test_a_row_the_run_did_not_print_fails(sheet, tmp_path):
+    # every configured row but latchup_reach printed once at tt, with no case
+    # logs needed: the rows here are statistics of samples
+    rows = {name: row for name, row in sheet.read_rows().items()}
+    values = [sheet.Value(name, "tt sample=1", 0.0, row.unit) for name, row in rows.items()
+              if name != "latchup_reach"]
+    inputs = sheet.Inputs(tmp_path)
+    with pytest.raises(sheet.DatasheetError, match="no value of row latchup_reach"):
+        sheet.summarise(inputs, values, rows, {name: {"schematic"} for name in rows})
+
+
 def test_case_descriptions(sheet):
     value = sheet.Value("output_error", "ff_hot temp=125 vdd=1.32", 2.9, "mV")
     assert sheet.describe_where(value, "2ma, least buffer input margin in xtop") \

@@ -33,7 +33,7 @@ def linear_drive(current_0=I_0, gds=GDS):
 
 
 def closed_form(load, beta=BETA):
-    """vout and n1 of the linear blocks, solved by hand.
+    """vout and n1 of the linear blocks, solved in closed form.
 
     beta vout = V_RF + V_OS + (n1 - N1_0) / A_1
     I_0 + GM (N1_0 - n1) + GDS (vout - V_0) = load + G_DIV vout
