@@ -28,12 +28,13 @@ signoff: setup layout
 	cat signoff/pending
 
 # ---------------------------------------------------------------------------
-# Tests: measurement code, then sign-off of every configuration
+# Tests: measurement code, then sign-off of every configuration. The finger
+# test extracts the drawn cells, so the layout is built first.
 # ---------------------------------------------------------------------------
-test:
+test: layout
 	python3 -m pytest -q
 
-check: test layout
+check: test
 	set -o pipefail; mkdir -p build; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log || exit 1; \
 	  tail -n 1 build/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \

@@ -1,4 +1,4 @@
-* Busrill load step, 2 to 10 to 2 mA, 0.4 V setting
+* Busrill load step, 2 to 10 to 2 mA, each setting
 * =============================================================================
 * step.sp : ideal sink with 100 ns edges while regulating
 * =============================================================================
@@ -12,8 +12,10 @@ rref   vrs   vref  10k
 iib    0     ibias 10u
 ven    ens   0     {vdd}
 ren    ens   en    1k
-rs1    sel1  0     1k
-rs0    sel0  0     1k
+vs1    sel1s 0     0
+rs1    sel1s sel1  1k
+vs0    sel0s 0     0
+rs0    sel0s sel0  1k
 
 xdut   vdd 0 vref ibias en sel1 sel0 vout busrill
 
@@ -28,12 +30,35 @@ iload  nload 0     pwl(0 2m 2u 2m 2.1u 10m 7u 10m 7.1u 2m 12u 2m)
 
 .control
 set num_threads=1
+* destroy all before each run: a failed transient then leaves no earlier
+* plot behind, so nothing old is written under a new setting's name
 set filetype=binary
-tran 0.5n 12u 0 1n
-let iload = i(vsense)
-* input error of the pair (fb less the filtered reference) and n1
-let vin_err = v(xdut.fb) - v(xdut.xcore.vrf)
-let n1 = v(xdut.n1)
-write step.raw vout iload vin_err n1
+* supply value from its source, with no operating point to solve for it
+let vddval = @vsup[dc]
+set vddsel = $&vddval
+
+foreach setting 04 05 06
+  * select code
+  if $setting = 04
+    alter vs1 dc = 0
+    alter vs0 dc = 0
+  end
+  if $setting = 05
+    alter vs1 dc = 0
+    alter vs0 dc = $vddsel
+  end
+  if $setting = 06
+    alter vs1 dc = $vddsel
+    alter vs0 dc = 0
+  end
+
+  destroy all
+  tran 0.5n 12u 0 1n
+  let iload = i(vsense)
+  * input error of the pair (fb less the filtered reference) and n1
+  let vin_err = v(xdut.fb) - v(xdut.xcore.vrf)
+  let n1 = v(xdut.n1)
+  write step_{$setting}.raw vout iload vin_err n1
+end
 .endc
 .end

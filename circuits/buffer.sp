@@ -39,8 +39,11 @@ xmd   nmc nmc vss vss sg13_lv_nmos w=2u l=4u ng=2
 xms   gp  nmc vss vss sg13_lv_nmos w=2u l=4u ng=2
 
 * xgm bias
-* Gate at vbp, so its Vsg is the bias diode's and its current has no ripple
-xpb   gp  vbp vdd vdd sg13_lv_pmos w=2u  l=1u
+* Gate on vbp through a filter whose cap goes to vdd, so its Vsg is the bias
+* diode's without the bias block's noise above about 0.3 MHz, and without ripple
+xpb   gp  vbpf vdd vdd sg13_lv_pmos w=2u  l=1u
+xrpf  vbpf vbp vss rhigh w=0.5u l=368u
+xcpf  vbpf vdd cap_cmim w=20u l=20u
 * About 300 kOhm from vdd. With xpb it sets xgm's bias, and so the level at
 * which n1 balances; without it n1 fell to 0.30 V at ss_hot.
 xrx   vdd gp  vss rhigh w=0.5u l=110u
@@ -51,15 +54,12 @@ xrx   vdd gp  vss rhigh w=0.5u l=110u
 xrf   fbk gp  vss rppd w=0.5u l=288u
 * Lag branch. Above about 1 MHz Rf2 and the triode xmr set the gain. xmr sits
 * at the DC level of out, so its resistance falls as the load pulls out down,
-* and the gain falls where the pass device's gm rises. Rq caps its resistance
-* where xmr is nearly off (ff, 125 C, 2 mA). Rf2 and Rq are 0.85 of their
-* schematic-only values, because the drawn gp and nlf carry about 28 and
-* 20 fF of wiring, which slows the local loop, and the Miller loop then
-* needs a lower gain at its crossover.
-xrf2  fbk nm  vss rppd w=0.5u l=30.6u
-* W/L of 1, so its triode resistance lies in the range of Rf2 and Rq
-xmr   nm  vdd nlf vss sg13_lv_nmos w=0.5u l=0.5u
-xrq   nm  nlf vss rppd w=0.5u l=48.96u
+* and the gain falls where the pass device's gm rises. Rf2 is kept small so
+* that xmr sets most of the branch, and Rq, 131 kOhm, caps the gain only
+* where xmr is nearly off (2 mA, hot).
+xrf2  fbk nm  vss rppd w=0.5u l=10u
+xmr   nm  vdd nlf vss sg13_lv_nmos w=0.5u l=0.8u
+xrq   nm  nlf vss rhigh w=0.5u l=48u
 * 2 pF; a larger Cl slows recovery from a load edge (n1 then runs to a rail).
 * Its bottom plate is on nlf.
 xclf  gp  nlf cap_cmim w=36.5u l=36.5u
@@ -83,6 +83,8 @@ xrb   gn  vbno vss rhigh w=0.5u l=9u
 * 2 uA, a fifth of the bias PMOS diode, into a minimum-length replica of xno
 xrp   vbno vbp vdd vdd sg13_lv_pmos w=2u l=1u
 xrn   vbno vbno vss vss sg13_lv_nmos w=0.5u l=0.13u
+* 1 pF keeps the noise of xrn and xrp off gn below Cab's corner
+xcvb  vbno vss cap_cmim w=26u l=26u
 
 * disabled: pass gate to vdd, n1 high. 1 um at minimum length is a few kOhm
 * on, so even n1 with its Miller segments (about 2 pF) settles in tens of ns,

@@ -39,7 +39,4 @@ xco   n1  vcas nb2 vss sg13_lv_nmos w=6u l=1u ng=4
 xcsp  vcas vbp vdd vdd sg13_lv_pmos w=2u   l=1u ng=1
 xcsn  vcas vcas vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
-* n1 capacitance, 0.55 pF
-* with Cc it sets the Miller loop's crossover (40 MHz at 10 mA, tt)
-xc1   n1  vss cap_cmim w=19.2u l=19.2u
 .ends pair

@@ -254,6 +254,20 @@ step: the dip below the level before the edge and the rise above it, over
 the whole window that follows each edge, so the rebound after an edge is
 held to the same limit as the first excursion.
 
+The step testbench runs the same load step at each of the three settings.
+The specification's undershoot and overshoot rows hold the 0.4 V setting
+alone, and the excursions at 0.5 V and 0.6 V are printed only. The
+following table gives the worst of each excursion of each setting over the
+five corners, with the corner where it occurs. The rising load's undershoot
+is followed by a rise above the level before the edge, and the falling
+load's overshoot by a dip below it.
+
+.. include:: datasheet/droop.rst
+
+The peak of the closed-loop output impedance is printed by the zout
+testbench, which injects an AC current at vout on top of the DC load. It
+has no limit, because no row of the specification reads it.
+
 6. Typical curves
 =================
 
@@ -266,6 +280,12 @@ its inputs is missing or cannot be read.
    Load step of 2 to 10 to 2 mA with 100 ns edges at 0.4 V, vout and load
    current against time, at tt and at the corner of the largest undershoot
    (step bench, extracted core).
+
+.. figure:: datasheet/zout.png
+
+   Closed-loop output impedance at 0.4 V against frequency, at 2 and 10 mA
+   and every corner, with the driver's 600 fF on vout (zout bench, extracted
+   core).
 
 .. figure:: datasheet/psrr.png
 

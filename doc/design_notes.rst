@@ -352,6 +352,25 @@ excursions over each edge's whole window, so this dip is held to the
 undershoot row: 53.2 mV after the falling edge at ss_hot, under the rising
 edge's 68.3 mV (step, extracted core).
 
+The cause given above is not right. The undershoot and the dip after each
+edge follow the closed-loop output impedance between about 2 and 20 MHz,
+and not n1's large-signal swing. At 0.4 V its magnitude rises from 3.6 Ohm
+at 1 MHz to a peak of 104 Ohm at 15.3 MHz with 2 mA, and to 53.1 Ohm at
+24.1 MHz with 10 mA (zout, ss_hot, extracted core). Copies of the step
+testbench at 0.4 V (ss_hot, extracted core, not kept in the repository)
+gave 20.9 mV under and 8.0 mV over after the rising edge, and 17.0 mV over
+and a 12.6 mV dip after the falling edge, for a quarter step (2 to 4 mA),
+against 68.4, 20.7, 60.5 and 53.3 mV for the full step (step, ss_hot,
+extracted core). The full step with 400 ns edges has the quarter step's
+slope and dipped 19.3 mV, nearly as far. The undershoot is therefore set by
+the load's slope against the impedance, and in all three runs it falls 26
+to 31 ns into the ramp, about half a period at the impedance peak. The step
+response of the measured 2 mA impedance, convolved with the quarter step's
+ramp, gives 23.3 mV, and 93 % of it comes from the real part between 2 and
+20 MHz. For the full step the same convolution gives 93 mV with the 2 mA
+impedance and 44 mV with the 10 mA one, on either side of the 68.4 mV
+simulated.
+
 23. Wiring in the divider's ratio
 =================================
 

@@ -31,6 +31,7 @@ from busrill.loopgain import LoopGainError, phase_margins, probe_return_ratio  #
 from busrill.post import PostError  # noqa: E402
 from busrill.post.function import enable_edges  # noqa: E402
 from busrill.post.static import operating_point  # noqa: E402
+from busrill.post.zout import ZOUT_SETTINGS, peak  # noqa: E402
 from busrill.rawfile import RawFileError, read_plot  # noqa: E402
 from busrill.settings import NOMINAL, SETTINGS  # noqa: E402
 
@@ -59,6 +60,13 @@ FIGSIZE    = (6.4, 4.2)
 COLOURS    = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
               "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 SET_COLOUR = {"04": "tab:blue", "05": "tab:green", "06": "tab:red"}
+
+# Excursions of each step edge as the step post prints them, with their
+# column headings in the droop table
+EXCURSIONS = {"rise_under": "Rising load, under",
+              "rise_over":  "Rising load, over after it",
+              "fall_over":  "Falling load, over",
+              "fall_under": "Falling load, dip after it"}
 
 
 # the CI run that every curve and table is drawn from, set by --run
@@ -227,8 +235,104 @@ def load_step(inputs, values):
     curves = {}
     for corner in dict.fromkeys(("tt", worst)):
         folder = run_folder(inputs, "step", corner)
-        time, (vout, iload) = transient(need_file(folder / "step.raw"), ("vout", "iload"))
+        time, (vout, iload) = transient(need_file(folder / "step_04.raw"), ("vout", "iload"))
         curves[corner] = (time, vout, iload, view_of(folder))
+    return curves
+
+
+def post_figures(folder):
+    """Figures of a run's post.log by case line, {case: {name: [values]}}."""
+    path = need_file(folder / "post.log")
+    cases, case = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.startswith("case "):
+            case = line[5:].strip()
+            if case in cases:
+                raise DatasheetError(f"{path}, line {number}: case {case} is printed twice")
+            cases[case] = {}
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        if case is None:
+            raise DatasheetError(f"{path}, line {number}: a figure ahead of every case line")
+        value = finite(match.group(2), f"{path}, line {number}")
+        cases[case].setdefault(match.group(1), []).append(value)
+    return cases, path
+
+
+def printed_once(cases, path, case, name):
+    found = cases.get(case, {}).get(name, [])
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {name} is printed {len(found)} times under case {case},"
+                             " expected once")
+    return found[0]
+
+
+def load_droop(inputs, values):
+    """Worst of each edge's two excursions at each setting over the corners.
+
+    Returns {setting: {excursion: (mV, corner)}} and the views. The 0.4 V
+    figures must give each corner's undershoot and overshoot of values.csv,
+    or the logs and the table are from different runs.
+    """
+    listed = {row: {v.corner: v.value for v in row_values(values, row, inputs.values)}
+              for row in ("undershoot", "overshoot")}
+    worst, views = {}, set()
+    for corner in CORNERS:
+        folder = run_folder(inputs, "step", corner)
+        views.add(view_of(folder))
+        cases, path = post_figures(folder)
+        measured = {}
+        for setting in SETTINGS:
+            for name in EXCURSIONS:
+                value = printed_once(cases, path, f"s{setting}", f"{name}_s{setting}_mv")
+                measured[setting, name] = value
+                best = worst.setdefault(setting, {}).get(name)
+                if best is None or value > best[0]:
+                    worst[setting][name] = (value, corner)
+
+        for row, names in (("undershoot", ("rise_under", "fall_under")),
+                           ("overshoot", ("rise_over", "fall_over"))):
+            own = max(measured["04", name] for name in names)
+            if corner not in listed[row] or not math.isclose(own, listed[row][corner],
+                                                             rel_tol=1e-5, abs_tol=1e-6):
+                raise DatasheetError(f"{path}: the 0.4 V excursions give {row} {own:g} mV,"
+                                     f" values.csv gives {listed[row].get(corner)} at {corner}")
+    return worst, sorted(views)
+
+
+@dataclass(frozen=True)
+class Impedance:
+    freq: np.ndarray
+    magnitude: np.ndarray
+    peak_ohm: float
+    peak_hz: float
+    view: str
+
+
+def load_zout(inputs):
+    """|Z_out| of every corner, setting and load, each with its peak.
+
+    The peaks must be those that the bench's post printed from the same files.
+    """
+    curves = {}
+    for corner in CORNERS:
+        folder = run_folder(inputs, "zout", corner)
+        view = view_of(folder)
+        cases, log = post_figures(folder)
+        for setting in ZOUT_SETTINGS:
+            for load in LOADS:
+                path = need_file(folder / f"zout_{setting}_{load}.raw")
+                freq, (zout,) = ac_sweep(path, ("zout",))
+                try:
+                    top, top_at = peak(freq, zout)
+                except LoopGainError as error:
+                    raise DatasheetError(f"{path}: {error}") from None
+                printed = printed_once(cases, log, f"s{setting} {load}", "zout_peak_ohm")
+                if not math.isclose(top, printed, rel_tol=1e-5):
+                    raise DatasheetError(f"{path}: peak {top:g} Ohm, {log.name} prints {printed:g}")
+                curves[corner, setting, load] = Impedance(freq, np.abs(zout), top, top_at, view)
     return curves
 
 
@@ -512,6 +616,26 @@ def plot_loop(setting, load, curves, path, run=RUN_SPEC):
                 f"loop bench, {corners}, {', '.join(views)}", run)
 
 
+def plot_zout(curves, path):
+    figure, axes = new_figure()
+    axis = axes[0, 0]
+    for corner in CORNERS:
+        for load in LOADS:
+            curve = curves[corner, "04", load]
+            style = "-" if load == "2ma" else "--"
+            axis.loglog(curve.freq, curve.magnitude, style, color=COLOURS[corner], linewidth=0.9,
+                        label=f"{corner}, {load[:-2]} mA: peak {curve.peak_ohm:.3g} Ohm"
+                              f" at {curve.peak_hz / 1e6:.3g} MHz")
+    # room above the peaks for the legend
+    axis.set_ylim(top=30 * max(curve.peak_ohm for curve in curves.values()))
+    axis.set_xlabel("frequency (Hz)", fontsize=8)
+    axis.set_ylabel("|Z_out| (Ohm)", fontsize=8)
+    axis.legend(fontsize=6, ncol=2, loc="upper left")
+    views = sorted({curve.view for curve in curves.values()})
+    return save(figure, path, "Closed-loop output impedance, 0.4 V, 2 mA (solid) and 10 mA (dashed)",
+                f"zout bench, every corner, {', '.join(views)}", RUN_SPEC)
+
+
 def plot_startup(curves, view, path):
     figure, axes = new_figure()
     axis = axes[0, 0]
@@ -770,9 +894,11 @@ CUSTOMER_ROWS = {
 
 VERIFICATION_ROWS = {
     "vout_operating_point_loop": ("vout at the loop operating points", "error of each setting and load"),
+    "miller_over_main_crossover": ("Miller crossover over main crossover", "p2 / f_c, each setting and load"),
+    "miller_over_buffer_crossover": ("Miller crossover over buffer crossover", "f_M / f_b, each setting and load"),
     "vout_operating_point_psrr": ("vout at the supply rejection operating points", "each setting at 10 mA"),
     "psrr_as_budget":            ("Open-loop supply gain under |1 + T|, less 22 dB", "1 MHz, each setting at 10 mA"),
-    "step_vout_before":          ("vout before the first load edge, less 0.4 V", "step bench, 2 mA"),
+    "step_vout_before":          ("vout before the first load edge, less its setting", "step bench, 2 mA, each setting"),
     "iq_split_sum":              ("Split wiring against the top cell", "sum of the block branches less the quiescent current"),
     "vg_capacitance":            ("Pass gate capacitance", "100 MHz, every loop open for AC, each setting and load"),
     "step_ringing":              ("Ringing after a fast step", "above 50 MHz, 400 to 500 ns after a 1 ns step of a fifth"),
@@ -902,7 +1028,12 @@ def noise_rows(inputs):
     return found, view
 
 
-def characteristics(summaries, noise):
+def zout_where(corner, setting, load, curve):
+    return (f"{corner}, {SETTINGS[setting]:g} V, {load[:-2]} mA,"
+            f" at {curve.peak_hz / 1e6:.3g} MHz")
+
+
+def characteristics(summaries, noise, zout):
     text = rst_table(summaries, list(CUSTOMER_ROWS), CUSTOMER_ROWS, "")
     found, view = noise
     (whole_10, model_10), (whole_2, _) = found[10], found[2]
@@ -910,7 +1041,42 @@ def characteristics(summaries, noise):
         "   * - Output noise, 10 Hz to 10 MHz", f"     - 0.4 V, 10 mA (2 mA: {whole_2:.1f})",
         "     - ", f"     - {whole_10:.1f}", "     - ", "     - uV rms", "     - none set",
         f"     - {view}, .noise (model {model_10:.1f})"]) + "\n"
-    return text
+    return text + zout_line(zout)
+
+
+def zout_line(zout):
+    """Least, typical and greatest peak of |Z_out| as a row of the characteristics."""
+    least = min(zout, key=lambda key: zout[key].peak_ohm)
+    most = max(zout, key=lambda key: zout[key].peak_ohm)
+    typical = [curve.peak_ohm for key, curve in zout.items() if key[0] == "tt"]
+    if not typical:
+        raise DatasheetError("no output impedance at tt")
+    typ = (number(min(typical)) if min(typical) == max(typical)
+           else f"{number(min(typical))} to {number(max(typical))}")
+    settings = " and ".join(f"{SETTINGS[s]:g}" for s in ZOUT_SETTINGS)
+    return "\n".join([
+        "   * - Output impedance, peak", f"     - {settings} V, 2 and 10 mA, 1 kHz to 1 GHz",
+        f"     - {number(zout[least].peak_ohm)} ({zout_where(*least, zout[least])})",
+        f"     - {typ}",
+        f"     - {number(zout[most].peak_ohm)} ({zout_where(*most, zout[most])})",
+        "     - Ohm", "     - none set",
+        f"     - {', '.join(sorted({curve.view for curve in zout.values()}))}"]) + "\n"
+
+
+def droop_table(droop):
+    worst, views = droop
+    lines = [f".. Generated by {GENERATOR} from {RUN_NAME}; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 10 19 19 19 19 14", "",
+             "   * - Setting"]
+    lines += [f"     - {heading} (mV)" for heading in EXCURSIONS.values()]
+    lines.append("     - View")
+    for setting in SETTINGS:
+        lines.append(f"   * - {SETTINGS[setting]:g} V")
+        for name in EXCURSIONS:
+            value, corner = worst[setting][name]
+            lines.append(f"     - {number(value)} ({corner})")
+        lines.append(f"     - {', '.join(views)}")
+    return "\n".join(lines) + "\n"
 
 
 def verification(summaries):
@@ -990,8 +1156,10 @@ def make(build, out, readme=README, run=None):
     values = read_values(inputs.values)
     rows = read_rows()
     summaries = summarise(inputs, values, rows, netlist_views(inputs.values))
+    zout = load_zout(inputs)
     tables = {
-        "characteristics.rst": characteristics(summaries, noise_rows(inputs)),
+        "characteristics.rst": characteristics(summaries, noise_rows(inputs), zout),
+        "droop.rst": droop_table(load_droop(inputs, values)),
         "verification.rst": verification(summaries),
         "crossings.rst": crossings_table(inputs),
     }
@@ -1016,6 +1184,7 @@ def make(build, out, readme=README, run=None):
     written.append(Path(readme))
     return written + [
         plot_step(step, out / "load_step.png"),
+        plot_zout(zout, out / "zout.png"),
         plot_psrr(*psrr, out / "psrr.png"),
         plot_loop(*loop, out / "loop_gain.png"),
         plot_startup(*startup, out / "startup.png"),

@@ -91,7 +91,7 @@ nmos_row = [
     (["vss", "vss", "nmc", "vss", "gp", "vss", "vss"], ["vss", "nmc", "nmc", "nmc", "nmc", "vss"], 1.0, 4),
     (["gn", "vss", "gp"], ["enb", "enb"], 1.0),
     (["vss", "gp"], ["in"], 1.2, 3),
-    (["nm", "nlf"], ["vdd"], 0.5, 0.5),
+    (["nm", "nlf"], ["vdd"], 0.5, 0.8),
 ]
 
 # PMOS row: the enable inverter and the n1 clamp at minimum length, xrp, then
@@ -102,7 +102,7 @@ pmos_row = [
     (["in", "vdd"], ["en"], 1.0, 0.13),
     (["vbno", "vdd"], ["vbp"]),
     (["vdd", "vdd", "nmc", "vdd", "gp", "vdd", "vdd"], ["vdd", "tgr", "tgr", "tg", "tg", "vdd"], 1.0),
-    (["vdd", "gp"], ["vbp"]),
+    (["vdd", "gp"], ["vbpf"]),
     (["vdd", "out"] * 5 + ["vdd"], ["gp"] * 10, 1.0, 0.13),
 ]
 
@@ -121,7 +121,10 @@ right = canvas.mos_row("nmos", 0.13, 0.5, nmos_row, 6.0, "vss", TRACK_PITCH, tie
 pmos_width = Canvas("scratch").mos_row("pmos", 1, 2.0, pmos_row, 22.0, "vdd", TRACK_PITCH, tie_length=1)
 canvas.mos_row("pmos", 1, 2.0, pmos_row, 22.0, "vdd", TRACK_PITCH, tie_length=1, near=("gp",), origin=right - pmos_width)
 resistor_width = sum((count - 1) * SEGMENT_PITCH + 2.5 for _, count, _, _ in resistors)
-resistor_block(resistors, 40.2, x=right - resistor_width, near=("gp",))
+resistor_block(resistors, 41.2, x=right - resistor_width, near=("gp",))
+
+# xpb's gate filter resistor above the block's right end, clear of the spines
+resistor_block([("rhigh", 8, 46, ("vbp", "vbpf"))], 92.0, x=right - 13.0)   # xrpf, 368 um
 
 
 # -----------------------------------------------------------------------------
@@ -132,15 +135,15 @@ resistor_block(resistors, 40.2, x=right - resistor_width, near=("gp",))
 # row's nm and nlf tracks, with fbk on a track of its own below them, so nm
 # needs no link and nlf only a stub up to Cl's tab. gn and fbk reach Cab and
 # Cs on stubs.
-spines = ["vbn", "vbp", "vdd", "vss", "enb", "en", "in", "out", "fbk", "gn", "tg", "tgr", "vbno"]
+spines = ["vbn", "vbp", "vdd", "vss", "enb", "en", "in", "out", "fbk", "gn", "tg", "tgr", "vbno", "vbpf"]
 spine_x = {net: -2.0 - index * SPINE_PITCH for index, net in enumerate(spines)}
 spine_x["gp"] = right + 1.0
 
 row_tracks = {name: y for name, y, x in tracks if y < 6.0}
 lag = {"nm": row_tracks["nm"], "nlf": row_tracks["nlf"], "fbk": min(row_tracks.values()) - TRACK_PITCH}
 lag_end = resistor_block([
-    ("rppd", 2, 15.3, ("fbk", "nm")),           # xrf2, 30.6 um
-    ("rppd", 2, 24.48, ("nm", "nlf")),          # xrq, 48.96 um
+    ("rppd", 2, 5.0, ("fbk", "nm")),            # xrf2, 10 um
+    ("rhigh", 2, 24.0, ("nm", "nlf")),          # xrq, 48 um
 ], 6.0, x=spine_x["gp"] + 1.5, below=lag)
 
 for index, net in enumerate(["nlf", "gn_stub", "fbk_stub"]):
@@ -165,6 +168,8 @@ capacitor(cap_x + 11.0, 37.5, 11.6, "gp", "gn", 38.63, 46.0, wire)          # xc
 left = min(spine_x[net] for net in spines) - 29.0
 capacitor(left, 0.0, 23, "in", "tg", 10.0, 4.0, spine_x)                    # xctg
 capacitor(left, 28.0, 23, "tgr", "vss", 38.0, 32.0, spine_x)                # xctgr
+capacitor(left, 56.0, 20, "vbpf", "vdd", 66.0, 60.0, spine_x)               # xcpf
+capacitor(left, 81.0, 26, "vbno", "vss", 94.0, 85.0, spine_x)               # xcvb
 
 # gn and fbk reach their capacitors on stubs from the resistor tracks
 for net in ("gn", "fbk"):

@@ -1,5 +1,5 @@
 # =============================================================================
-# pair.py : input pair, cascoded mirror and n1 capacitor
+# pair.py : input pair and cascoded mirror
 # =============================================================================
 import sys
 from pathlib import Path
@@ -7,7 +7,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from canvas import Canvas  # noqa: E402
 
-CAP_SIDE = 19.2             # xc1 side in um
 
 TRACK_PITCH = 0.6
 SPINE_PITCH = 1.0
@@ -107,25 +106,11 @@ canvas.drop(mirror_ring[2] - RING / 2, y_cascode - 0.8, y_cascode - 0.8, "vss")
 
 
 # -----------------------------------------------------------------------------
-# Spines and n1 capacitor
+# Spines
 # -----------------------------------------------------------------------------
 nets = ["vbp", "inm", "inp", "vdd", "ntail", "nd", "nb1", "nb2", "vcas", "n1", "vss"]
 spine_x = {net: max(widths) + 2.0 + index * SPINE_PITCH for index, net in enumerate(nets)}
-cap_x = spine_x["vss"] + 6.0
-cap_y = 12.0
-place("cmim", cap_x, cap_y, w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
-
-# bottom plate to vss on an M5 tab, top plate to n1 through an M5 island
-rect("Metal5", cap_x - 3.0, cap_y + 1.0, cap_x - 0.5, cap_y + 3.0)
-cut("Via4", cap_x - 2.0, cap_y + 2.0)
-rect("Metal4", spine_x["vss"] - 0.25, cap_y + 1.75, cap_x - 1.75, cap_y + 2.25)
-island = (cap_x + CAP_SIDE / 2, cap_y + CAP_SIDE + 3.0)
-rect("TopMetal1", island[0] - 2.0, cap_y + CAP_SIDE - 1.0, island[0] + 2.0, island[1] + 1.0)
-rect("Metal5", island[0] - 0.7, island[1] - 0.7, island[0] + 0.7, island[1] + 0.7)
-cut("TopVia1", island[0], island[1], 0.42)
-cut("Via4", island[0] - 0.45, island[1] - 0.45)
-rect("Metal4", spine_x["n1"] - 0.25, island[1] - 0.7, island[0] - 0.2, island[1] - 0.2)
-canvas.spines(spine_x, {"vss": [cap_y + 2.0], "n1": [island[1] - 0.45]})
+canvas.spines(spine_x, {})
 
 
 # -----------------------------------------------------------------------------

@@ -226,12 +226,44 @@ def planted_inner(currents, rising_falling, levels):
 
 
 def write_step(path, currents, undershoot_mv, overshoot_mv, ascii=False,
-               n1_swing=N1_SWING, vin_peak=VIN_PEAK):
-    time_s, vout, iload = planted_step(currents, undershoot_mv, overshoot_mv)
+               n1_swing=N1_SWING, vin_peak=VIN_PEAK, levels=LEVEL, rebounds_mv=None):
+    """rebounds_mv, where given, is (rising, falling) as in load_step."""
+    excursions = [undershoot_mv if after > before else overshoot_mv
+                  for before, after in zip(currents[:-1], currents[1:])]
+    if rebounds_mv is not None:
+        rebounds_mv = [rebounds_mv[0] if after > before else rebounds_mv[1]
+                       for before, after in zip(currents[:-1], currents[1:])]
+    time_s, vout, iload = load_step(currents, excursions, [levels[i] for i in currents],
+                                    rebounds_mv=rebounds_mv)
     vin = planted_inner(currents, vin_peak, VIN_LEVEL)
     n1 = planted_inner(currents, n1_swing, N1_LEVEL)
     return write_raw(path, "Transient Analysis", STEP_INNER_VARIABLES,
                      np.array([time_s, vout, iload, vin, n1]), ascii=ascii)
+
+
+# Settled output of each setting at each load, 1.5 mV of load regulation,
+# off its setting by 0, +1.2 and -0.9 mV at 2 mA
+SETTING_LEVEL = {"04": LEVEL,
+                 "05": {LIGHT: 0.5012, HEAVY: 0.4997},
+                 "06": {LIGHT: 0.5991, HEAVY: 0.5976}}
+
+# Planted at 0.5 and 0.6 V, in mV: the rising edge's dip and the rebound
+# above its level, the falling edge's rise and the rebound below its level.
+# Every value differs, so a swapped edge, side or setting shows.
+SETTING_PLANT = {"05": dict(rise_under=37.0, rise_over=11.0, fall_over=33.0, fall_under=29.0),
+                 "06": dict(rise_under=43.0, rise_over=13.0, fall_over=41.0, fall_under=47.0)}
+
+
+def write_step_settings(folder, currents, undershoot_mv, overshoot_mv, ascii=False, **inner):
+    """The step bench's three files: 0.4 V with the given plant and inner
+    nets, 0.5 and 0.6 V with SETTING_PLANT."""
+    write_step(folder / "step_04.raw", currents, undershoot_mv, overshoot_mv, ascii=ascii,
+               **inner)
+    for setting, plant in SETTING_PLANT.items():
+        write_step(folder / f"step_{setting}.raw", currents, plant["rise_under"],
+                   plant["fall_over"], ascii=ascii, levels=SETTING_LEVEL[setting],
+                   rebounds_mv=(plant["rise_over"], plant["fall_under"]))
+    return folder / "step_04.raw"
 
 
 # -----------------------------------------------------------------------------

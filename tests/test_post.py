@@ -7,10 +7,11 @@ import shutil
 import numpy as np
 import pytest
 
-from synthetic import (LEVEL, LOOP_VARIABLES, N1_LEVEL, N1_SWING, ORDERS, PLANTED,
-                       STEP_INNER_VARIABLES,
+from synthetic import (HEAVY, LEVEL, LIGHT, LOOP_VARIABLES, N1_LEVEL, N1_SWING, ORDERS,
+                       PLANTED, SETTING_LEVEL, SETTING_PLANT, STEP_INNER_VARIABLES,
                        VIN_LEVEL, VIN_PEAK, crossings, load_step, planted_step, probe_runs,
-                       sweep, two_pole, write_loop, write_raw, write_step)
+                       sweep, two_pole, write_loop, write_raw, write_step,
+                       write_step_settings)
 
 import make_cases
 from busrill.settings import SETTINGS
@@ -61,25 +62,92 @@ def write_loop_ops(folder):
 STEP_CASES = [(order, planted, ascii) for order in ORDERS for planted in PLANTED
               for ascii in (False, True)]
 
+SETTING_FIGURES = ["vout_before_s{}_mv", "level_error_mv", "rise_under_s{}_mv",
+                   "rise_over_s{}_mv", "fall_over_s{}_mv", "fall_under_s{}_mv"]
+NOMINAL_FIGURES = ["vout_before_mv", "vout_before_error_mv", "undershoot_mv", "overshoot_mv",
+                   "input_error_peak_mv", "n1_swing_mv"]
+
+
+def step_names():
+    names = []
+    for setting in SETTINGS:
+        names += [name.format(setting) for name in SETTING_FIGURES]
+        if setting == "04":
+            names += NOMINAL_FIGURES
+    return names
+
+
+def step_cases(result):
+    """Figures printed under each case line of the step post."""
+    cases, current = {}, None
+    for line in result.stdout.splitlines():
+        if line.startswith("case "):
+            current = line[5:]
+            cases[current] = {}
+            continue
+        match = FIGURE.fullmatch(line)
+        if match:
+            cases[current][match.group(1)] = float(match.group(2))
+    return cases
+
 
 @pytest.mark.parametrize("order, planted, ascii", STEP_CASES,
                          ids=[f"{o}-{p}-{'ascii' if a else 'binary'}" for o, p, a in STEP_CASES])
 def test_step_figures(root_dir, tmp_path, order, planted, ascii):
     currents = ORDERS[order]
     undershoot_mv, overshoot_mv = PLANTED[planted]
-    write_step(tmp_path / "step.raw", currents, undershoot_mv, overshoot_mv, ascii=ascii)
+    write_step_settings(tmp_path, currents, undershoot_mv, overshoot_mv, ascii=ascii)
 
-    found = figures(post(root_dir, "step", tmp_path))
-    assert [name for name, _ in found] == ["vout_before_mv", "vout_before_error_mv",
-                                           "undershoot_mv", "overshoot_mv",
-                                           "input_error_peak_mv", "n1_swing_mv"]
-    values = dict(found)
+    result = post(root_dir, "step", tmp_path)
+    found = figures(result)
+    assert [name for name, _ in found] == step_names()
+    values = step_cases(result)["s04"]
     assert values["vout_before_mv"] == pytest.approx(1e3 * LEVEL[currents[0]], abs=0.5)
     # 0 mV from 2 mA, -1.5 mV from 10 mA
     assert values["vout_before_error_mv"] == pytest.approx(1e3 * (LEVEL[currents[0]] - 0.4),
                                                            abs=0.01)
     assert values["undershoot_mv"] == pytest.approx(undershoot_mv, abs=0.5)
     assert values["overshoot_mv"] == pytest.approx(overshoot_mv, abs=0.5)
+
+
+def test_step_each_setting(root_dir, tmp_path):
+    # 0.4 V: the rising edge dips 30 mV and rises 9 mV back above its level,
+    # the falling edge rises 20 mV and dips 45 mV below its level
+    currents = ORDERS["2_10_2"]
+    write_step_settings(tmp_path, currents, 30.0, 20.0, rebounds_mv=(9.0, 45.0))
+    cases = step_cases(post(root_dir, "step", tmp_path))
+    assert list(cases) == ["s04", "s05", "s06"]
+
+    plants = {"04": dict(rise_under=30.0, rise_over=9.0, fall_over=20.0, fall_under=45.0),
+              **SETTING_PLANT}
+    for setting, plant in plants.items():
+        values = cases[f"s{setting}"]
+        for name, planted in plant.items():
+            assert values[f"{name}_s{setting}_mv"] == pytest.approx(planted, abs=0.01)
+        level = SETTING_LEVEL[setting][LIGHT]
+        assert values[f"vout_before_s{setting}_mv"] == pytest.approx(1e3 * level, abs=1e-3)
+        assert values["level_error_mv"] == pytest.approx(1e3 * (level - SETTINGS[setting]),
+                                                         abs=1e-3)
+
+    # the specification's figures stay those of 0.4 V, both edges' worst
+    assert cases["s04"]["undershoot_mv"] == pytest.approx(45.0, abs=0.01)
+    assert cases["s04"]["overshoot_mv"] == pytest.approx(20.0, abs=0.01)
+    assert cases["s06"]["level_error_mv"] == pytest.approx(-0.9, abs=1e-3)
+
+
+def test_step_worst_of_repeated_edges():
+    from busrill.droop import measure_droop
+    from busrill.post.step import edge_excursions
+
+    currents = (LIGHT, HEAVY, LIGHT, HEAVY, LIGHT)
+    time_s, vout, iload = load_step(currents, (19.0, 31.0, 23.0, 27.0),
+                                    [LEVEL[i] for i in currents],
+                                    rebounds_mv=(5.0, 12.0, 8.0, 3.0))
+    worst = edge_excursions(measure_droop(time_s, vout, iload))
+    assert worst[True, "under"] == pytest.approx(23.0, abs=0.01)
+    assert worst[True, "over"] == pytest.approx(8.0, abs=0.01)
+    assert worst[False, "over"] == pytest.approx(31.0, abs=0.01)
+    assert worst[False, "under"] == pytest.approx(12.0, abs=0.01)
 
 
 # (rising, falling) planted n1 swing and input error peak, each worst on
@@ -94,8 +162,8 @@ INNER = {
 @pytest.mark.parametrize("order", ORDERS)
 def test_step_inner_figures(root_dir, tmp_path, order, inner):
     n1_swing, vin_peak = INNER[inner]
-    write_step(tmp_path / "step.raw", ORDERS[order], 23.0, 31.0,
-               n1_swing=n1_swing, vin_peak=vin_peak)
+    write_step_settings(tmp_path, ORDERS[order], 23.0, 31.0,
+                        n1_swing=n1_swing, vin_peak=vin_peak)
     values = dict(figures(post(root_dir, "step", tmp_path)))
     assert values["n1_swing_mv"] == pytest.approx(190.0, abs=0.05)
     # 53 mV below 0.2 mV on a rising load, or 53 mV above -0.1 mV on a falling one
@@ -107,18 +175,20 @@ def test_step_rebound_and_edge_lines(root_dir, tmp_path):
     # the falling edge rises 20 mV, then dips 45 mV below its level before
     # the edge, more than the rising edge's 30 mV
     currents = ORDERS["2_10_2"]
+    write_step_settings(tmp_path, currents, 23.0, 31.0)
     levels = [LEVEL[i] for i in currents]
     time_s, vout, iload = load_step(currents, (30.0, 20.0), levels, rebounds_mv=(None, 45.0))
     vin = load_step(currents, VIN_PEAK, [VIN_LEVEL[i] for i in currents])[1]
     n1 = load_step(currents, N1_SWING, [N1_LEVEL[i] for i in currents])[1]
-    write_raw(tmp_path / "step.raw", "Transient Analysis", STEP_INNER_VARIABLES,
+    write_raw(tmp_path / "step_04.raw", "Transient Analysis", STEP_INNER_VARIABLES,
               np.array([time_s, vout, iload, vin, n1]))
 
     result = post(root_dir, "step", tmp_path)
-    values = dict(figures(result))
+    values = step_cases(result)["s04"]
     assert values["undershoot_mv"] == pytest.approx(45.0, abs=0.01)
     assert values["overshoot_mv"] == pytest.approx(20.0, abs=0.01)
-    edges = [line for line in result.stdout.splitlines() if " load " in line]
+    lines = result.stdout.splitlines()
+    edges = [line for line in lines[:lines.index("case s05")] if " load " in line]
     assert len(edges) == 2
     # the edge currents are the last and first samples on each level
     assert edges[0].startswith("  rising load 2.8 to 9.2 mA at 20.01 us, 30 mV under and -")
@@ -126,49 +196,69 @@ def test_step_rebound_and_edge_lines(root_dir, tmp_path):
 
 
 def test_step_level_still_drifting(root_dir, tmp_path):
+    write_step_settings(tmp_path, ORDERS["10_2_10"], 23.0, 31.0)
+    # 0.5 V, drifting 5 mV/us from the first edge on
     time_s, vout, iload = planted_step(ORDERS["10_2_10"], 23.0, 31.0)
-    vout = vout + 4e3 * np.clip(time_s - 20e-6, 0, None)
+    vout = vout + 0.1 + 5e3 * np.clip(time_s - 20e-6, 0, None)
     vin = 0 * time_s
-    write_raw(tmp_path / "step.raw", "Transient Analysis", STEP_INNER_VARIABLES,
+    write_raw(tmp_path / "step_05.raw", "Transient Analysis", STEP_INNER_VARIABLES,
               np.array([time_s, vout, iload, vin, vin + 0.4]))
-    failed(post(root_dir, "step", tmp_path), "step", r"vout still drifts before the edge at 40")
+    failed(post(root_dir, "step", tmp_path), "step",
+           r"step_05\.raw: vout still drifts before the edge at 40")
 
 
 def test_step_without_inner_nets(root_dir, tmp_path):
+    write_step_settings(tmp_path, ORDERS["2_10_2"], 23.0, 31.0)
     time_s, vout, iload = planted_step(ORDERS["2_10_2"], 23.0, 31.0)
-    write_raw(tmp_path / "step.raw", "Transient Analysis",
+    write_raw(tmp_path / "step_04.raw", "Transient Analysis",
               [("time", "time"), ("v(vout)", "voltage"), ("i(iload)", "current")],
               [time_s, vout, iload])
     failed(post(root_dir, "step", tmp_path), "step", r"has no vector 'vin_err'")
 
 
 def test_step_folder_as_argument(root_dir, tmp_path):
-    write_step(tmp_path / "step.raw", ORDERS["2_10_2"], *PLANTED["under_23_over_31"])
+    write_step_settings(tmp_path, ORDERS["2_10_2"], *PLANTED["under_23_over_31"])
     values = dict(figures(post(root_dir, "step", arguments=[str(tmp_path)])))
     assert values["undershoot_mv"] == pytest.approx(23, abs=0.5)
 
 
 @pytest.mark.parametrize("ascii", [False, True], ids=["binary", "ascii"])
 def test_step_truncated(root_dir, tmp_path, ascii):
-    path = write_step(tmp_path / "step.raw", ORDERS["2_10_2"], *PLANTED["under_23_over_31"],
-                      ascii=ascii)
+    path = write_step_settings(tmp_path, ORDERS["2_10_2"], *PLANTED["under_23_over_31"],
+                               ascii=ascii)
     cut_in_half(path)
-    failed(post(root_dir, "step", tmp_path), "step", r"step\.raw: truncated")
+    failed(post(root_dir, "step", tmp_path), "step", r"step_04\.raw: truncated")
 
 
 def test_step_garbled(root_dir, tmp_path):
-    path = write_step(tmp_path / "step.raw", ORDERS["2_10_2"], *PLANTED["under_23_over_31"])
+    write_step_settings(tmp_path, ORDERS["2_10_2"], *PLANTED["under_23_over_31"])
+    path = tmp_path / "step_06.raw"
     path.write_bytes(path.read_bytes().replace(b"Flags: real", b"Flags: rael"))
-    failed(post(root_dir, "step", tmp_path), "step", r"step\.raw: unknown flags")
+    failed(post(root_dir, "step", tmp_path), "step", r"step_06\.raw: unknown flags")
+
+
+@pytest.mark.parametrize("setting", SETTINGS)
+def test_step_missing_setting(root_dir, tmp_path, setting):
+    # a run that stopped after one setting never passes on the ones it did run
+    write_step_settings(tmp_path, ORDERS["2_10_2"], *PLANTED["under_23_over_31"])
+    (tmp_path / f"step_{setting}.raw").unlink()
+    failed(post(root_dir, "step", tmp_path), "step", rf"step_{setting}\.raw is missing")
 
 
 def test_step_missing(root_dir, tmp_path):
-    failed(post(root_dir, "step", tmp_path), "step", r"step\.raw: no such file")
+    failed(post(root_dir, "step", tmp_path), "step", r"no step_\*\.raw files")
+
+
+def test_step_stray_file(root_dir, tmp_path):
+    write_step_settings(tmp_path, ORDERS["2_10_2"], *PLANTED["under_23_over_31"])
+    write_step(tmp_path / "step_07.raw", ORDERS["2_10_2"], 23.0, 31.0)
+    failed(post(root_dir, "step", tmp_path), "step", r"step_07\.raw: name is not")
 
 
 def test_step_without_load_current(root_dir, tmp_path):
+    write_step_settings(tmp_path, ORDERS["2_10_2"], *PLANTED["under_23_over_31"])
     time_s = np.linspace(0, 1e-5, 11)
-    write_raw(tmp_path / "step.raw", "Transient Analysis",
+    write_raw(tmp_path / "step_04.raw", "Transient Analysis",
               [("time", "time"), ("v(vout)", "voltage")], [time_s, 0.4 + 0 * time_s])
     failed(post(root_dir, "step", tmp_path), "step", r"has no vector 'iload'")
 
@@ -271,6 +361,14 @@ def test_loop_figures(root_dir, loop_folder):
         miller = crossover["miller", setting, load]
         assert p2_over_fc == pytest.approx(miller / crossover["main", setting, load], rel=1e-3)
         assert fm_over_fb == pytest.approx(miller / crossover["buffer", setting, load], rel=1e-3)
+
+    # the worst case of each ratio, named
+    ratios = {title: dict(found[title]) for title in ratio_titles}
+    p2_title = min(ratios, key=lambda title: ratios[title]["p2_over_fc"])
+    fm_title = max(ratios, key=lambda title: ratios[title]["fm_over_fb"])
+    worst, = [line for line in result.stdout.splitlines() if line.startswith("worst ")]
+    assert worst == (f"worst p2_over_fc {ratios[p2_title]['p2_over_fc']:.4g} at {p2_title[12:]},"
+                     f" fm_over_fb {ratios[fm_title]['fm_over_fb']:.4g} at {fm_title[12:]}")
 
 
 def test_loop_synthetic_two_pole(root_dir, tmp_path):

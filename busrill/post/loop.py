@@ -25,6 +25,32 @@ def _cases(folder):
 
 
 # -----------------------------------------------------------------------------
+# Crossover ratios
+# -----------------------------------------------------------------------------
+def crossover_ratios(crossover):
+    """(p2 / f_c, f_M / f_b) of each (setting, load), from the loops' crossovers."""
+    cases = list(dict.fromkeys((setting, load) for loop, setting, load in crossover))
+    if not cases:
+        raise PostError("no loop crossover to take ratios from")
+    ratios = {}
+    for setting, load in cases:
+        try:
+            miller = crossover["miller", setting, load]
+            main, buffer = crossover["main", setting, load], crossover["buffer", setting, load]
+        except KeyError as missing:
+            raise PostError(f"case s{setting} {load} has no {missing.args[0][0]} crossover") from None
+        ratios[setting, load] = (miller / main, miller / buffer)
+    return ratios
+
+
+def worst_ratios(ratios):
+    """The case and value of the least p2 / f_c and of the most f_M / f_b."""
+    p2_case = min(ratios, key=lambda case: ratios[case][0])
+    fm_case = max(ratios, key=lambda case: ratios[case][1])
+    return (p2_case, ratios[p2_case][0]), (fm_case, ratios[fm_case][1])
+
+
+# -----------------------------------------------------------------------------
 # Margins
 # -----------------------------------------------------------------------------
 def measure(folder):
@@ -64,13 +90,14 @@ def measure(folder):
         crossover[loop, setting, load] = margins.freq_hz
 
     # The Miller crossover f_M is also the main loop's second pole p2
-    for setting in SETTINGS:
-        for load in LOADS:
-            lines.append(f"case ratios s{setting} {load}")
-            lines.append(figure("p2_over_fc", crossover["miller", setting, load]
-                                / crossover["main", setting, load]))
-            lines.append(figure("fm_over_fb", crossover["miller", setting, load]
-                                / crossover["buffer", setting, load]))
+    ratios = crossover_ratios(crossover)
+    for (setting, load), (p2_over_fc, fm_over_fb) in ratios.items():
+        lines.append(f"case ratios s{setting} {load}")
+        lines.append(figure("p2_over_fc", p2_over_fc))
+        lines.append(figure("fm_over_fb", fm_over_fb))
+    (p2_case, p2_worst), (fm_case, fm_worst) = worst_ratios(ratios)
+    lines.append(f"worst p2_over_fc {p2_worst:.4g} at s{p2_case[0]} {p2_case[1]},"
+                 f" fm_over_fb {fm_worst:.4g} at s{fm_case[0]} {fm_case[1]}")
     return lines
 
 

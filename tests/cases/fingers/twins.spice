@@ -1,0 +1,9 @@
+* =============================================================================
+* twins.spice : four fingers of 2 um
+* =============================================================================
+.subckt twins vss g d
+X0 d g vss vss sg13_lv_nmos w=2u l=1u pre_layout=0
+X1 vss g d vss sg13_lv_nmos w=2u l=1u pre_layout=0
+X2 d g vss vss sg13_lv_nmos w=2u l=1u pre_layout=0
+X3 vss g d vss sg13_lv_nmos w=2u l=1u pre_layout=0
+.ends twins

@@ -1,0 +1,7 @@
+* =============================================================================
+* twins_unequal.sp : two devices on the same nets, 2 um and 3 um fingers
+* =============================================================================
+.subckt twins vss g d
+xa d g vss vss sg13_lv_nmos w=4u l=1u ng=2
+xb d g vss vss sg13_lv_nmos w=6u l=1u ng=2
+.ends twins
