@@ -232,9 +232,13 @@ Above the lag corner (about 1 MHz) Rf2 and the triode branch set the gain.
 xmr's source and drain sit at vg's DC level, so its Vgs is the pass
 device's Vsg. Its resistance falls as the load raises that Vsg, so the
 buffer's high-frequency gain falls where the pass device's transconductance
-rises. It does not track supply, because its Vgs equals the pass device's
-Vsg at any vdd. Rf2 in series sets the gain's floor at full load, and Rq
-caps it where xmr is nearly off (2 mA, hot).
+rises. Its body sits at vss while its source sits at vg, so its threshold
+rises with vg, and with it with vdd and with a light load. Its overdrive is
+the pass device's Vsg less its own threshold, so the two thresholds, which
+the ss and ff corners move together, set it apart from the pass device's
+overdrive, and the skewed corners (fs and sf) move it by their difference.
+Rf2 in series sets the gain's floor at full load, and Rq caps it where xmr
+is nearly off (2 mA, hot, and every light-load case at sf).
 
 How closely the gain follows the pass device depends on how much of the
 branch is xmr. In the first revision Rf2 and Rq were rppd of 30.6 and
@@ -263,10 +267,13 @@ branch and the Miller crossover f_M still spread 2.1 to 2.3 times between
      - 0.22 pF in comp
 
 Rq moves to rhigh so that 131 kOhm fits the footprint of the old 25.5 kOhm.
-rhigh's resistance falls as it warms, which lowers the gain cap at 125 C
-where the Miller loop is least damped. The cell carries 27.6 fF of wiring on
-gp and 20.0 fF on nlf (wiring testbench of the buffer's own configuration,
-first revision), against a budget of 20 fF each.
+rhigh spreads more than rppd (about 82 to 192 kOhm for Rq over its
+corners and temperature) and falls as it warms, so the light-load gain cap
+is lowest at 125 C with fast resistors, where the main margin binds, and
+highest cold with slow resistors, where it lifts f_M at 2 mA. At full load
+xmr shunts Rq, and Rq moves the branch by a few per cent at most. The
+redrawn cell carries 27.7 fF of wiring on gp (wiring testbench of the
+buffer's own configuration), against a budget of 20 fF, which stays open.
 
 4.4 Output pair
 ---------------
@@ -277,8 +284,9 @@ The output pair is xpo (PMOS 10u/0.13u, 10 fingers, gate gp) and xno (NMOS
 by Cab (section 4.2). Cvb (1.0 pF of cap_cmim) holds the replica's gate
 vbno to vss above about 5 MHz, because the noise of xrn and xrp on vbno
 otherwise reaches gn and xno below Cab's corner. Rb alone then sets the
-corner with Cab, which rises from 9 to 15 MHz to about 30 MHz, and gn
-follows gp a little less near p2. xno has 25 times the replica's width, and its current
+corner with Cab and gn's own load (about 60 fF with its wiring), which
+rises from 9 to 15 MHz to about 25 MHz, and gn follows gp by about 0.5 at
+20 MHz instead of 0.7, by estimate. xno has 25 times the replica's width, and its current
 is set by DIBL as much as by the ratio, because its drain sits at vg while
 the replica's sits at its own Vgs. The replica is placed in the middle of
 xno's 25 fingers, sharing its source strip with them. Its drain ends the
@@ -346,7 +354,7 @@ measures it. The figures as built are in the README's results table.
      - 2.0 or more
      - buffer_dc (own configuration)
    * - closed-loop bandwidth f_b
-     - 2 times f_M or more
+     - f_M / f_b 0.45 or less (section 5.2)
      - loop, f_M / f_b
    * - local loop margin
      - 60 degrees or more
@@ -359,7 +367,7 @@ measures it. The figures as built are in the README's results table.
      - extracted gp capacitance, printed by the buffer's configuration
    * - wiring on gp and on nlf
      - 20 fF or less each
-     - wiring (buffer configuration, extracted): 27.6 and 20.0 fF, gp
+     - wiring (buffer configuration, extracted): 27.7 and 19.9 fF, gp
        open
    * - supply current at tt
      - 85 uA or less
@@ -384,12 +392,16 @@ injection, and every 0 dB crossing is judged.
 The main crossover is f_c = beta gm1 / (2 pi Cc). The main loop's second
 pole and the Miller loop's crossover are one quantity,
 p2 = f_M = A_hf gm_pass Cc / (2 pi CL (Cc + C1)), with A_hf the buffer's
-gain above the lag corner and C1 the rest of the capacitance at n1. The main
+gain above the lag corner and C1 the capacitance at n1 besides Cc (the
+0.22 pF capacitor in comp, and the devices and wiring on n1). The main
 margin binds where f_M is lowest against f_c (0.6 V, 2 mA), and the Miller
 margin where f_M is highest against the buffer's closed-loop bandwidth f_b
 (0.4 V, 10 mA). The loop testbench prints p2 / f_c and f_M / f_b for every
 setting and load beside the margins, and names the case where each is
-worst.
+worst. C1 stands on the cc side of the Miller break. The buffer loop's run
+opens that break for AC, which holds n1 at AC ground, so C1 does not enter
+f_b either way, and the Miller loop's double injection gives the same return
+ratio whichever side of the break C1 stands on.
 
 5.1 Narrowing the Miller crossover
 ----------------------------------
@@ -421,7 +433,9 @@ The spread is narrowed at its source, in three steps.
   main margin.
 * **Level.** C1 falls from 0.55 to 0.22 pF, which raises Cc / (Cc + C1)
   from 0.61 to 0.70 (0.6 V to 0.4 V) to about 0.80 to 0.85 and f_M at
-  every corner by 15 to 30 %, without changing the buffer or f_b. The
+  every corner by 22 to 30 % by the capacitor ratios alone, and somewhat
+  less with the devices and wiring on n1, without changing the buffer or
+  f_b. The
   Miller margin can take it now that f_M no longer doubles with the load.
   C1 moves from the pair into comp, because its value belongs to the
   compensation, and the drawn pair loses its capacitor.
@@ -433,7 +447,9 @@ does, because both follow the mobility and the weak-inversion gm of the
 pair and of xgm, so p2 / f_c moves far less than either. A gain set by a ratio of like parts (a sense copy of the pass device
 feeding a transconductance feedback) would remove that spread as well. It
 needs a new feedback path, a current that rises with the load and a new
-drawn cell, so it is not taken while the revision above meets the budgets.
+drawn cell. It is not taken in this revision, which meets the budgets at
+every sign-off corner and at every ss and ff crossing but not at the skewed
+ones (section 5.4).
 
 The buffer's DC state does not change. xmr, Rf2 and Rq carry no DC
 current, because Cl blocks it, so the headroom table of section 4.5 holds
@@ -458,7 +474,7 @@ load, and at every crossing of ``make crossings``.
      - 2.0 or more
      - loop, p2_over_fc
    * - f_M / f_b, most
-     - 0.55 or less
+     - 0.45 or less
      - loop, fm_over_fb
    * - main, buffer and Miller margins, sign-off corners
      - 50 degrees or more (the specification asks 45)
@@ -473,14 +489,10 @@ load, and at every crossing of ``make crossings``.
      - 80 mV or less
      - step
 
-The revision was sized on diagnostic runs of the schematic, with the
-buffer's extracted wiring added as lumped capacitors to vss (28 fF on gp,
-20 fF on nlf, 39 fF on gn, 31 fF on out, 30 fF on tg, 28 fF on fbk, 25 fF
-on vbno, 24 fF on tgr and 24 fF on in). On the first revision that
-estimate read the Miller margin at ff_cold within 1 degree of the extracted
-core and the main margin at ff_hot 3 degrees high. The revision's figures
-in that view are given in this table (loop testbench, every setting and
-load, diagnostic decks not kept).
+The measured figures are given in this table (loop testbench, extracted
+core, every setting and load; the sign-off corners from ``signoff run
+signoff/busrill.toml`` and the crossings from ``make crossings``, both in
+the signoff run of commit 923eabc).
 
 .. list-table::
    :header-rows: 1
@@ -493,99 +505,173 @@ load, diagnostic decks not kept).
      - f_M / f_b, most
      - main, buffer, Miller (deg)
    * - tt
-     - 11.7 to 12.7
-     - 31.0 to 45.9
-     - 112 to 130
-     - 2.52
-     - 0.35
-     - 58.1, 79.3, 62.6
+     - 11.6 to 12.7
+     - 30.3 to 45.1
+     - 122 to 139
+     - 2.47
+     - 0.32
+     - 55.5, 87.4, 62.1
    * - ss_cold
-     - 11.5 to 12.7
-     - 27.3 to 41.4
-     - 124 to 134
-     - 2.23
-     - 0.31
-     - 55.6, 73.0, 67.8
+     - 11.4 to 12.7
+     - 26.7 to 40.7
+     - 134 to 143
+     - 2.19
+     - 0.28
+     - 53.1, 82.8, 67.5
    * - ss_hot
      - 7.8 to 9.0
-     - 21.4 to 31.8
-     - 90 to 97
-     - 2.47
-     - 0.33
-     - 60.2, 84.1, 66.1
+     - 21.0 to 31.2
+     - 98 to 104
+     - 2.44
+     - 0.30
+     - 57.9, 92.3, 65.6
    * - ff_cold
-     - 16.4 to 17.4
-     - 44.9 to 65.9
-     - 130 to 159
-     - 2.65
-     - 0.42
-     - 56.1, 76.8, 56.5
+     - 16.3 to 17.4
+     - 43.8 to 64.5
+     - 142 to 171
+     - 2.60
+     - 0.38
+     - 53.4, 85.7, 56.0
    * - ff_hot
-     - 11.1 to 12.0
-     - 32.2 to 51.5
-     - 93 to 113
-     - 2.76
-     - 0.46
-     - 59.1, 87.5, 55.8
-   * - x_cold_rwcs_cbcs
-     - 16.4 to 17.5
-     - 48.2 to 71.2
-     - 128 to 156
-     - 2.84
-     - 0.46
-     - 57.2, 73.4, 51.3
-   * - x_ff_passive_wcs
-     - 13.5 to 14.4
-     - 40.9 to 60.3
-     - 130 to 159
-     - 2.92
-     - 0.38
-     - 60.8, 73.3, 56.2
-   * - x_ff_hot_lowv
-     - 10.1 to 11.6
-     - 26.9 to 42.5
-     - 90 to 101
-     - 2.42
+     - 11.0 to 12.0
+     - 31.7 to 50.7
+     - 101 to 121
+     - 2.74
      - 0.42
-     - 56.5, 89.2, 62.3
+     - 56.6, 96.0, 55.4
+   * - x_cold_rbcs_cwcs
+     - 13.5 to 14.3
+     - 37.4 to 55.1
+     - 145 to 174
+     - 2.69
+     - 0.32
+     - 57.3, 85.4, 60.0
+   * - x_cold_rwcs_cbcs
+     - 16.3 to 17.4
+     - 46.7 to 69.2
+     - 141 to 170
+     - 2.76
+     - 0.41
+     - 54.1, 83.4, 51.1
+   * - x_ff_hot_lowv
+     - 10.1 to 11.5
+     - 26.4 to 41.9
+     - 96 to 108
+     - 2.40
+     - 0.39
+     - 54.0, 97.6, 62.3
+   * - x_ff_passive_wcs
+     - 13.4 to 14.3
+     - 39.9 to 59.0
+     - 145 to 172
+     - 2.86
+     - 0.34
+     - 58.2, 83.4, 55.5
+   * - x_fs_cold_lowv
+     - 14.3 to 15.8
+     - 25.8 to 42.1
+     - 149 to 153
+     - 1.71
+     - 0.27
+     - 43.3, 83.5, 69.7
+   * - x_fs_hot_lowv
+     - 9.6 to 11.1
+     - 20.7 to 33.1
+     - 105 to 108
+     - 1.96
+     - 0.31
+     - 49.5, 94.5, 69.4
+   * - x_sf_cold
+     - 15.8 to 17.1
+     - 58.6 to 74.7
+     - 115 to 152
+     - 3.52
+     - 0.60
+     - 59.4, 84.7, 31.3
+   * - x_sf_hot
+     - 10.9 to 11.9
+     - 40.1 to 57.6
+     - 87 to 111
+     - 3.47
+     - 0.53
+     - 61.9, 93.8, 38.0
+   * - x_ss_hot_rbcs_cwcs
+     - 7.8 to 8.9
+     - 19.2 to 28.7
+     - 94 to 98
+     - 2.25
+     - 0.29
+     - 56.3, 97.4, 69.3
    * - x_ss_passive_bcs
-     - 9.4 to 10.9
-     - 22.9 to 33.9
-     - 86 to 90
-     - 2.20
-     - 0.38
-     - 55.3, 88.0, 66.7
+     - 9.4 to 10.8
+     - 22.5 to 33.4
+     - 92 to 96
+     - 2.17
+     - 0.35
+     - 52.8, 96.2, 66.6
 
-Over the grid f_M spreads 21.4 to 71.2 MHz (3.3 times) against 4.7 before.
-f_b now rises with the load, by up to 1.2 times, because xmr's lower
-resistance at full load also raises the local loop's feedback, which is
-the third of the remedies weighed (an f_b that grows with f_M). In the
-same view the step testbench at ss_hot read 48.5 mV undershoot and 44.1 mV
-overshoot at 0.4 V and 60.6 and 53.6 mV at 0.6 V, against 64.6, 59.5,
-82.4 and 74.1 mV for the first revision, and the psrr testbench at ss_hot
-read 30.8 dB against 29.1 dB. With the filters, start-up at ss_cold
-(function) read 5.28 us against 5.27 us without them. The extracted
-figures of the built revision replace this table once the cell is
-redrawn.
+Over the sign-off corners f_M spreads 21.0 to 64.5 MHz (3.1 times, against
+4.7 before) and moves 1.5 to 1.6 times with the load within a corner. f_b
+now rises with the load, by up to 1.2 times, because xmr's lower
+resistance at full load also raises the local loop's feedback, which is an
+f_b that grows with f_M, the third remedy for the spread. The least p2 / f_c
+is at 0.6 V and 2 mA and the greatest f_M / f_b at 0.4 V and 10 mA at every
+sign-off corner (the loop post's worst cases). Every ss and ff crossing
+meets the budgets and 45 degrees. The four skewed crossings miss them
+(section 5.4).
+
+The revision was sized on diagnostic runs of the schematic with the
+buffer's extracted wiring added as lumped capacitors to vss (28 fF on gp,
+20 fF on nlf, 39 fF on gn, 31 fF on out, 30 fF on tg, 28 fF on fbk, 25 fF
+on vbno, 24 fF on tgr and 24 fF on in), which read the main margin 2.5
+degrees high at ss_cold, the Miller margin within 0.4 degrees at ff_hot and
+the step at ss_hot 3.4 mV low against the extracted core (design notes,
+section 31). On the extracted core the step testbench reads 51.9 mV under
+and 44.9 mV over at 0.4 V and 64.9 and 56.4 mV at 0.6 V (ss_hot), against
+68.4, 60.5, 87.1 and 75.3 mV for the first revision, and the psrr
+testbench 30.4 dB at ss_hot against 28.8 dB. Start-up at ss_cold
+(function) reads 5.29 us against 5.28 us.
 
 5.3 Droop
 ---------
 
-The droop follows from f_c and f_M. During a load ramp the output looks like
-an inductance L = 1 / (4 pi^2 CL f_c f_M), and after the edge the excursion
-and the dip that follows it are set by the closed-loop output impedance
-between about 2 and 20 MHz, which the zout testbench gives against
-frequency at 2 and 10 mA. A higher f_M at 2 mA, where both edges end,
-lowers L and with it both excursions. The step testbench, 2 to 10 to 2 mA
-with 100 ns edges at every setting and corner, with both excursions of each
-edge read over its whole window, is the measure of the droop. The
-specification's rows read the 0.4 V setting, and the other settings are
-printed and given in the datasheet.
+During a load ramp the regulator answers with its closed-loop output
+impedance, and the excursion at each edge and the dip or rebound after it
+follow that impedance between about 2 and 20 MHz, which the zout testbench
+gives against frequency at 2 and 10 mA. The lumped inductance
+L = 1 / (4 pi^2 CL f_c f_M) ranks no cases: it predicts 184 mV for the
+first revision and 70 to 120 mV for this one at ss_hot, against 64.6 and
+48.5 mV measured, because the buffer's gain between 1 and 5 MHz (set by
+Rf, Cl and Rq) shapes the impedance below f_c as well. The step testbench,
+2 to 10 to 2 mA with 100 ns edges at every setting and corner and at every
+crossing, with both excursions of each edge read over its whole window, is
+therefore the measure of the droop, and the impedance curve is given in the
+datasheet with no budget of its own. The specification's rows read the
+0.4 V setting. The other settings have no specification row, and are
+printed against the 80 mV budget of section 5.2 and given in the
+datasheet.
 
 The supply cancellers add no signal path, and the capacitance that they add
 at gp is budgeted at 5 fF. The smaller Cab lowers the output pair's
 push-pull action below its corner, which reaches p2 at the hot corners. The
 loop testbench measures what that costs.
+
+5.4 Skewed corners
+------------------
+
+xmr's overdrive is the pass device's Vsg less xmr's own threshold, so it
+carries the difference of the NMOS and PMOS thresholds, which the ss and ff
+corners move together and the fs and sf corners move apart. At fs (fast
+NMOS, slow PMOS) xmr is on harder, the gain at light load falls and the
+main margin with it: 43.3 degrees at x_fs_cold_lowv (0.6 V, 2 mA, p2 / f_c
+1.71). At sf xmr stays nearly off even at full load, Rq caps the gain high
+and f_b is low: 31.3 degrees of Miller margin at x_sf_cold (0.4 V, 2 mA,
+f_M / f_b 0.60) and 38.0 at x_sf_hot. The first revision missed the same
+crossings (43.7 and 35.1 degrees). More series rppd, a lower Rq and a gate
+level for xmr that follows the pass device's threshold were tried, and each
+moved one case at the other's cost (design notes, section 32). A gain set
+by a ratio of like parts has no threshold term and is the remedy. Until it
+is built the skewed crossings stand on the open-items list.
 
 6. Supply rejection
 ===================
@@ -634,9 +720,10 @@ the margins at ff_cold (section 5).
 
 The budget at each corner is given in this table, at 0.6 V, 10 mA, where
 the loop gain is lowest. The columns as built are from the psrr testbench
-on the extracted core with the redrawn buffer (``signoff run
-signoff/busrill.toml``). The columns before are from the same testbench on
-the extracted core as first drawn, where t_b was read at three corners.
+on the extracted core of this revision (``signoff run
+signoff/busrill.toml``, signoff run of commit 923eabc). The columns before
+are from the same testbench on the extracted core as first drawn, before
+the supply cancellers, where t_b was read at three corners.
 
 .. list-table::
    :header-rows: 1
@@ -648,54 +735,58 @@ the extracted core as first drawn, where t_b was read at three corners.
      - A_s, t_b as built
      - PSRR as built (dB)
    * - tt
-     - 21.8
-     - -0.2
+     - 21.9
+     - -0.1
      - -0.1, 0.69 at +110 deg
-     - -13.1, 0.94 at -6 deg
-     - 34.9
+     - -14.4, 0.90 at -4 deg
+     - 36.4
    * - ss_cold
-     - 21.8
-     - -0.2
+     - 21.9
+     - -0.1
      - +0.1, not read
-     - -15.0, 0.90 at -5 deg
-     - 36.8
+     - -16.5, 0.87 at -3 deg
+     - 38.5
    * - ss_hot
-     - 18.5
-     - -3.5
+     - 18.7
+     - -3.3
      - +1.2, 0.45 at +94 deg
-     - -10.2, 0.87 at -5 deg
-     - 28.8
+     - -11.6, 0.85 at -3 deg
+     - 30.4
    * - ff_cold
      - 24.6
      - +2.6
      - -1.0, 0.95 at +123 deg
-     - -13.2, 1.03 at -8 deg
-     - 37.6
+     - -14.6, 0.97 at -6 deg
+     - 39.1
    * - ff_hot
-     - 21.3
-     - -0.7
+     - 21.4
+     - -0.6
      - +0.2, not read
-     - -9.9, 0.95 at -6 deg
-     - 31.1
+     - -11.1, 0.91 at -4 deg
+     - 32.5
 
-PSRR at 0.4 V is 2.9 to 3.0 dB higher at every corner. The margin to the
-A_s budget is 6.7 dB at its least (ss_hot, 0.6 V).
+PSRR at 0.4 V is 2.5 to 2.9 dB higher at every corner. The margin to the
+A_s budget is 8.3 dB at its least (ss_hot, 0.6 V). The smaller C1 raises
+G_M by about a quarter, which is most of the 1.6 dB gained at ss_hot over
+the first revision with its cancellers (28.8 dB, CI run of commit
+3e2f9e9). PSRR now meets the 30 dB stretch row at every sign-off corner,
+and misses it at x_ss_hot_rbcs_cwcs (29.1 dB).
 
 The formula of section 6.1 holds only with t_b and G_M/gm taken as complex
-numbers. G_M/gm lags by 12 to 39 degrees at 1 MHz, because the buffer's
-gain is past its lag corner there, and it hardly moves with the change
-(0.95 at -32 degrees before and 0.94 at -33 degrees as built at ss_hot,
-0.6 V), as expected of cancellers that add no signal path. With the
-cancellers, what is left of 1 + gds/gm - t_b at ss_hot is about 0.24 in
-magnitude, set by xno's gds at vg and by gn's remaining tenth of gp's
-ripple (section 4.2). The psrr testbench prints A_s as the formula gives it
-(as_estimate_db) beside the measured A_s. On the core as first drawn the
-two agreed within 0.5 dB (a comparison of its psrr runs at ss_hot, tt and
-ff_cold, not kept). As built, the formula reads 2.1 to 6.8 dB below the
-measured A_s. The gap is not traced. The formula leaves out, among other
-paths, the ripple that reaches n1 through the first stage itself, which a
-run with n1 held cannot show, and which is no longer small beside the
-buffer's residue.
+numbers. G_M/gm lags by 7 to 42 degrees at 1 MHz, because the buffer's
+gain is past its lag corner there. At ss_hot, 0.6 V it reads 1.18 at
+-32 degrees as built against 0.94 at -33 degrees with the first lag branch
+and C1, the gain of the smaller C1 (psrr, extracted core, signoff run of
+commit 923eabc). With the cancellers, what is left of 1 + gds/gm - t_b at
+ss_hot is about 0.24 in magnitude, set by xno's gds at vg and by gn's
+remaining tenth of gp's ripple (section 4.2). The psrr testbench prints A_s
+as the formula gives it (as_estimate_db) beside the measured A_s. On the
+core as first drawn the two agreed within 0.5 dB (a comparison of its psrr
+runs at ss_hot, tt and ff_cold, not kept). As built, the formula reads 2.1
+to 9.6 dB below the measured A_s, the most at ff_cold. The gap is not
+traced. The formula leaves out, among other paths, the ripple that reaches
+n1 through the first stage itself, which a run with n1 held cannot show,
+and which is no longer small beside the buffer's residue.
 
 The passive crossings move G_M and the loop gain
 with R/C (section 5) and are budgeted with the same bound, from
@@ -707,7 +798,8 @@ with R/C (section 5) and are budgeted with the same bound, from
 The output error must stay within 10 mV over load, supply and temperature at
 every setting and, at typical, 3 sigma of mismatch. Input-referred errors
 are multiplied by 1/beta (4/3 at 0.4 V, 2 at 0.6 V). The budget is shared
-as in this table, against the static testbench's figures.
+as in this table, against the static testbench's figures (extracted core,
+signoff run of commit 923eabc).
 
 .. list-table::
    :header-rows: 1
@@ -717,13 +809,13 @@ as in this table, against the static testbench's figures.
      - Measured
    * - pair and mirror offset, 3 sigma
      - 4.0 mV
-     - 6.7 mV mean plus 3 sigma of the whole error, tt, 30 seeds
+     - 5.1 mV mean plus 3 sigma of the whole error, tt, 30 seeds
    * - divider ratio mismatch, 3 sigma
      - 0.7 mV
      - included above
    * - systematic offset, load and line regulation, temperature
      - 5.0 mV
-     - 3.5 mV at ff_hot (125 C, 1.32 V, 2 mA)
+     - 2.7 mV at ff_hot (125 C, 1.32 V, 2 mA)
    * - margin
      - 0.3 mV
      - 
@@ -747,8 +839,9 @@ setting and load, within 1.5 mV.
 The whole circuit must draw 160 uA or less at tt, 1.2 V and 27 C, at 2 and
 10 mA and every setting. The tally at 0.6 V, 2 mA, the highest case, is given
 in this table with the iq testbench's branches on the extracted core as
-built (``signoff run signoff/busrill.toml`` in the CI run of commit
-3e2f9e9).
+built (``signoff run signoff/busrill.toml`` in the signoff run of commit
+923eabc). The filters and the new lag branch carry no DC current, so the
+figures are those of the first revision to 0.1 uA.
 
 .. list-table::
    :header-rows: 1
@@ -790,7 +883,7 @@ tap poles. While disabled the bias is off, but Rf and xrx still carry
 vdd/150 kOhm and vdd/300 kOhm, because vg is pulled to vdd and gp to vss.
 The function testbench measures the current drawn from vdd while disabled
 (row disabled_current, 20 uA at most): 11.46 uA at tt and 8.76 to 17.07 uA
-over the five corners (extracted core, CI run of commit 3e2f9e9), the most
+over the five corners (extracted core, signoff run of commit 923eabc), the most
 at ff_hot. xtr and its mirror are off, because vbp is
 pulled to vdd.
 
@@ -802,7 +895,9 @@ are held at vss, n1 is clamped to vdd, and rfilt holds the reference gate at
 vss. When en rises, the reference ramps with a 0.7 us time constant and the
 loop follows it. tg settles to vbp in about 0.8 us, as fast as the ramp,
 and Cab's kick onto gn when gp is released decays through Rb in about
-10 ns, while vout is still far below its setting. tgr starts at vdd, so xtr
+10 ns, while vout is still far below its setting. vbno, now held by Cvb,
+reaches its level in about 0.3 us from xrp's 2 uA, and vbpf follows vbp
+through Rpf and Cpf in about 0.6 us (0.96 us with slow rhigh, cold). tgr starts at vdd, so xtr
 and with it xms reach their current only after about 4 us (five time
 constants of 1 MOhm and 0.8 pF). Until then xtop's current is not fully
 taken out of gp, which raises xgm's bias and pulls n1 down by a few tens
@@ -827,8 +922,12 @@ wiring moves no tap ratio by more than a fifth of the divider's mismatch
 budget. The divider's own configuration simulates it with its wire
 resistance, and the regulator's configuration with its extracted
 capacitance alone. The buffer's matched devices stand side by side with
-dummies, and its capacitors are placed so that gp, gn and tg run short. Every drawn
-device's schematic carries the drawn finger count. Every part of each N+
+dummies, and its capacitors are placed so that gp, gn and tg run short.
+The filter capacitors Cpf and Cvb stand beside Ctg and Ctgr, away from gp,
+and Rpf sits above the resistor block. The pair carries no capacitor since
+C1 moved into comp. Every drawn device's schematic carries the drawn finger
+count and width per finger, which layout/fingers.py checks against each
+cell's extracted netlist in the test suite. Every part of each N+
 area outside NWell lies within 20 um of a substrate tie, which
 layout/latchup.py measures point by point because the kit deck's LU.b only
 asks that an N+ area touch a tie's grown region. One klayout.db script per

@@ -21,19 +21,20 @@ carries no current.
 
 * Three output settings (0.4, 0.5 and 0.6 V) from two static select pins.
 * No external capacitor: 100 pF of cap_cmim on chip.
-* Start-up from enable in 5.28 us at the worst corner, with under 1 mV of
+* Start-up from enable in 5.29 us at the worst corner, with under 1 mV of
   overshoot.
-* 68.4 mV undershoot and 60.5 mV overshoot at worst for a 2 to 10 mA load
-  step and back with 100 ns edges, the rebound after each edge included.
-* PSRR of 28.8 dB or more at 1 MHz and 10 mA over every corner and setting,
+* 51.9 mV undershoot and 44.9 mV overshoot at worst for a 2 to 10 mA load
+  step and back with 100 ns edges at 0.4 V, the rebound after each edge
+  included, and 64.9 mV and 56.4 mV at 0.6 V.
+* PSRR of 30.4 dB or more at 1 MHz and 10 mA over every corner and setting,
   the least at 0.6 V.
 * 156 uA quiescent current at most at typical conditions, and 17.1 uA or
   less drawn while disabled.
-* Static output error from -0.22 to 2.65 mV over supply, temperature and
-  load, and from -6.05 to 6.92 mV for mean and 3 sigma of mismatch at
+* Static output error from -0.22 to 2.66 mV over supply, temperature and
+  load, and from -4.18 to 5.14 mV for mean and 3 sigma of mismatch at
   typical (30 fixed seeds).
 
-Every figure, curve and table in this datasheet comes from one CI run of
+Every figure, curve and table in this datasheet comes from one run of
 the project, named in each generated table and on each curve, with the
 input pair, the buffer and the divider drawn and extracted and the other
 blocks as schematics, unless another view is named. This view is called
@@ -329,8 +330,11 @@ The sign-off corners move process, supply, temperature and the passives
 together. The shortest testbench of each block is also run at the
 combinations of the specification's ranges that no sign-off corner holds:
 fast and hot at 1.08 V, slow and cold, fast and cold with resistors and
-capacitors at opposite extremes, and slow or fast transistors with the
-passives at the other extreme (Busrill crossings run, section 1). The table
+capacitors at opposite extremes, slow or fast transistors with the
+passives at the other extreme, slow and hot with fast resistors and slow
+capacitors, and the skewed MOS corners (fast NMOS with slow PMOS, and slow
+NMOS with fast PMOS) at both temperatures (Busrill crossings run,
+section 1). The table
 gives every row at every crossing, misses included, on the extracted core.
 
 .. include:: datasheet/crossings.rst
@@ -420,15 +424,20 @@ slack. They are given in the same form as section 5.
 The following items are open in this edition and stand in the project's
 pending list.
 
-* The stretch rows are missed: undershoot 68.4 mV against 40 mV and PSRR
-  28.8 dB against 30 dB, both at ss_hot. The typical quiescent bound
-  carried to every corner reads 190 uA at ff_hot against 160 uA.
+* The undershoot stretch row is missed: 51.9 mV against 40 mV at ss_hot.
+  The PSRR stretch row (30 dB) is met at every sign-off corner and missed
+  at one crossing (29.1 dB). The typical quiescent bound carried to every
+  corner reads 190 uA at ff_hot against 160 uA.
 * The planted fault that clamps n1 to vss while disabled is not caught,
   because startup_overshoot and the disabled current barely move with it.
-* Outside the sign-off corners the Miller margin is missed at two crossings
-  (section 7): with fast transistors at -40 C and 1.32 V, slow resistors
-  and fast capacitors, and with every passive slow.
-* The buffer's extracted wiring on gp is 27.6 fF against its 20 fF budget.
+* Outside the sign-off corners the loops miss at the skewed MOS crossings
+  (section 7): the main margin is 43.3 degrees with fast NMOS and slow
+  PMOS at -40 C and 1.08 V, and the Miller margin 31.3 and 38.0 degrees
+  with slow NMOS and fast PMOS at 1.32 V. Every other crossing meets every
+  row.
+* The output noise is 145.6 uV rms from 10 Hz to 10 MHz at 10 mA against
+  the design's 140 uV aim. No row of the specification bounds it.
+* The buffer's extracted wiring on gp is 27.7 fF against its 20 fF budget.
 * The kit deck's latch-up check passes an N+ area that only touches a
   tie's 20 um reach, so the project's own point-by-point measurement stands
   in for it, and the wide-metal spacing rule is left to the kit deck.

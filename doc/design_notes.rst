@@ -356,7 +356,8 @@ The cause given above is not right. The undershoot and the dip after each
 edge follow the closed-loop output impedance between about 2 and 20 MHz,
 and not n1's large-signal swing. At 0.4 V its magnitude rises from 3.6 Ohm
 at 1 MHz to a peak of 104 Ohm at 15.3 MHz with 2 mA, and to 53.1 Ohm at
-24.1 MHz with 10 mA (zout, ss_hot, extracted core). Copies of the step
+24.1 MHz with 10 mA (zout, ss_hot, extracted core, with the first lag
+branch, before the revision of note 31). Copies of the step
 testbench at 0.4 V (ss_hot, extracted core, not kept in the repository)
 gave 20.9 mV under and 8.0 mV over after the rising edge, and 17.0 mV over
 and a 12.6 mV dip after the falling edge, for a quarter step (2 to 4 mA),
@@ -484,3 +485,160 @@ testbench's shunts and its nodesets on fb, n1 and vg (vout is left free,
 because it differs between the settings). Every case converges by gmin or
 source stepping, and ss_cold agrees within 0.012 mV (model, extracted core,
 CI run of commit 3e2f9e9).
+
+30. Finger counts of the drawn cells
+====================================
+
+The pair's schematic gave each device as one finger while the layout drew
+the input devices in four fingers of 5 um and the mirror in four of 1.5 um,
+and the buffer's xmd, xms, xtop and xtr were 2 um single fingers against two
+drawn fingers of 1 um. LVS compares total width, so it passed, while the
+kit's model, which depends on the width per finger, read 53.6 degrees of
+main margin at ff_hot with ng=1 against 49.0 with ng=4 and 47.3 drawn.
+Every drawn device's schematic now carries the drawn finger count, and
+``layout/fingers.py`` compares each drawn cell's extracted netlist with its
+schematic, device by device (finger count, width per finger, length,
+resistor width and length, MIM sides). It runs in the test suite after the
+layout is built and fails on a difference, a missing or extra device or an
+unreadable file.
+
+With the fingers matched, f_c is the same in the schematic and the
+extracted core (10.8 to 11.6 MHz at ff_hot, 16.0 to 17.1 MHz at ff_cold,
+first revision), and what is left of the gap is the buffer's wiring, which
+lowers f_b and f_M. The loop testbench gave these margins (degrees, worst
+over settings and loads).
+
+============  ========  ==============  ===============  ===============
+Revision      Corner    View            Main             Miller
+============  ========  ==============  ===============  ===============
+first         ff_hot    schematic       52.0             64.1
+first         ff_hot    extracted core  47.2             58.3
+first         ff_cold   schematic       52.8             56.1
+first         ff_cold   extracted core  48.1             48.3
+this          ff_hot    schematic       60.4             61.0
+this          ff_hot    extracted core  56.6             55.4
+this          ff_cold   schematic       57.5             61.7
+this          ff_cold   extracted core  53.4             56.0
+============  ========  ==============  ===============  ===============
+
+f_b falls from 184 to 189 MHz (schematic) to 130 to 133 MHz (extracted) at
+ff_hot in the first revision and from 130 to 158 to 101 to 121 MHz in this
+one. The extracted figures of this revision come from ``signoff sim`` of
+the loop testbench on the redrawn cells before they were committed, and
+the whole run's figures are in section 5 of the architecture.
+
+31. Spread of the Miller crossover
+==================================
+
+f_M spread 2.1 to 2.3 times between 2 and 10 mA within a corner and 4.7
+times over the grid, so the main margin at 0.6 V and 2 mA and the Miller
+margin at 0.4 V and 10 mA could not both reach 50 degrees. The attempts
+below were diagnostic runs of the loop testbench on the schematic with the
+drawn buffer's wiring added as lumped capacitors (architecture, section
+5.2), worst over settings and loads. On the first revision this view read
+47.6 degrees Miller at ff_cold and 50.5 degrees main at ff_hot, against
+48.3 and 47.2 on the extracted core.
+
+1. Rf2 halved (15.3 um) and Rq doubled (98 um rppd): f_M 31.0 to 53.9 MHz
+   at ff_cold (1.7 times), main 48.6 degrees at ff_cold, Miller 64.3.
+2. Rf2 at 5 um and Rq at 150 um: 1.4 times at ff_cold, main 45.5 degrees,
+   Miller 69.4. The load tracking was strong, the level too low.
+3. The same with xmr at 0.7 to 0.9 um long and Rq up to 300 um: main
+   48.2 degrees at ss_cold, where xmr's resistance is least, and 56 to
+   58 degrees at the hot corners.
+4. Rf2 at 15 to 20 um and Rq at 300 to 400 um: main 53.5 to 57.3 degrees
+   but Miller 38.5 to 52.3 degrees at ff_hot, because f_b fell with the
+   higher gain (f_M / f_b grows as the square of the gain).
+5. C1 lowered instead, at 0.29 and 0.22 pF, with Rf2 at 10 um, Rq at
+   250 um and xmr at 0.7 to 0.8 um: main 53.4 and 55.7 degrees (ss_cold),
+   Miller 57.0 and 51.9 degrees (ff_hot), and the crossings' Miller margin
+   55.8 and 52.6 degrees at x_cold_rwcs_cbcs.
+6. Rq in 48 um of rhigh in place of 250 um of rppd, and C1 moved into comp:
+   main 56.2 degrees (ss_cold), Miller 54.5 (ff_hot), 50.8 at
+   x_cold_rwcs_cbcs, step at ss_hot 48.5 and 44.1 mV (0.4 V) and 60.6 and
+   53.6 mV (0.6 V). This is the revision built, with the noise filters of
+   note 33.
+
+32. Skewed process corners
+==========================
+
+The review of the revision showed that xmr's overdrive carries the
+difference of the NMOS and PMOS thresholds, which the ss and ff corners
+move together. The loop testbench at four skewed crossings (fs at 1.08 V
+and sf at 1.32 V, hot and cold, benches/crossings) gave the figures below
+(degrees, worst over settings and loads, extracted core). The first
+revision misses them as well.
+
+==================  =================  ==================  =================
+Crossing            First revision     This revision       Row
+==================  =================  ==================  =================
+x_fs_hot_lowv       43.7 main          49.5 main           main 45
+x_fs_cold_lowv      44.5 main          43.3 main           main 45
+x_sf_cold           35.1 Miller        31.3 Miller         Miller 45
+x_sf_hot            48.1 Miller        38.0 Miller         Miller 45
+==================  =================  ==================  =================
+
+At x_sf_cold the least Miller margin is at 0.4 V and 2 mA (f_M 69.4 MHz,
+f_b 115 MHz), where xmr is nearly off and Rq, rhigh slow and cold, sets
+the gain. Three further attempts were run in the schematic view of note 31
+(Miller at x_sf_cold and main at x_fs_cold_lowv, degrees, against 29.5 and
+46.1 for the revision in that view):
+
+1. More rppd in series with xmr (Rf2 15 to 20 um) and a shorter or longer
+   xmr: 25.7 and 48.1, 21.5 and 51.2, 28.2 and 48.8. More poly lowers the
+   skew at full load but not at light load, where the sf case binds.
+2. A lower Rq (65 to 82 kOhm of rhigh, or 73 kOhm of rppd) with xmr at 0.8
+   or 1.0 um: 34.8 and 45.1, 35.5 and 46.9, 19.2 and 49.8, 32.1 and 47.6.
+   f_b falls with f_M at sf, so the Miller loop gains little.
+3. xmr's gate moved from vdd to a level that follows the pass device's
+   threshold (a PMOS diode from vdd with an NMOS diode above it, 2 uA from
+   vbn and 1 uA from vbp), with xmr at 1 to 6 um: the seesaw moved but did
+   not close, 38.6 and 43.2, 47.1 and 39.6, 56.4 and 34.8, because the
+   level left vdd by 0.04 to 0.2 V over the corners and its source lost
+   its headroom at sf.
+
+None holds both cases at 45 degrees, so the skewed crossings stand on the
+open-items list with their best figures (this revision, extracted core).
+A gain set by a ratio of like parts, which has no threshold term, is the
+remedy named in the architecture, section 5.1.
+
+33. Output noise of the buffer's bias
+=====================================
+
+The supply cancellers raised the output noise from 139 to 162 uV rms
+(10 Hz to 10 MHz, 10 mA, make noise, tt, schematic), mostly through xpb's
+gate on vbp and the replica's gate vbno. The revision aimed at 140 uV. The
+attempts were made on the revised lag branch, in the schematic view of
+note 31 (make noise, 10 mA, with the 2 mA figure after it):
+
+1. The lag branch alone: 156.4 and 139.4 uV.
+2. A filter on xpb's gate (1 MOhm of rhigh from vbp, 0.6 pF of cap_cmim to
+   vdd): 153.9 and 137.9 uV. The bias block's share fell from 34.2 to
+   17.6 uV.
+3. With 0.5 pF on vbno as well: 150.3 and 136.4 uV.
+4. With 1 pF on vbno: 148.2 and 135.5 uV. Start-up at ss_cold moved from
+   5.27 to 5.28 us and the margins by under a degree.
+
+The last is built. Its make noise in the signoff run of commit 923eabc
+reads 145.6 uV at 10 mA and 133.6 uV at 2 mA (schematic, without the
+wiring estimates of note 31). What is left is led by Rb's own thermal noise
+on gn, 62 uV at vout, which only a lower Rb with a larger Cab would cut,
+at the cost of more capacitance on gp and a higher coupling corner. The
+aim stays open with this figure.
+
+34. Droop at every setting
+==========================
+
+The step testbench ran only the 0.4 V setting, which the specification's
+rows name, and 0.6 V read 85.0 / 83.9 mV at ss_hot (schematic with
+estimated wiring). It now runs every setting and prints both excursions of
+each edge. At ss_hot on the extracted core the first revision read 68.4,
+20.7, 60.5 and 53.3 mV at 0.4 V and 87.1, 26.2, 75.3 and 69.7 mV at 0.6 V
+(under, over after the rising edge, over, dip after the falling edge), and
+this revision reads 51.9, 20.4, 44.9 and 38.2 mV and 64.9, 24.8, 56.4 and
+48.1 mV (step, extracted core, signoff run of commit 923eabc). The higher
+f_M at 2 mA, where the falling edge ends, and the higher f_b at 10 mA lower
+the closed-loop output impedance between 2 and 20 MHz: its peak at ss_hot,
+0.4 V, 2 mA fell from 104.2 Ohm at 15.3 MHz to 77.5 Ohm at 19.1 MHz (zout,
+extracted core). The most at any crossing is 71.0 mV of undershoot at
+0.6 V at x_ss_hot_rbcs_cwcs.

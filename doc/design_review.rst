@@ -14,7 +14,11 @@ part in the revised design read its description against the specification,
 which gave R3-1 to R3-14. The review of the drawn core, the model and the logic
 gave DR-22 to DR-32, which stand here. The revised buffer's description was read
 against the specification in an independent review with no part in it,
-which gave R4-1 to R4-9. Every result below comes from ``signoff run
+which gave R4-1 to R4-9. A review of the buffer with its supply cancellers
+gave DR-33 to DR-37 and DR-43, and the revision that answers DR-33 (a lag
+branch led by the triode, C1 moved into comp, and filters on xpb's gate and
+vbno) was read against the specification by one more reviewer with no part
+in it, which gave R5-1 to R5-9. Every result below comes from ``signoff run
 signoff/busrill.toml`` with the pair, the buffer and the divider drawn and
 extracted, from the testbench and corner named, unless the entry names the
 schematic or says that a check is not written yet. The rows up to R3-14
@@ -557,3 +561,148 @@ taken and the test or run that covers it.
      - Runs named, or the figure marked as an estimate, in sections 4.2,
        6 and 8.
      - The architecture description as revised.
+   * - DR-33
+     - The main margin is worst at 0.6 V and 2 mA (47.3 degrees at ff_hot,
+       f_M / f_c 1.81) and the Miller margin at 0.4 V and 10 mA
+       (48.3 degrees at ff_cold, f_M / f_b 0.47). f_M spreads 4.7 times over
+       the grid, and 36.9 degrees are left at x_cold_rwcs_cbcs.
+     - high
+     - The lag branch is led by xmr (Rf2 10 um rppd, xmr 0.5u/0.8u, Rq 48 um
+       rhigh) and C1 falls to 0.22 pF in comp (architecture, section 5.1).
+       Budgets p2 / f_c 2.0 or more and f_M / f_b 0.45 or less, held by
+       project rows; the loop post names the worst case of each.
+     - loop, five corners: main 53.1 degrees (ss_cold), Miller
+       55.4 degrees (ff_hot), buffer 82.8 degrees; p2 / f_c 2.19 least and
+       f_M / f_b 0.42 most. make crossings: Miller 51.1 degrees at
+       x_cold_rwcs_cbcs and 55.5 at x_ff_passive_wcs; every ss and ff
+       crossing meets every row. The skewed crossings miss (R5-2).
+   * - DR-34
+     - The pair's and the buffer's schematics gave single fingers where
+       the layout draws four or two, which moves the main margin at ff_hot
+       by 4.6 degrees and LVS cannot see.
+     - high
+     - Every drawn device's schematic carries the drawn ng, and
+       layout/fingers.py compares each drawn cell's extracted netlist with
+       its schematic device by device.
+     - test_fingers (real cells and known-answer cases). loop at ff_hot
+       and ff_cold, schematic against extracted (design notes, section 30).
+   * - DR-35
+     - The dip after each load edge scales with the step, as a linear
+       output impedance does, which design note 22 put on n1's swing.
+     - medium
+     - Note 22 corrected. The zout testbench gives the magnitude of Z_out against
+       frequency at 0.4 and 0.6 V, 2 and 10 mA, with its curve in the
+       datasheet, and the step testbench prints both excursions of each
+       edge.
+     - zout, five corners: peak 93.0 Ohm at 15.8 MHz (ss_hot, 0.6 V,
+       2 mA), against 129.3 Ohm at 12.9 MHz before. step: see DR-43.
+   * - DR-36
+     - PSRR under mismatch (check, no fault): 28.45 dB lowest over 30
+       samples at ss_hot.
+     - none
+     - None needed.
+     - psrr at ss_hot without mismatch as revised: 30.4 dB (0.6 V). The
+       30-sample run was not repeated on this revision.
+   * - DR-37
+     - The supply cancellers raised the output noise from 139 to 182 uV
+       (10 Hz to 10 MHz, 10 mA), mostly through xpb's gate and the
+       replica's gate vbno.
+     - low
+     - Rpf (1 MOhm rhigh) and Cpf (0.6 pF to vdd) on xpb's gate, and Cvb
+       (1 pF) on vbno (architecture, sections 4.1 and 4.4).
+     - make noise (schematic, tt): 145.6 uV at 10 mA and 133.6 uV
+       at 2 mA, against 161.9 and 152.8 uV before; the bias block's share
+       13.3 uV against 37.3. The 140 uV aim stays open (design notes,
+       section 33).
+   * - DR-43
+     - No bench measured the droop at 0.5 and 0.6 V, and 0.6 V read
+       85.0 mV against 80.
+     - medium
+     - The step testbench runs every setting and prints both excursions of
+       each edge. The specification's rows stay at 0.4 V, and the datasheet
+       gives every setting.
+     - step, five corners, worst at ss_hot: 51.9, 20.4, 44.9 and 38.2 mV
+       at 0.4 V, 58.3, 22.5, 50.1 and 43.1 mV at 0.5 V and 64.9, 24.8, 56.4
+       and 48.1 mV at 0.6 V (under, over after the rising edge, over, dip
+       after the falling edge), against 68.4, 20.7, 60.5, 53.3 and 87.1,
+       26.2, 75.3, 69.7 mV before.
+   * - R5-1
+     - f_M / f_b of 0.55 would allow 44.7 to 51.7 degrees of Miller margin
+       by the planning figures' own phase loss.
+     - medium
+     - Budget set at 0.45, with the margins binding.
+     - miller_over_buffer_crossover: 0.42 most (ff_hot, 0.4 V, 10 mA),
+       Miller margin 55.4 degrees there.
+   * - R5-2
+     - xmr's overdrive carries the NMOS against PMOS threshold difference,
+       which the skewed corners (fs, sf) move and no run covered; its
+       threshold also follows vg through the body effect.
+     - high
+     - Four skewed crossings added to make crossings. Three attempts to
+       close them (more series rppd, a lower Rq, a gate level that follows
+       the pass device's threshold) each moved one case at the other's cost
+       (design notes, section 32). The misses stand on the open-items list.
+       The text of section 4.3 states the body effect.
+     - make crossings: main 43.3 degrees at
+       x_fs_cold_lowv, Miller 31.3 degrees at x_sf_cold and 38.0 at
+       x_sf_hot (extracted core), in the pending list.
+   * - R5-3
+     - The planning view (schematic with lumped wiring to vss) was a weak
+       basis, with no offset known for the buffer margin, step or PSRR.
+     - medium
+     - The cells were redrawn and every figure of the architecture is now
+       from the extracted core.
+     - signoff run, every row: see the results table. The planning view
+       read the main margin 2.5 degrees high at ss_cold and the step
+       3.4 mV low at ss_hot.
+   * - R5-4
+     - The droop was checked at one corner, L dI/dt did not fit the
+       revision's own figures, and the slow, hot crossing with fast
+       resistors and slow capacitors was missing.
+     - medium
+     - L dI/dt struck as a guide; the step testbench at every corner and
+       crossing measures the droop, and x_ss_hot_rbcs_cwcs is added.
+     - step, five corners: 51.9 mV worst at 0.4 V (ss_hot). make
+       crossings: 57.6 mV at 0.4 V and 71.0 mV at 0.6 V
+       at x_ss_hot_rbcs_cwcs.
+   * - R5-5
+     - Rq's rhigh spreads 82 to 192 kOhm and falls when hot, which lowers
+       f_M at 2 mA where the main margin binds, and the text claimed the
+       opposite.
+     - low
+     - Text corrected (architecture, section 4.3).
+     - loop at ff_hot: main 56.6 degrees; make crossings at x_ff_hot_lowv
+       (ff, 1.08 V, 125 C, fast resistors).
+   * - R5-6
+     - The Cab corner ignored gn's own load, and the modes section missed
+       the new filters' settling.
+     - low
+     - Corner restated as about 25 MHz; section 9 gives vbpf's and vbno's
+       settling.
+     - function, every code, load and corner: start-up 5.29 us worst
+       (ss_cold) against 5.28 us before.
+   * - R5-7
+     - The filters' noise benefit was not shown, and Rpf adds noise of its
+       own below Cpf's corner.
+     - low
+     - make noise with and without the filters (design notes, section 33).
+     - make noise (schematic, tt): 145.6 uV at 10 mA and 133.6 uV
+       at 2 mA, against 161.9 and 152.8 uV before; the bias block's share
+       13.3 uV against 37.3. The 140 uV aim stays open (design notes,
+       section 33).
+   * - R5-8
+     - Start-up was shown for one case only, and not after a short disable.
+     - low
+     - The function testbench runs every code, load and corner. A short
+       disable is not run.
+     - function: 5.29 us and 0.035 mV of overshoot worst. No crossing or
+       short-disable run was made.
+   * - R5-9
+     - Text: the third remedy had no referent, 80 mV at 0.5 and 0.6 V was
+       both a budget and "printed", the rising edge does not end at 2 mA,
+       C1 had two meanings, and the C1 gain was 22 to 30 %.
+     - low
+     - Each corrected in the architecture, sections 5.1 to 5.3; f_b and
+       the buffer margin are read with cc tied to n1.
+     - The architecture description as revised.
+

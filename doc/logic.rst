@@ -189,7 +189,7 @@ flow prints their count and does not add it to ``violations``.
 ==========
 
 The figures below are from the whole ``signoff run signoff/busrill.toml``
-of the CI run of commit 3e2f9e9, whose rows logic_bench, logic_reset,
+of the signoff run of commit 923eabc, whose rows logic_bench, logic_reset,
 logic_slack and logic_route run ``python3 benches/logic/run.py`` and
 ``python3 flow/run.py``.
 
@@ -220,14 +220,14 @@ logic_slack and logic_route run ``python3 benches/logic/run.py`` and
 
 The regulator starts at every code with this netlist. In the same run, over
 the four codes at 2 and 10 mA and the five corners, the output error after
-start-up is 0.662 % at most, the start-up time 5.28 us at most (ss_cold),
-the pass-gate capacitance 0.686 pF at most (cvg), the supply rejection at
-1 MHz 28.8 dB at least (psrr) and the static output error 2.65 mV at most
+start-up is 0.662 % at most, the start-up time 5.29 us at most (ss_cold),
+the pass-gate capacitance 0.674 pF at most (cvg), the supply rejection at
+1 MHz 30.4 dB at least (psrr) and the static output error 2.66 mV at most
 (static), each on the extracted core.
 
 The planted fault ``tests/faults/ctrl_code11_no_tap.patch`` changes the RTL so
 that code 11 selects no tap and carries the netlist that the flow makes from
 that RTL. It gives 28 failures on each view, 56 in all, which fail
 logic_bench (``signoff run ... --only spec --items logic_bench`` on a patched
-copy). The faults group of the same CI run applies it and catches it with
+copy). The faults group of the same run applies it and catches it with
 the same 56 failures.

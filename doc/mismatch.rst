@@ -12,24 +12,25 @@ takes 30 fixed seeds. ``make mismatch`` runs it over 300 seeds
 and ``make mismatch SAMPLES=N`` over N.
 
 The runs on the circuit as built (pair, buffer and divider drawn and
-extracted, the pair as its cross-coupled quad and the divider on its wide
-tracks) gave the following results (static, tt).
+extracted, the pair as its cross-coupled quad without C1, the divider on
+its wide tracks and the buffer with its triode-led lag branch and noise
+filters) gave the following results (static, tt).
 
 =====  ===================  =======================  ============
 Seeds  verr_worst_mv range  Mean less, plus 3 sigma  Limit
 =====  ===================  =======================  ============
-300    -4.04 to 4.43 mV     -5.07 and 6.01 mV        within 10 mV
-30     -3.65 to 3.55 mV     -6.05 and 6.92 mV        within 10 mV
+300    -4.03 to 4.90 mV     -4.63 and 5.78 mV        within 10 mV
+30     -2.42 to 3.59 mV     -4.18 and 5.14 mV        within 10 mV
 =====  ===================  =======================  ============
 
-The 30-seed line is the sign-off run of the CI run that the datasheet names
-(CI run of commit 3e2f9e9), whose mean is 0.43 mV and sigma 2.16 mV.
-The 300-seed line is ``make mismatch JOBS=4`` on commit 8f2701c, whose mean
-is 0.47 mV and sigma 1.85 mV, and every sample is within the limit. Before the pair and
-the divider were redrawn it read -4.94 and 6.43 mV with samples from -3.74
-to 7.30 mV. The buffer as first drawn, before the cancellers, read 6.52 mV
-over 300 seeds and 6.68 mV over 30, and the first circuit 7.02 mV over 30
-seeds.
+The 30-seed line is the sign-off run of the signoff run of commit 923eabc,
+whose mean is 0.48 mV and sigma 1.55 mV. The 300-seed line is ``make
+mismatch JOBS=4`` on the same commit, whose mean is 0.58 mV and sigma
+1.73 mV, and every sample is within the limit. With the first lag branch
+and C1 in the pair (commit 8f2701c) the 300 seeds read -5.07 and 6.01 mV,
+and before the pair and the divider were redrawn -4.94 and 6.43 mV. The
+buffer as first drawn, before the cancellers, read 6.52 mV over 300 seeds
+and 6.68 mV over 30, and the first circuit 7.02 mV over 30 seeds.
 
 2. Input pair alone
 ===================
@@ -53,7 +54,7 @@ mirror, sg13_lv_nmos       6u/3u      3.9 mV um  1.300 mV
 =========================  =========  =========  ====================
 
 The following table gives the run (pair_offset, tt, schematic, 30 seeds,
-from the same ``make mismatch``). The schematic now carries the drawn
+from the same ``make mismatch`` on commit 923eabc). The schematic now carries the drawn
 fingers (four of 5 um for each input device and four of 1.5 um for each
 mirror device), which lowers gm_n / gm_p from 0.786 to 0.731 and the
 expected sigma with it. The seeds are the same, and so is the measured

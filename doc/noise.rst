@@ -20,8 +20,9 @@ sources are as follows:
 * the buffer, which enters behind the pair and is suppressed by the loop
   gain, so it appears near the main crossover (10 MHz) and above;
 * the bias block, which reaches vout through the pair's tail and the
-  buffer's bias branches, above all xpb, whose gate sits on vbp unfiltered,
-  so it rises near the main crossover.
+  buffer's bias branches. xpb's gate reaches vbp through a 1 MOhm and
+  0.6 pF filter, and the replica's gate vbno is held by 1 pF, so little of
+  it is left near the main crossover.
 
 The pass device, the compensation network, the output capacitor's strap
 resistors and the control cells add little. The kit's rppd and rsil
@@ -121,7 +122,7 @@ datasheet's noise curve is drawn from that run.
 Each resistor's density is compared with sqrt(4kTR) at 27 C, with R read from
 the run's own gain and checked to lie within 10 % of its drawn value. The run
 fails if the density is more than 3 % from sqrt(4kTR) at any point. The
-``make noise`` of the CI run of commit 3e2f9e9 gave the figures in this
+``make noise`` of the signoff run of commit 923eabc gave the figures in this
 table.
 
 =====  ============  ==========  ===============  ===============  ==========
@@ -134,12 +135,11 @@ rsil   0.5 by 58 um  798.8 Ohm   3.639 nV/rtHz    3.639 nV/rtHz    under 0.01 %
 5. Results
 ==========
 
-The figures of this section are from the ``make noise`` of the CI run of
-commit 3e2f9e9, at tt, 1.2 V and 27 C, on the schematic netlists (the pair
-and the buffer with their drawn finger counts), with ngspice 45. The
-extracted core and the other corners were not run. The
-output density of the whole circuit and of the model is given in this table
-(nV/rtHz).
+The figures of this section are from the ``make noise`` of the signoff run
+of commit 923eabc, at tt, 1.2 V and 27 C, on the schematic netlists (the
+pair and the buffer with their drawn finger counts), with ngspice 45. The
+extracted core and the other corners were not run. The output density of
+the whole circuit and of the model is given in this table (nV/rtHz).
 
 =======  ==============  =========  ==============  =========
 f        whole, 2 mA     model      whole, 10 mA    model
@@ -147,8 +147,8 @@ f        whole, 2 mA     model      whole, 10 mA    model
 10 Hz    3390.4          3390.4     3387.6          3387.6
 1 kHz    349.1           349.2      348.9           348.9
 100 kHz  82.9            83.0       83.0            83.0
-1 MHz    36.2            36.2       36.3            36.3
-10 MHz   61.1            61.3       64.6            64.8
+1 MHz    36.0            36.0       36.1            36.1
+10 MHz   47.7            47.3       55.9            55.4
 =======  ==============  =========  ==============  =========
 
 The integrated noise is given in this table.
@@ -156,29 +156,32 @@ The integrated noise is given in this table.
 ====================  ===========  ===========
 Band 10 Hz to 10 MHz  2 mA         10 mA
 ====================  ===========  ===========
-whole circuit         152.76 uV    161.86 uV
-model                 153.05 uV    162.14 uV
-difference            +0.19 %      +0.18 %
+whole circuit         133.55 uV    145.58 uV
+model                 133.11 uV    145.06 uV
+difference            -0.33 %      -0.35 %
 ====================  ===========  ===========
 
 The density rises above 1 MHz, where the loop gain falls, to about
-84 nV/rtHz at 20 MHz (2 mA) and 85 nV/rtHz at 28 MHz (10 mA), above the
-main crossover near 12 MHz, and falls beyond. The noise up to 100 MHz is
-therefore much larger than in the band: about 500 uV at 2 mA and 700 uV at
+67 nV/rtHz (2 mA) and 75 nV/rtHz (10 mA) at 25 MHz, above the main
+crossover near 12 MHz, and falls beyond. The noise up to 100 MHz is
+therefore much larger than in the band: about 460 uV at 2 mA and 570 uV at
 10 mA from 10 Hz to 100 MHz (whole circuit, trapezoid sum of the same
 sweep's points).
 
-The buffer as first drawn, before its supply cancellers, gave 138.9 and
-139.2 uV in the band. The cancellers add the noise currents of xtr, xmd,
-xms and xpb at gp, and xpb's gate sits on vbp with no filter, so the
-bias block's noise reaches gp through it as well. The buffer's share at
-10 mA rose from 75.4 to 111.4 uV and the bias block's from 6.0 to 37.3 uV.
-Before the schematics carried the drawn finger counts the same run read
-171.2 and 182.4 uV in the band, with the buffer's share at 132.4 uV and
-the bias block's at 45.5 uV at 10 mA.
-No limit of the specification applies to the output noise. A filter on
-xpb's gate (rhigh from vbp, cap_cmim to vdd) would remove most of the
-bias share, and is not built.
+The buffer's supply cancellers raised the band noise from 138.9 and
+139.2 uV (buffer as first drawn) to 152.8 and 161.9 uV (CI run of commit
+3e2f9e9), because they add the noise currents of xtr, xmd, xms and xpb at
+gp, and xpb's gate sat on vbp with no filter. xpb's gate now reaches vbp
+through Rpf and Cpf, and the replica's gate vbno is held by Cvb
+(architecture, sections 4.1 and 4.4), and the revised lag branch lowers the
+closed-loop gain's peak near the main crossover. At 10 mA the bias block's
+share fell from 37.3 to 13.3 uV and the buffer's from 111.4 to 92.6 uV.
+What is left of the buffer's share is led by Rb's thermal noise on gn
+(62 uV of it) and by the current sources at gp (xtr, xtop and xpb, 38 to
+40 uV each), by a device breakdown of the same run's noise vectors. No
+limit of the specification applies to the output noise. The revision aimed
+at 140 uV at 10 mA, and the attempts toward it are in the design notes,
+section 33.
 
 The share of each block at vout in the whole-circuit run at 10 mA is given
 in this table (nV/rtHz, and uV rms over 10 Hz to 10 MHz).
@@ -186,39 +189,41 @@ in this table (nV/rtHz, and uV rms over 10 Hz to 10 MHz).
 ==============  =======  =======  =======  =======  =======  ==========
 Block           10 Hz    1 kHz    100 kHz  1 MHz    10 MHz   10 Hz to 10 MHz
 ==============  =======  =======  =======  =======  =======  ==========
-pair            3378.6   339.0    44.1     30.6     26.6     97.0
-buffer          226.0    22.9     4.6      6.6      55.2     111.4
-rfilt           76.4     76.3     67.6     14.3     1.3      41.5
-divider         54.7     12.2     10.9     10.9     10.0     33.6
-bias            18.1     1.8      1.3      2.0      17.8     37.3
+pair            3378.6   339.0    44.1     30.6     27.0     97.3
+buffer          226.0    23.0     4.9      5.7      47.3     92.6
+rfilt           76.4     76.3     67.6     14.3     1.4      41.5
+divider         54.7     12.2     10.9     10.9     10.1     33.7
+bias            18.1     1.8      1.0      1.0      6.1      13.3
 10 kOhm source  17.2     17.2     15.2     3.2      0.3      9.3
-pass            7.9      0.8      0.1      0.2      1.9      4.0
+pass            7.9      0.8      0.1      0.2      2.0      4.0
 comp            0.0      0.0      0.0      0.3      2.6      5.0
 ==============  =======  =======  =======  =======  =======  ==========
 
 The pair dominates the density below 1 MHz, through its flicker noise below
-about 100 kHz and its thermal floor above. The buffer now carries the
-largest share of the band at 10 mA (at 2 mA the pair's, 99.7 against
-97.0 uV), because its noise is suppressed only by the loop
-gain, which is 0 dB at 10 MHz. The reference filter's xr
-reads 57.2 nV/rtHz at vrf inside the filter's bandwidth, which is 4kTR for
-about 197 kOhm rather than the 170 kOhm of the block's nominal value. The
-resistance itself was not measured apart from this.
+about 100 kHz and its thermal floor above, and carries the largest share of
+the band at both loads. The buffer's noise is suppressed only by the loop
+gain, which is 0 dB near 12 MHz, so it leads above a few MHz. The reference
+filter's xr reads 57.2 nV/rtHz at vrf inside the filter's bandwidth, which
+is 4kTR for about 197 kOhm rather than the 170 kOhm of the block's nominal
+value. The resistance itself was not measured apart from this.
 
 6. Agreement
 ============
 
-The model agrees with the whole-circuit run within 0.34 % at every frequency
-from 10 Hz to 100 MHz at both loads and within 0.32 % at the five points of
-the table, and within 0.19 % in integrated noise. Both use the same devices at the same
-operating points, except that the rfilt run is made at 10 mA for both loads.
-The terms behind the remaining differences were traced on the buffer as
-first drawn, where the agreement was within 0.27 %: the reference term,
-which the model carries to vout with the gain of the feedback input and at
-2 mA takes from the 10 mA rfilt run, the divider's flicker noise, which
-follows its current while the divider run holds vout at exactly 0.4 V, and
-the bias term above 1 MHz, whose cause was not traced. They were not traced
-again on this run.
+The model agrees with the whole-circuit run within 2.6 % at every frequency
+from 10 Hz to 100 MHz at both loads, within 1.0 % at the five points of the
+table and within 0.35 % in integrated noise. The largest differences sit
+between 30 and 36 MHz, above the band, where the model reads low. Both use
+the same devices at the same operating points, except that the rfilt run is
+made at 10 mA for both loads. With the first lag branch and no filters the
+agreement was within 0.34 % over the sweep (CI run of commit 3e2f9e9). The
+terms behind the differences were traced on the buffer as first drawn,
+where the agreement was within 0.27 %: the reference term, which the model
+carries to vout with the gain of the feedback input and at 2 mA takes from
+the 10 mA rfilt run, the divider's flicker noise, which follows its current
+while the divider run holds vout at exactly 0.4 V, and the bias term above
+1 MHz, whose cause was not traced. The larger difference above 30 MHz on
+this run was not traced.
 
 No limit of the specification applies to the output noise, so these
 figures are printed only.
