@@ -19,6 +19,12 @@ rs0    sel0s sel0  1k
 
 xdut   vdd 0 vref ibias en sel1 sel0 vout busrill
 
+* 1 TOhm from every node to ground, and fb started at the reference, as in
+* the loop testbench. Without them the operating point at ss_cold came from
+* ngspice's transient fallback.
+.option rshunt=1e12
+.nodeset v(xdut.fb)=0.3
+
 * load and driver capacitance
 * The sink fades to zero at 0 V as in the loop testbench, so every operating
 * point converges. Its conductance at the settings is below 1e-15 S.

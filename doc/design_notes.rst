@@ -642,3 +642,16 @@ the closed-loop output impedance between 2 and 20 MHz: its peak at ss_hot,
 0.4 V, 2 mA fell from 104.2 Ohm at 15.3 MHz to 77.5 Ohm at 19.1 MHz (zout,
 extracted core). The most at any crossing is 71.0 mV of undershoot at
 0.6 V at x_ss_hot_rbcs_cwcs.
+
+35. Operating point of the output-impedance testbench
+=====================================================
+
+The zout testbench first had neither the shunts nor the nodeset of the loop
+testbench, and at ss_cold every one of its operating points came from
+ngspice's transient fallback (signoff's note on the CI run of commit
+d4e69a3). vout still sat within 0.15 % of its setting there, which the
+operating-point row holds, but another node could have been left unsettled.
+The testbench now takes 1 TOhm from every node and fb started at the
+reference, as the loop testbench does. The ss_cold run then converges by
+gmin stepping with no transient fallback and reads the same impedance
+peak, 78.7 Ohm at 20.1 MHz (zout, ss_cold, extracted core).

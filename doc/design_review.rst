@@ -455,10 +455,11 @@ taken and the test or run that covers it.
        specification's wide-metal rule is a second rule to script.
      - medium
      - The planted case is the buffer's NMOS row with its middle tie left
-       out (55 um between its end ties). The wide-metal rule stays with
+       out (about 55 um between its end ties). The wide-metal rule stays with
        signoff's drc, which runs the kit deck's M1.e, M1.f, Mn.e, Mn.f and
        TM2.bR, and the pending row kit-rules says so.
-     - Planted fault buffer_row_untied: 16.45 um2, caught by latchup_reach,
+     - Planted fault buffer_row_untied: 16.75 um2 on the redrawn buffer
+       (16.45 um2 before), caught by latchup_reach,
        while signoff's drc passes that layout at zero errors (applied to a
        copy). kit-rules in the pending list.
    * - DR-29
