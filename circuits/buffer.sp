@@ -40,8 +40,9 @@ xms   gp  nmc vss vss sg13_lv_nmos w=2u l=4u ng=2
 
 * xgm bias
 * Gate on vbp through a filter whose cap goes to vdd, so its Vsg is the bias
-* diode's without the bias block's noise above about 0.3 MHz, and without ripple
+* diode's without the bias block's noise, and without ripple
 xpb   gp  vbpf vdd vdd sg13_lv_pmos w=2u  l=1u
+* 1 MOhm, as Rtg, and 0.6 pF: a 0.27 MHz corner, about 0.6 us to settle at enable
 xrpf  vbpf vbp vss rhigh w=0.5u l=368u
 xcpf  vbpf vdd cap_cmim w=20u l=20u
 * About 300 kOhm from vdd. With xpb it sets xgm's bias, and so the level at
@@ -57,8 +58,11 @@ xrf   fbk gp  vss rppd w=0.5u l=288u
 * and the gain falls where the pass device's gm rises. Rf2 is kept small so
 * that xmr sets most of the branch, and Rq, 131 kOhm, caps the gain only
 * where xmr is nearly off (2 mA, hot).
+* 5.2 kOhm, the branch's floor at full load
 xrf2  fbk nm  vss rppd w=0.5u l=10u
+* 0.8 um long sets the light-load gain, so p2 / f_c stays above 2 at 2 mA
 xmr   nm  vdd nlf vss sg13_lv_nmos w=0.5u l=0.8u
+* 131 kOhm of rhigh in the footprint the rppd Rq had
 xrq   nm  nlf vss rhigh w=0.5u l=48u
 * 2 pF; a larger Cl slows recovery from a load edge (n1 then runs to a rail).
 * Its bottom plate is on nlf.
@@ -83,7 +87,8 @@ xrb   gn  vbno vss rhigh w=0.5u l=9u
 * 2 uA, a fifth of the bias PMOS diode, into a minimum-length replica of xno
 xrp   vbno vbp vdd vdd sg13_lv_pmos w=2u l=1u
 xrn   vbno vbno vss vss sg13_lv_nmos w=0.5u l=0.13u
-* 1 pF keeps the noise of xrn and xrp off gn below Cab's corner
+* 1 pF, a 3 to 6 MHz corner with xrn's 1/gm, keeps the noise of xrn and xrp
+* off gn below Cab's corner
 xcvb  vbno vss cap_cmim w=26u l=26u
 
 * disabled: pass gate to vdd, n1 high. 1 um at minimum length is a few kOhm

@@ -25,7 +25,9 @@ xs04  nrz s04 c04 vss sg13_lv_nmos w=8u l=0.13u
 xc04  cc  c04 cap_cmim w=12.9u l=12.9u
 
 * n1 capacitance, 0.22 pF
-* With Cc it sets the Miller crossover. It sits on cc, which busrill ties to n1.
+* With Cc it sets the Miller crossover. 0.22 pF balances the main margin at
+* 0.6 V, 2 mA against the Miller margin at 0.4 V, 10 mA. It sits on cc, which
+* busrill ties to n1.
 xc1   cc  vss cap_cmim w=12u l=12u
 
 * wiring estimate

@@ -268,7 +268,8 @@ branch and the Miller crossover f_M still spread 2.1 to 2.3 times between
 
 Rq moves to rhigh so that 131 kOhm fits the footprint of the old 25.5 kOhm.
 rhigh spreads more than rppd (about 82 to 192 kOhm for Rq over its
-corners and temperature) and falls as it warms, so the light-load gain cap
+corners and temperature, by estimate from the kit's sheet resistance and
+temperature coefficient) and falls as it warms, so the light-load gain cap
 is lowest at 125 C with fast resistors, where the main margin binds, and
 highest cold with slow resistors, where it lifts f_M at 2 mA. At full load
 xmr shunts Rq, and Rq moves the branch by a few per cent at most. The
@@ -423,8 +424,9 @@ The spread is narrowed at its source, in three steps.
 * **Load.** xmr becomes the main part of the lag branch (section 4.3).
   Rf2 falls to a third, so the triode's share of the branch at full load
   is larger, and Rq rises five-fold, so the gain at light load is capped
-  higher. A_hf then falls about 1.4 times further between 2 and 10 mA than
-  before, and f_M moves 1.5 to 1.6 times within a corner.
+  higher. f_M then moves 1.5 to 1.6 times within a corner (loop,
+  extracted core, section 5.2), so A_hf falls about 1.4 times further
+  between 2 and 10 mA than before, by the ratio of the two spreads.
 * **Resistor corner.** With xmr carrying most of the branch at full load,
   a slow rppd raises f_M less where the Miller margin binds. Between
   ff_cold and x_cold_rwcs_cbcs, whose rppd differ by 22 %, the highest f_M
@@ -897,7 +899,9 @@ loop follows it. tg settles to vbp in about 0.8 us, as fast as the ramp,
 and Cab's kick onto gn when gp is released decays through Rb in about
 10 ns, while vout is still far below its setting. vbno, now held by Cvb,
 reaches its level in about 0.3 us from xrp's 2 uA, and vbpf follows vbp
-through Rpf and Cpf in about 0.6 us (0.96 us with slow rhigh, cold). tgr starts at vdd, so xtr
+through Rpf and Cpf in about 0.6 us (0.96 us with slow rhigh, cold), by
+estimate. The function testbench's start-up time, 5.29 us at its most
+(ss_cold), includes both. tgr starts at vdd, so xtr
 and with it xms reach their current only after about 4 us (five time
 constants of 1 MOhm and 0.8 pF). Until then xtop's current is not fully
 taken out of gp, which raises xgm's bias and pulls n1 down by a few tens

@@ -435,9 +435,10 @@ pending list.
   PMOS at -40 C and 1.08 V, and the Miller margin 31.3 and 38.0 degrees
   with slow NMOS and fast PMOS at 1.32 V. Every other crossing meets every
   row.
-* The output noise is 145.6 uV rms from 10 Hz to 10 MHz at 10 mA against
-  the design's 140 uV aim. No row of the specification bounds it.
 * The buffer's extracted wiring on gp is 27.7 fF against its 20 fF budget.
+* Apart from the pending list, the output noise is 145.6 uV rms from 10 Hz
+  to 10 MHz at 10 mA against the design's 140 uV aim. No row of the
+  specification bounds it, so it stands in the design notes only.
 * The kit deck's latch-up check passes an N+ area that only touches a
   tie's 20 um reach, so the project's own point-by-point measurement stands
   in for it, and the wide-metal spacing rule is left to the kit deck.

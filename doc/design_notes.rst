@@ -535,7 +535,8 @@ times over the grid, so the main margin at 0.6 V and 2 mA and the Miller
 margin at 0.4 V and 10 mA could not both reach 50 degrees. The attempts
 below were diagnostic runs of the loop testbench on the schematic with the
 drawn buffer's wiring added as lumped capacitors (architecture, section
-5.2), worst over settings and loads. On the first revision this view read
+5.2), worst over settings and loads, in copies of the tree that were not
+kept. On the first revision this view read
 47.6 degrees Miller at ff_cold and 50.5 degrees main at ff_hot, against
 48.3 and 47.2 on the extracted core.
 
@@ -624,7 +625,8 @@ reads 145.6 uV at 10 mA and 133.6 uV at 2 mA (schematic, without the
 wiring estimates of note 31). What is left is led by Rb's own thermal noise
 on gn, 62 uV at vout, which only a lower Rb with a larger Cab would cut,
 at the cost of more capacitance on gp and a higher coupling corner. The
-aim stays open with this figure.
+aim stays open with this figure. No row of the specification bounds the
+noise, so it is not on the pending list.
 
 34. Droop at every setting
 ==========================
