@@ -411,7 +411,7 @@ def extract(cells, folder):
     if missing:
         raise NetlistError(f"no layout for {', '.join(missing)} in build/gds (make layout)")
     command = ["signoff", "extract", CONFIG, *cells, "--to", str(folder)]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if run.returncode != 0:
         raise NetlistError(f"{' '.join(command)} exited with {run.returncode}: {run.stderr.strip()}")
 

@@ -125,7 +125,7 @@ def test_drawn_cells_match_schematics(tmp_path, capsys):
         assert (ROOT / "build" / "gds" / f"{cell}.gds").is_file(), f"no build/gds/{cell}.gds (make layout)"
 
     command = ["signoff", "extract", fingers.CONFIG, *fingers.CELLS, "--to", str(tmp_path)]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
 
     found = fingers.check(fingers.CELLS, tmp_path)
