@@ -107,7 +107,10 @@ them may damage the devices, and operation at them is not implied.
      - V
      - gate voltage of the thin-oxide sg13_lv MOS, VGS at most 1.65 V at
        125 C (drain breakdown 2.0 V for NMOS and 2.2 V for PMOS at the
-       least)
+       least). The design does not hold this limit at disable. Ctg lifts
+       the buffer's tg above vdd while gp is held at vss, so xtop's
+       gate-to-drain voltage briefly exceeds 1.65 V at 1.32 V with fast
+       transistors, and more at a higher supply.
    * - en, sel1, sel0, vref, ibias and vout to vss
      -
      - 1.65
